@@ -11,7 +11,7 @@ PARAMETERS = ("tclk", "vdd", "vref", "warmup", "samples")
 COLUMNS = ("time", "phi1", "phi2", "vin", "vres", "vota", "voutp", "voutn", "dp", "dn", "vdac")
 
 AVERAGE_WINDOW = 1e-9      # vota averaged over the end of p2
-MIN_HOLD = 2e-9            # shortest hold that clears the load's bottom-plate switches
+MIN_HOLD = 2e-9            # data past the phi2 fall that clears the load's bottom-plate switches
 PERIOD_TOLERANCE = 0.05    # phi1 falls one tclk apart, within this fraction
 
 
@@ -154,12 +154,12 @@ def find_samples(parameters, waves):
                 break
             raise InputError(f"no complete phi2 pulse after the phi1 fall at {sample_time * 1e9:.3f} ns")
 
-        # The next stage holds the residue from the phi2 fall to the next phi2 rise.
-        hold_end = first_after(phi2_rises, amplify_end)
-        if hold_end is None:
-            if end - amplify_end < MIN_HOLD:
-                break
-            hold_end = end
+        # The next stage's top plates open on the phi2 fall and fix the charge that
+        # it holds. Its bottom-plate switches open later, and their injection moves
+        # both floating plates through the top plate's parasitic without changing
+        # that charge, so the residue is read across its capacitors at the phi2 fall.
+        if end - amplify_end < MIN_HOLD:
+            break
         if amplify_end - AVERAGE_WINDOW < time[0]:
             raise InputError(f"phi2 falls at {amplify_end * 1e9:.3f} ns, before 1 ns of data")
 
@@ -173,7 +173,7 @@ def find_samples(parameters, waves):
             "k": k,
             "vin": at("vin", sample_time),
             "code": code,
-            "vres": at("vres", (amplify_end + hold_end) / 2),
+            "vres": at("vres"),
             "vota": mean_over(time, waves["vota"], amplify_end - AVERAGE_WINDOW, amplify_end),
             "vdac": at("vdac"),
             "voutp": at("voutp"),
@@ -208,8 +208,11 @@ def figures(parameters, samples):
     for sample in samples:
         if sample["err"] is not None:
             sample["distance"] = abs(sample["err"] - offset)
+    # The range check also takes off the offset, so a full-scale sample is judged by
+    # its error and not by the constant that the later stages correct.
     bad = [sample for sample in samples
-           if sample["err"] is None or sample["distance"] > vref / 64 or abs(sample["vres"]) > vref]
+           if sample["err"] is None or sample["distance"] > vref / 64
+           or abs(sample["vres"] - offset) > vref]
 
     result = [
         ("residue_err_mv", 1e3 * max(abs(err - offset) for err in errors)),

@@ -16,9 +16,14 @@ xn3  vcmb  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xn4  vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS replicas
+* The output branches carry about 40 uA at tt rather than 53 uA, because the
+* tail and M1b run at a lower Vsd than their replicas. The CMFB level replica
+* is sized to that current, since its error moves the output common mode by
+* the same amount as the gate of M5.
 xp1  vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tail is 80/15 of this
 xp2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ M5 and M6 are 40/15 of this
-xp3  vcmb  vcmb  vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ CMFB refresh level, own branch against kicks
+xp3  ycm   vcmb vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of M5 at its 40 uA, see below
+xp3c vcmb  vbpc ycm  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of M7, so xp3 sees the Vds of M5
 xp4  pctop pctop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xrp  pctop vbpc vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift under the PMOS replica
 * PMOS sources

@@ -39,12 +39,14 @@ def stage(vin, gain=1.0, error=0.0, code=None, pedestal=1e-3, tail=2e-3, vdac=VR
         "vin": vin,
         "code": decided if code is None else code,
         "vres": gain * (2 * vin - decided * VREF) + error,
-        "pedestal": pedestal,      # held residue minus OTA output at the end of p2
+        "pedestal": pedestal,      # load residue minus OTA output at the end of p2
         "tail": tail,              # OTA settling error 1 ns before the end of p2
         "vdac": vdac,
         "cm": cm,
     }
 
+
+KICK = 7e-3                # bottom-plate injection after the phi2 fall, never read
 
 RAMP = [round(-0.8 + 0.05 * i, 10) for i in range(33)]
 WARMUP = [stage(0.0, error=0.3, vdac=0.7, cm=1.0), stage(0.5, error=-0.3, vdac=0.9, cm=0.8)]
@@ -92,10 +94,12 @@ def waveforms(samples, vin_at_phi1_rise=False, skip_phi2=None):
         points["voutn"] += [(t, sample["cm"] - v / 2) for t, v in amplify]
         previous["vota"], previous["cm"] = final, sample["cm"]
 
-        # load follows the OTA from the phi2 rise, then holds with a pedestal
-        points["vres"] += [(t0 + 50.2, previous["vres"])] + amplify
-        points["vres"] += [(t0 + 99.7, final), (t0 + 99.9, sample["vres"])]
-        previous["vres"] = sample["vres"]
+        # load follows the OTA with a pedestal from the phi2 rise, then its bottom
+        # plates open and their injection kicks the floating capacitors
+        points["vres"] += [(t0 + 50.2, previous["vres"])]
+        points["vres"] += [(t, v + sample["pedestal"]) for t, v in amplify]
+        points["vres"] += [(t0 + 99.7, sample["vres"]), (t0 + 99.9, sample["vres"] + KICK)]
+        previous["vres"] = sample["vres"] + KICK
 
         points["vdac"] += [(t0 + 50.0, VREF), (t0 + 50.4, sample["vdac"]),
                            (t0 + 99.9, sample["vdac"]), (t0 + 100.3, VREF)]
@@ -203,6 +207,21 @@ def test_three_level_segment_error(tmp_path):
         "residue_err_mv": 5.0, "offset_mv": 0.0, "bad_samples": 2, "seg_spread_mv": 10.0,
         "seg_offset_p_mv": 5.0, "seg_offset_z_mv": 0.0, "seg_offset_m_mv": -5.0,
     })
+
+
+def test_range_after_offset(tmp_path):
+    # A 6 mV offset puts the raw +0.8 V end sample past Vref, but not the corrected one
+    write_case(tmp_path, [stage(vin, error=6e-3) for vin in RAMP])
+    check(figures(tmp_path), {"residue_err_mv": 0.0, "offset_mv": 6.0, "bad_samples": 0})
+
+
+def test_range_beyond_vref(tmp_path):
+    # 1 mV past Vref after the offset is out of range, though only 1 mV off the line
+    samples = [stage(vin) for vin in RAMP]
+    samples[-1]["vres"] += 1e-3
+    samples[0]["vres"] -= 1e-3
+    write_case(tmp_path, samples)
+    check(figures(tmp_path), {"residue_err_mv": 1.0, "offset_mv": 0.0, "bad_samples": 2})
 
 
 def test_invalid_code_is_bad(tmp_path):

@@ -1,0 +1,230 @@
+comp: comparator thresholds by bisection
+* ------------------------------------------------------------------------------
+* comp.sp    Comparator thresholds and decision time
+* ------------------------------------------------------------------------------
+
+.param vcm    = 0.9
+.param vcmi   = 0.4
+.param vfirst = 0.2
+.param vlast  = -0.2
+.param tstep  = 200n
+
+* ------------------------------------------------------------------------------
+* Supply, reference and ladder
+* ------------------------------------------------------------------------------
+
+vdd      vdd        0  {vdd}
+vrefp    vrefp_src  0  1.3
+vrefn    vrefn_src  0  0.5
+rrefp    vrefp_src  vrefp_ladder  50
+rrefn    vrefn_src  vrefn_ladder  50
+
+xladder  vrefp_ladder vrefn_ladder tap_hi vcmo tap_lo 0 ladder
+
+* ------------------------------------------------------------------------------
+* Input and sampling network
+* ------------------------------------------------------------------------------
+* The differential input steps from vfirst to vlast at tstep, between phi2
+* and phi1.
+
+vinp     vinp_src   0  pwl(0 {vcm+vfirst/2} {tstep} {vcm+vfirst/2} {tstep+0.2n} {vcm+vlast/2})
+vinn     vinn_src   0  pwl(0 {vcm-vfirst/2} {tstep} {vcm-vfirst/2} {tstep+0.2n} {vcm-vlast/2})
+rinp     vinp_src   vinp  50
+rinn     vinn_src   vinn  50
+
+vcmi     vcmi_src   0  {vcmi}
+rcmi     vcmi_src   vcmi  50
+
+* Only the p1 switches of the capacitor arrays are placed, because the p2
+* side settles long before the comparators evaluate.
+xbot_sp  vinp  bot_sp  p1d  p1db  vdd 0 tgate wn=12 wp=24
+xbot_fp  vinp  bot_fp  p1d  p1db  vdd 0 tgate wn=12 wp=24
+xtop_p   top_p vcmi    p1   p1b   vdd 0 tgate wn=4  wp=8
+xarray_p top_p bot_sp  bot_fp  cap_array
+
+xbot_sn  vinn  bot_sn  p1d  p1db  vdd 0 tgate wn=12 wp=24
+xbot_fn  vinn  bot_fn  p1d  p1db  vdd 0 tgate wn=12 wp=24
+xtop_n   top_n vcmi    p1   p1b   vdd 0 tgate wn=4  wp=8
+xarray_n top_n bot_sn  bot_fn  cap_array
+
+* ------------------------------------------------------------------------------
+* Phases
+* ------------------------------------------------------------------------------
+* phi1 starts high, so the operating point finds the comparators in reset.
+* phi1 falls at 50.1 ns plus whole periods, and phi2 is high from 1 ns after
+* that fall to 100.1 ns (50% points).
+
+vphi1    phi1_src   0  pulse({vdd} 0 50n 0.2n 0.2n 50.8n 100n)
+vphi2    phi2_src   0  pulse(0 {vdd} 51n 0.2n 0.2n 48.8n 100n)
+rphi1    phi1_src   phi1  50
+rphi2    phi2_src   phi2  50
+
+xclkgen  phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd 0 clkgen
+
+* ------------------------------------------------------------------------------
+* Comparators and decoder loads
+* ------------------------------------------------------------------------------
+
+xhi      vinp vinn tap_hi tap_lo ck hi_p hi_n vdd 0 comparator
+xlo      vinp vinn tap_lo tap_hi ck lo_p lo_n vdd 0 comparator
+
+cload_hi_p  hi_p  0  10f
+cload_hi_n  hi_n  0  10f
+cload_lo_p  lo_p  0  10f
+cload_lo_n  lo_n  0  10f
+
+* ------------------------------------------------------------------------------
+* Threshold search
+* ------------------------------------------------------------------------------
+* Both thresholds are bisected together, in 10 steps over a 200 mV bracket
+* each. A run holds three periods: a settling period and the hi candidate in
+* the second, the lo candidate in the third. Latches are read late in the
+* following phi2. The first period is not used because a decision made from
+* the operating point sits about 1 mV off the clocked steady state.
+* A decision that is not a clean rail pair, or a bracket that never saw both
+* decisions, withholds thr_err_mv.
+
+.control
+set num_threads=1
+save v(vdd) v(phi1) v(hi_p) v(hi_n) v(lo_p) v(lo_n) i(vrefp) i(vdd)
+
+let valid      = 1
+let steps      = 10
+let hi_lower   = 0.1
+let hi_upper   = 0.3
+let lo_lower   = -0.3
+let lo_upper   = -0.1
+let hi_seen_up = 0
+let hi_seen_dn = 0
+let lo_seen_up = 0
+let lo_seen_dn = 0
+
+let step = 0
+while step lt steps
+  let hi_mid = (hi_lower + hi_upper)/2
+  let lo_mid = (lo_lower + lo_upper)/2
+  alterparam vfirst = $&hi_mid
+  alterparam vlast  = $&lo_mid
+  reset
+  tran 0.1n 299.5n
+
+  * latch states, +1 high, -1 low, 0 for anything else
+  let rail = v(vdd)[0]
+  meas tran hi_p_mid  find v(hi_p) at=199.5n > /dev/null
+  meas tran hi_n_mid  find v(hi_n) at=199.5n > /dev/null
+  meas tran lo_p_mid  find v(lo_p) at=199.5n > /dev/null
+  meas tran lo_n_mid  find v(lo_n) at=199.5n > /dev/null
+  meas tran hi_p_last find v(hi_p) at=299.5n > /dev/null
+  meas tran hi_n_last find v(hi_n) at=299.5n > /dev/null
+  meas tran lo_p_last find v(lo_p) at=299.5n > /dev/null
+  meas tran lo_n_last find v(lo_n) at=299.5n > /dev/null
+  let hi_mid_state  = (hi_p_mid  gt 0.9*rail and hi_n_mid  lt 0.1*rail) - (hi_n_mid  gt 0.9*rail and hi_p_mid  lt 0.1*rail)
+  let lo_mid_state  = (lo_p_mid  gt 0.9*rail and lo_n_mid  lt 0.1*rail) - (lo_n_mid  gt 0.9*rail and lo_p_mid  lt 0.1*rail)
+  let hi_last_state = (hi_p_last gt 0.9*rail and hi_n_last lt 0.1*rail) - (hi_n_last gt 0.9*rail and hi_p_last lt 0.1*rail)
+  let lo_last_state = (lo_p_last gt 0.9*rail and lo_n_last lt 0.1*rail) - (lo_n_last gt 0.9*rail and lo_p_last lt 0.1*rail)
+  set hi_state  = "$&hi_mid_state"
+  set lo_far    = "$&lo_mid_state"
+  set hi_far    = "$&hi_last_state"
+  set lo_state  = "$&lo_last_state"
+  destroy all
+
+  * the far comparator must follow the input sign
+  if $lo_far ne 1
+    echo "comp: lo comparator missed the hi candidate in step $&step"
+    let valid = 0
+  end
+  if $hi_far ne -1
+    echo "comp: hi comparator missed the lo candidate in step $&step"
+    let valid = 0
+  end
+
+  * bisect
+  if $hi_state eq 0
+    echo "comp: hi comparator gave no clean decision in step $&step"
+    let valid = 0
+  end
+  if $hi_state eq 1
+    let hi_upper   = hi_mid
+    let hi_seen_up = 1
+  else
+    let hi_lower   = hi_mid
+    let hi_seen_dn = 1
+  end
+  if $lo_state eq 0
+    echo "comp: lo comparator gave no clean decision in step $&step"
+    let valid = 0
+  end
+  if $lo_state eq 1
+    let lo_upper   = lo_mid
+    let lo_seen_up = 1
+  else
+    let lo_lower   = lo_mid
+    let lo_seen_dn = 1
+  end
+
+  let step = step + 1
+end
+
+if hi_seen_up eq 0 or hi_seen_dn eq 0 or lo_seen_up eq 0 or lo_seen_dn eq 0
+  echo "comp: a threshold lies outside its search bracket"
+  let valid = 0
+end
+let thr_hi = (hi_lower + hi_upper)/2
+let thr_lo = (lo_lower + lo_upper)/2
+
+* ------------------------------------------------------------------------------
+* Decision time, currents and exclusive outputs
+* ------------------------------------------------------------------------------
+* The hi comparator decides low in the first period and sees 1 mV overdrive
+* in the second, so the timed decision follows the opposite one.
+
+let start = thr_hi - 0.05
+let final = thr_hi + 0.001
+alterparam vfirst = $&start
+alterparam vlast  = $&final
+alterparam tstep  = 100n
+reset
+tran 0.1n 199.5n
+
+let half = v(vdd)[0]/2
+meas tran t_clock  when v(phi1)=$&half fall=2 > /dev/null
+meas tran t_output when v(hi_p)=$&half rise=1 td=140n > /dev/null
+let t_dec_ns = (t_output - t_clock)*1e9
+
+meas tran i_ladder avg i(vrefp) from=100n to=199.5n > /dev/null
+meas tran i_supply avg i(vdd)   from=100n to=199.5n > /dev/null
+let ilad_ua = -i_ladder*1e6
+let idd_ua  = -i_supply*1e6
+
+* both outputs high at once, once the first decision has set the latches
+let both_high = (v(hi_p) gt half and v(hi_n) gt half) + (v(lo_p) gt half and v(lo_n) gt half)
+meas tran both_max max both_high from=52n to=199.5n > /dev/null
+if both_max gt 0
+  echo "comp: outp and outn were high together"
+  let valid = 0
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let thr_hi_mv  = thr_hi*1000
+let thr_lo_mv  = thr_lo*1000
+let thr_err_mv = abs(thr_hi_mv - 200)
+if abs(thr_lo_mv + 200) gt thr_err_mv
+  let thr_err_mv = abs(thr_lo_mv + 200)
+end
+
+echo "thr_hi_mv = $&thr_hi_mv"
+echo "thr_lo_mv = $&thr_lo_mv"
+echo "t_dec_ns = $&t_dec_ns"
+echo "ilad_ua = $&ilad_ua"
+echo "idd_ua = $&idd_ua"
+if valid
+  echo "thr_err_mv = $&thr_err_mv"
+else
+  echo "comp: thr_err_mv withheld because the search failed"
+end
+.endc
+
+.end

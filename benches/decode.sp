@@ -1,0 +1,194 @@
+decode: decoder selects and code over every comparator code
+* ------------------------------------------------------------------------------
+* decode.sp    Decoder truth table, select overlap and decision margin
+* ------------------------------------------------------------------------------
+* The latch outputs change 1 ns after each fall of phi1 (50.1 ns into every
+* period), the latest that the comparators may decide. Over eight periods the
+* code runs 0, +1, -1, +1, 0, impossible (1,0), 0, +1.
+
+xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd 0 clkgen
+xdut    hp hn lp ln p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn vdd 0 decoder
+
+* ------------------------------------------------------------------------------
+* Supply and phases
+* ------------------------------------------------------------------------------
+
+vsup  vdd  0    {vdd}
+vphi1 src1 0    pulse(0 {vdd} 0   200p 200p 48.8n 100n)
+vphi2 src2 0    pulse(0 {vdd} 50n 200p 200p 48.8n 100n)
+rphi1 src1 phi1 50
+rphi2 src2 phi2 50
+
+* ------------------------------------------------------------------------------
+* Latch outputs
+* ------------------------------------------------------------------------------
+
+vhp  hp_src 0 pulse(0 {vdd} 150n 200p 200p 99.8n 200n)
+vhn  hn_src 0 pulse({vdd} 0 150n 200p 200p 99.8n 200n)
+vlp  lp_src 0 pulse(0 {vdd} 50n  200p 200p 199.8n 300n)
+vln  ln_src 0 pulse({vdd} 0 50n  200p 200p 199.8n 300n)
+rhp  hp_src hp 50
+rhn  hn_src hn 50
+rlp  lp_src lp 50
+rln  ln_src ln 50
+
+* ------------------------------------------------------------------------------
+* Reference switches
+* ------------------------------------------------------------------------------
+
+vrefp refp_src 0 1.3
+vrefn refn_src 0 0.5
+rrefp refp_src refp 50
+rrefn refn_src refn 50
+cbot_p bot_p 0 0.5p
+cbot_n bot_n 0 0.5p
+
+xdac_pp bot_p refp sel_p selb_p vdd 0 tgate wn=4 wp=8
+xdac_pn bot_n refn sel_p selb_p vdd 0 tgate wn=4 wp=8
+xdac_np bot_p refn sel_n selb_n vdd 0 tgate wn=4 wp=8
+xdac_nn bot_n refp sel_n selb_n vdd 0 tgate wn=4 wp=8
+xdac_z  bot_p bot_n sel_z selb_z vdd 0 tgate wn=4 wp=8
+
+* code register inputs
+cdp dp 0 3f
+cdn dn 0 3f
+
+* ------------------------------------------------------------------------------
+* Phase loads
+* ------------------------------------------------------------------------------
+
+vcmi  vcmi 0 0.4
+vmid  vmid 0 0.9
+
+xtop_p   vcmi vcmi p1 p1b vdd 0 tgate wn=4 wp=8
+xtop_n   vcmi vcmi p1 p1b vdd 0 tgate wn=4 wp=8
+xshort   vmid vmid p1 p1b vdd 0 tgate wn=4 wp=8
+xcm1_1   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
+xcm1_2   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
+xcm1_3   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
+xcm1_4   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
+
+xbot_sp  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
+xbot_fp  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
+xbot_sn  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
+xbot_fn  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
+
+xcf_p    vmid vmid p2 p2b vdd 0 tgate wn=4 wp=8
+xcf_n    vmid vmid p2 p2b vdd 0 tgate wn=4 wp=8
+xcm2_1   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
+xcm2_2   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
+xcm2_3   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
+xcm2_4   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
+
+xck_t1   0   ck 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck_t2   0   ck 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck_t3   0   ck 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck_t4   0   ck 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck_p1   vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck_p2   vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cck      ck  0  4f
+
+.control
+set num_threads=1
+save vdd p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn
+tran 10p 800n 0 50p
+
+let vh  = 0.5*v(vdd)[0]
+let vlo = 0.1*v(vdd)[0]
+let vhi = 0.9*v(vdd)[0]
+
+* expected selects and code, one entry a period
+compose exp_p values 0 1 0 1 0 0 0 1
+compose exp_n values 0 0 1 0 0 0 0 0
+compose exp_z values 1 0 0 0 1 1 1 0
+compose exp_dp values 0 1 0 1 0 0 0 1
+compose exp_dn values 0 0 1 0 0 0 0 0
+compose code values 3 1 2 1 3 3 3 1
+
+let failures = 0
+let rise_at = vector(8)*0
+let fall_at = vector(8)*0
+let decision_margin_ns = 1
+
+* ------------------------------------------------------------------------------
+* Period checks
+* ------------------------------------------------------------------------------
+* A select must be above 90% of the supply at mid-p2 when chosen, and stay below
+* 10% from the fall of phi1 to the next rise of phi1 otherwise. Its complement
+* must mirror it. dp and dn are read just before phi2 falls. The decision
+* margin runs from the latch outputs' mid-edge to the rise of p2 at the decoder.
+
+let k = 0
+repeat 8
+  let t_start  = k*100n + 49.1n
+  let t_mid    = k*100n + 75n
+  let t_stop   = k*100n + 100.1n
+  let t_read   = k*100n + 98.9n
+  let t_decide = k*100n + 50.1n
+
+  meas tran t_p2 when v(p2)=$&vh rise=1 td=$&t_start > /dev/null
+  let decision_margin_ns = min(decision_margin_ns, (t_p2 - t_decide)*1e9)
+
+  foreach s p n z
+    let expected = exp_$s
+    let e = expected[k]
+    if e > 0.5
+      meas tran v_on  find v(sel_$s)  at=$&t_mid > /dev/null
+      meas tran v_onb find v(selb_$s) at=$&t_mid > /dev/null
+      if (v_on < vhi) | (v_onb > vlo)
+        echo "period $&k: sel_$s not selected"
+        let failures = failures + 1
+      else
+        meas tran t_r when v(sel_$s)=$&vh rise=1 td=$&t_start > /dev/null
+        meas tran t_f when v(sel_$s)=$&vh fall=1 td=$&t_mid > /dev/null
+        let rise_at[k] = t_r
+        let fall_at[k] = t_f
+      end
+    else
+      meas tran v_off  max v(sel_$s)  from=$&t_start to=$&t_stop > /dev/null
+      meas tran v_offb min v(selb_$s) from=$&t_start to=$&t_stop > /dev/null
+      if (v_off > vlo) | (v_offb < vhi)
+        echo "period $&k: sel_$s glitches"
+        let failures = failures + 1
+      end
+    end
+  end
+
+  foreach d dp dn
+    let expected = exp_$d
+    let e = expected[k]
+    meas tran v_code find v($d) at=$&t_read > /dev/null
+    if ((e > 0.5) & (v_code < vhi)) | ((e < 0.5) & (v_code > vlo))
+      echo "period $&k: $d wrong"
+      let failures = failures + 1
+    end
+  end
+
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* Overlap and select gap
+* ------------------------------------------------------------------------------
+
+let on_count = (v(sel_p) gt vh) + (v(sel_n) gt vh) + (v(sel_z) gt vh)
+if vecmax(on_count) > 1.5
+  echo "two selects overlap"
+  let failures = failures + 1
+end
+
+let select_gap_ns = 100
+let k = 1
+repeat 7
+  let kp = k - 1
+  if (code[k] <> code[kp]) & (rise_at[k] > 0) & (fall_at[kp] > 0)
+    let select_gap_ns = min(select_gap_ns, (rise_at[k] - fall_at[kp])*1e9)
+  end
+  let k = k + 1
+end
+
+print failures
+print select_gap_ns
+print decision_margin_ns
+.endc
+.end

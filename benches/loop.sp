@@ -1,0 +1,280 @@
+loop differential and common-mode loop gain of the stage
+* ------------------------------------------------------------------------------
+* loop.sp    Differential and common-mode loop stability of the stage
+* ------------------------------------------------------------------------------
+* irfc_ota and sc_cmfb are placed apart, with the wire loads of ota_core, so
+* that the common-mode loop can be broken at the cmfb gate. Both loops are
+* measured by Middlebrook's double injection (a series voltage source and a
+* shunt current source at the break, one run each). The differential loop is
+* broken at both OTA inputs with antisymmetric sources, so the common-mode loop
+* stays closed while it is measured.
+*
+* Every switch is held at the DC level of one phase. The SC CMFB capacitors are
+* therefore modelled as the continuous-time network of that switch state, the
+* refresh capacitors across the sense capacitors in p2 and parked at vcmo and
+* vcmb in p1. The reference selects hold D = +1.
+
+.param p1on = 0
+
+* ------------------------------------------------------------------------------
+* Supply, bias and references
+* ------------------------------------------------------------------------------
+
+vdd       vdd        0  {vdd}
+iref      vdd        ibias  20u
+
+vrefp     vrefp_src  0  1.3
+vrefn     vrefn_src  0  0.5
+rrefp     vrefp_src  vrefp  50
+rrefn     vrefn_src  vrefn  50
+
+vcmo      vcmo_src   0  0.9
+rcmo      vcmo_src   vcmo  50
+vcmi      vcmi_src   0  0.4
+rcmi      vcmi_src   vcmi  50
+vcmi_next vnext_src  0  0.4
+rcmi_next vnext_src  vcmi_next  50
+
+vin       vin_src    0  0.9
+rinp      vin_src    vinp  50
+rinn      vin_src    vinn  50
+
+xbias ibias vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
+
+* ------------------------------------------------------------------------------
+* Phases and reference selects
+* ------------------------------------------------------------------------------
+* p1on = 0 holds the amplify phase p2 with sel_p (D = +1), and p1on = 1 the
+* sampling phase p1 with every select low. p1d is held with p1.
+
+vp1    p1_src    0  {p1on*vdd}
+vp1b   p1b_src   0  {(1-p1on)*vdd}
+vp2    p2_src    0  {(1-p1on)*vdd}
+vp2b   p2b_src   0  {p1on*vdd}
+vselp  selp_src  0  {(1-p1on)*vdd}
+vselpb selpb_src 0  {p1on*vdd}
+vseln  seln_src  0  0
+vselnb selnb_src 0  {vdd}
+vselz  selz_src  0  0
+vselzb selzb_src 0  {vdd}
+rp1    p1_src    p1     50
+rp1b   p1b_src   p1b    50
+rp2    p2_src    p2     50
+rp2b   p2b_src   p2b    50
+rselp  selp_src  selp   50
+rselpb selpb_src selpb  50
+rseln  seln_src  seln   50
+rselnb selnb_src selnb  50
+rselz  selz_src  selz   50
+rselzb selzb_src selzb  50
+
+* ------------------------------------------------------------------------------
+* Capacitor arrays and switches
+* ------------------------------------------------------------------------------
+
+xcap_p top_p bs_p bf_p cap_array
+xcap_n top_n bs_n bf_n cap_array
+
+* top plates to vcmi
+xtop_p top_p vcmi p1 p1b vdd 0 tgate wn=4 wp=8
+xtop_n top_n vcmi p1 p1b vdd 0 tgate wn=4 wp=8
+
+* bottom plates to the input
+xins_p bs_p vinp p1 p1b vdd 0 tgate wn=12 wp=24
+xinf_p bf_p vinp p1 p1b vdd 0 tgate wn=12 wp=24
+xins_n bs_n vinn p1 p1b vdd 0 tgate wn=12 wp=24
+xinf_n bf_n vinn p1 p1b vdd 0 tgate wn=12 wp=24
+
+* feedback capacitors to the outputs
+xfb_p  bf_p outp p2 p2b vdd 0 tgate wn=4 wp=8
+xfb_n  bf_n outn p2 p2b vdd 0 tgate wn=4 wp=8
+
+* reference selects
+xrefp_p bs_p vrefp selp selpb vdd 0 tgate wn=4 wp=8
+xrefp_n bs_n vrefn selp selpb vdd 0 tgate wn=4 wp=8
+xrefn_p bs_p vrefn seln selnb vdd 0 tgate wn=4 wp=8
+xrefn_n bs_n vrefp seln selnb vdd 0 tgate wn=4 wp=8
+xrefz   bs_p bs_n  selz selzb vdd 0 tgate wn=4 wp=8
+
+* output short
+xshort outp outn p1 p1b vdd 0 tgate wn=4 wp=8
+
+* Bench-only DC path for the top plates, which float in p2. Its corner is near
+* 150 Hz, below the first frequency of the sweep.
+rbleed_p top_p vcmi 1G
+rbleed_n top_n vcmi 1G
+
+* ------------------------------------------------------------------------------
+* OTA and CMFB, with the wire loads of ota_core
+* ------------------------------------------------------------------------------
+
+xota ota_inp ota_inn outp outn cmfb_gate vtail vbpc vbnc vbdc vdd 0 irfc_ota
+xcm  outp outn cmfb vcmo vcmb p1 p1b p2 p2b vdd 0 sc_cmfb
+
+cw_outp outp      0  10f
+cw_outn outn      0  10f
+cw_cmfb cmfb_gate 0  5f
+
+* Bench-only CMFB servo. It gives the capacitor-coupled cmfb node the operating
+* point of the clocked loop (cmfb = out_cm - vcmo + vcmb) and acts below 1 Hz.
+rsa outp avg 1G
+rsb outn avg 1G
+csa avg  0   1
+bsv srv  0   v=v(avg)-v(vcmo)+v(vcmb)
+rsv srv  cmfb 1G
+
+* ------------------------------------------------------------------------------
+* Next stage, sampling with bottom-plate switches
+* ------------------------------------------------------------------------------
+
+xnb_p outp nbot_p p2 p2b vdd 0 tgate wn=4 wp=8
+xnb_n outn nbot_n p2 p2b vdd 0 tgate wn=4 wp=8
+xnc_p1 ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
+xnc_p2 ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
+xnc_n1 ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
+xnc_n2 ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
+xnt_p ntop_p vcmi_next p2 p2b vdd 0 tgate wn=2 wp=4
+xnt_n ntop_n vcmi_next p2 p2b vdd 0 tgate wn=2 wp=4
+
+* ------------------------------------------------------------------------------
+* Loop breaks
+* ------------------------------------------------------------------------------
+* The p-side top plate drives inn and the n-side top plate inp. Each break has
+* a series source (amplifier side first) and a current source into the
+* amplifier side. All are zero at DC.
+
+vdp  ota_inn    top_p      dc 0 ac 0.5
+vdn  ota_inp    top_n      dc 0 ac 0.5 180
+idp  0          ota_inn    dc 0 ac 0
+idn  0          ota_inp    dc 0 ac 0 180
+vcm  cmfb_gate  cmfb       dc 0 ac 0
+icm  0          cmfb_gate  dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), with Tv = -v(feedback)/v(amplifier) in the
+* voltage run and Ti = i(feedback)/i(amplifier) in the current run. Below about
+* 10 kHz the bench-only DC paths shape the loop, so the phase is taken relative
+* to its value a decade below the last unity crossing, which must lie between
+* -180 and 0 degrees. A loop that fails this, or shows no crossing, prints no
+* figure.
+
+.control
+set num_threads=1
+
+* differential loop in p2
+ac dec 40 1k 10g
+let tv = -(v(top_p) - v(top_n))/(v(ota_inn) - v(ota_inp))
+set vplot = $curplot
+alter @vdp[acmag] = 0
+alter @vdn[acmag] = 0
+alter @idp[acmag] = 0.5
+alter @idn[acmag] = 0.5
+ac dec 40 1k 10g
+let tv  = {$vplot}.tv
+let ifb = i(vdp) - i(vdn)
+let ti  = ifb/(1 - ifb)
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tmag    = mag(t)
+let tph     = 180/pi*cph(t)
+let ugf     = 0
+let phase   = 0
+let phref   = 0
+meas ac ugf   when tmag=1 fall=last > /dev/null
+let fref    = ugf/10
+meas ac phref find tph at=fref      > /dev/null
+meas ac phase find tph at=ugf       > /dev/null
+let wrapped = phref - 360*ceil((phref - 180)/360)
+let pm      = 180 + wrapped + phase - phref
+let valid   = ugf gt 1e4 and mag(t[0]) gt 1 and wrapped le 0 and wrapped gt -180
+let ugf_mhz = ugf/1e6
+let loop_gain_db = db(t[0])
+if valid
+  echo "pm_deg = $&pm"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "loop_gain_db = $&loop_gain_db"
+else
+  echo "loop: differential loop gain has no valid unity crossing"
+end
+alter @idp[acmag] = 0
+alter @idn[acmag] = 0
+
+* common-mode loop in p2
+alter @vcm[acmag] = 1
+ac dec 40 1k 10g
+let tv = -v(cmfb)/v(cmfb_gate)
+set vplot = $curplot
+alter @vcm[acmag] = 0
+alter @icm[acmag] = 1
+ac dec 40 1k 10g
+let tv = {$vplot}.tv
+let ti = i(vcm)/(1 - i(vcm))
+let t  = (tv*ti - 1)/(tv + ti + 2)
+let tmag    = mag(t)
+let tph     = 180/pi*cph(t)
+let ugf     = 0
+let phase   = 0
+let phref   = 0
+meas ac ugf   when tmag=1 fall=last > /dev/null
+let fref    = ugf/10
+meas ac phref find tph at=fref      > /dev/null
+meas ac phase find tph at=ugf       > /dev/null
+let wrapped = phref - 360*ceil((phref - 180)/360)
+let pm      = 180 + wrapped + phase - phref
+let valid   = ugf gt 1e4 and mag(t[0]) gt 1 and wrapped le 0 and wrapped gt -180
+let ugf_mhz = ugf/1e6
+set cm_valid_p2 = "$&valid"
+set cm_pm_p2 = "$&pm"
+if valid
+  echo "cm_pm_p2_deg = $&pm"
+  echo "cm_ugf_p2_mhz = $&ugf_mhz"
+else
+  echo "loop: common-mode loop gain in p2 has no valid unity crossing"
+end
+
+* common-mode loop in p1
+alterparam p1on = 1
+reset
+alter @vdp[acmag] = 0
+alter @vdn[acmag] = 0
+alter @vcm[acmag] = 1
+ac dec 40 1k 10g
+let tv = -v(cmfb)/v(cmfb_gate)
+set vplot = $curplot
+alter @vcm[acmag] = 0
+alter @icm[acmag] = 1
+ac dec 40 1k 10g
+let tv = {$vplot}.tv
+let ti = i(vcm)/(1 - i(vcm))
+let t  = (tv*ti - 1)/(tv + ti + 2)
+let tmag    = mag(t)
+let tph     = 180/pi*cph(t)
+let ugf     = 0
+let phase   = 0
+let phref   = 0
+meas ac ugf   when tmag=1 fall=last > /dev/null
+let fref    = ugf/10
+meas ac phref find tph at=fref      > /dev/null
+meas ac phase find tph at=ugf       > /dev/null
+let wrapped = phref - 360*ceil((phref - 180)/360)
+let pm      = 180 + wrapped + phase - phref
+let valid   = ugf gt 1e4 and mag(t[0]) gt 1 and wrapped le 0 and wrapped gt -180
+let ugf_mhz = ugf/1e6
+if valid
+  echo "cm_pm_p1_deg = $&pm"
+  echo "cm_ugf_p1_mhz = $&ugf_mhz"
+else
+  echo "loop: common-mode loop gain in p1 has no valid unity crossing"
+end
+
+* lower of the two phases
+if valid and $cm_valid_p2
+  let cm_pm = pm
+  if $cm_pm_p2 lt pm
+    let cm_pm = $cm_pm_p2
+  end
+  echo "cm_pm_deg = $&cm_pm"
+end
+.endc
+.end

@@ -1,0 +1,287 @@
+ramp: whole stage over a full-scale ramp
+* ------------------------------------------------------------------------------
+* ramp.sp    Residue, code and supply current over a stepped ramp
+* ------------------------------------------------------------------------------
+* Each period holds one input level. Three warm-up periods at 0 V are followed by
+* 64 levels across full scale, four within 0.05 mV of the thresholds, and four
+* alternating between +0.7 V and -0.7 V. benches/residue.py reads ramp.par and
+* ramp.dat and prints the residue figures.
+
+.include "$ROOT/spice/stage.sp"
+
+.param tclk=100n
+.param tstart=1n
+
+* ------------------------------------------------------------------------------
+* Supply, bias and references
+* ------------------------------------------------------------------------------
+
+vdd    vdd 0 {vdd}
+ibias  vdd ibias 20u
+vtclk  tclk_v 0 {tclk}
+vcount count_v 0 {periods}
+vwarm  warm_v 0 {warmup}
+vsamp  samp_v 0 {samples}
+
+vref_p vref_p_s 0 1.3
+vref_n vref_n_s 0 0.5
+rdac_p vref_p_s vrefp 50
+rdac_n vref_n_s vrefn 50
+rlad_p vref_p_s vrefp_ladder 50
+rlad_n vref_n_s vrefn_ladder 50
+vcmi_s vcmi_s 0 0.4
+rcmi   vcmi_s vcmi 50
+
+* ------------------------------------------------------------------------------
+* Phases
+* ------------------------------------------------------------------------------
+* 200 ps edges, each phase high for tclk/2 - 1 ns at its 50% points. phi1 is
+* high from time zero, so the operating point finds the stage sampling.
+
+vphi1 phi1_s 0 pulse({vdd} 0 {tstart+tclk/2-1.1n} 200p 200p {tclk/2+0.8n} {tclk})
+vphi2 phi2_s 0 pulse(0 {vdd} {tstart+tclk/2} 200p 200p {tclk/2-1.2n} {tclk})
+rphi1 phi1_s phi1 50
+rphi2 phi2_s phi2 50
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+
+* begin generated input (scripts/gen_ramp.py)
+.param periods=75 warmup=3 samples=72
+vinp_src vinp_s 0 pwl(
++ 0 0.9000000
++ {tstart+0.75*tclk} 0.9000000 {tstart+0.75*tclk+200p} 0.9000000
++ {tstart+1.75*tclk} 0.9000000 {tstart+1.75*tclk+200p} 0.9000000
++ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 0.5005000
++ {tstart+3.75*tclk} 0.5005000 {tstart+3.75*tclk+200p} 0.5131825
++ {tstart+4.75*tclk} 0.5131825 {tstart+4.75*tclk+200p} 0.5258651
++ {tstart+5.75*tclk} 0.5258651 {tstart+5.75*tclk+200p} 0.5385476
++ {tstart+6.75*tclk} 0.5385476 {tstart+6.75*tclk+200p} 0.5512302
++ {tstart+7.75*tclk} 0.5512302 {tstart+7.75*tclk+200p} 0.5639127
++ {tstart+8.75*tclk} 0.5639127 {tstart+8.75*tclk+200p} 0.5765952
++ {tstart+9.75*tclk} 0.5765952 {tstart+9.75*tclk+200p} 0.5892778
++ {tstart+10.75*tclk} 0.5892778 {tstart+10.75*tclk+200p} 0.6019603
++ {tstart+11.75*tclk} 0.6019603 {tstart+11.75*tclk+200p} 0.6146429
++ {tstart+12.75*tclk} 0.6146429 {tstart+12.75*tclk+200p} 0.6273254
++ {tstart+13.75*tclk} 0.6273254 {tstart+13.75*tclk+200p} 0.6400079
++ {tstart+14.75*tclk} 0.6400079 {tstart+14.75*tclk+200p} 0.6526905
++ {tstart+15.75*tclk} 0.6526905 {tstart+15.75*tclk+200p} 0.6653730
++ {tstart+16.75*tclk} 0.6653730 {tstart+16.75*tclk+200p} 0.6780556
++ {tstart+17.75*tclk} 0.6780556 {tstart+17.75*tclk+200p} 0.6907381
++ {tstart+18.75*tclk} 0.6907381 {tstart+18.75*tclk+200p} 0.7034206
++ {tstart+19.75*tclk} 0.7034206 {tstart+19.75*tclk+200p} 0.7161032
++ {tstart+20.75*tclk} 0.7161032 {tstart+20.75*tclk+200p} 0.7287857
++ {tstart+21.75*tclk} 0.7287857 {tstart+21.75*tclk+200p} 0.7414683
++ {tstart+22.75*tclk} 0.7414683 {tstart+22.75*tclk+200p} 0.7541508
++ {tstart+23.75*tclk} 0.7541508 {tstart+23.75*tclk+200p} 0.7668333
++ {tstart+24.75*tclk} 0.7668333 {tstart+24.75*tclk+200p} 0.7795159
++ {tstart+25.75*tclk} 0.7795159 {tstart+25.75*tclk+200p} 0.7921984
++ {tstart+26.75*tclk} 0.7921984 {tstart+26.75*tclk+200p} 0.7999750
++ {tstart+27.75*tclk} 0.7999750 {tstart+27.75*tclk+200p} 0.8000250
++ {tstart+28.75*tclk} 0.8000250 {tstart+28.75*tclk+200p} 0.8048810
++ {tstart+29.75*tclk} 0.8048810 {tstart+29.75*tclk+200p} 0.8175635
++ {tstart+30.75*tclk} 0.8175635 {tstart+30.75*tclk+200p} 0.8302460
++ {tstart+31.75*tclk} 0.8302460 {tstart+31.75*tclk+200p} 0.8429286
++ {tstart+32.75*tclk} 0.8429286 {tstart+32.75*tclk+200p} 0.8556111
++ {tstart+33.75*tclk} 0.8556111 {tstart+33.75*tclk+200p} 0.8682937
++ {tstart+34.75*tclk} 0.8682937 {tstart+34.75*tclk+200p} 0.8809762
++ {tstart+35.75*tclk} 0.8809762 {tstart+35.75*tclk+200p} 0.8936587
++ {tstart+36.75*tclk} 0.8936587 {tstart+36.75*tclk+200p} 0.9063413
++ {tstart+37.75*tclk} 0.9063413 {tstart+37.75*tclk+200p} 0.9190238
++ {tstart+38.75*tclk} 0.9190238 {tstart+38.75*tclk+200p} 0.9317063
++ {tstart+39.75*tclk} 0.9317063 {tstart+39.75*tclk+200p} 0.9443889
++ {tstart+40.75*tclk} 0.9443889 {tstart+40.75*tclk+200p} 0.9570714
++ {tstart+41.75*tclk} 0.9570714 {tstart+41.75*tclk+200p} 0.9697540
++ {tstart+42.75*tclk} 0.9697540 {tstart+42.75*tclk+200p} 0.9824365
++ {tstart+43.75*tclk} 0.9824365 {tstart+43.75*tclk+200p} 0.9951190
++ {tstart+44.75*tclk} 0.9951190 {tstart+44.75*tclk+200p} 0.9999750
++ {tstart+45.75*tclk} 0.9999750 {tstart+45.75*tclk+200p} 1.0000250
++ {tstart+46.75*tclk} 1.0000250 {tstart+46.75*tclk+200p} 1.0078016
++ {tstart+47.75*tclk} 1.0078016 {tstart+47.75*tclk+200p} 1.0204841
++ {tstart+48.75*tclk} 1.0204841 {tstart+48.75*tclk+200p} 1.0331667
++ {tstart+49.75*tclk} 1.0331667 {tstart+49.75*tclk+200p} 1.0458492
++ {tstart+50.75*tclk} 1.0458492 {tstart+50.75*tclk+200p} 1.0585317
++ {tstart+51.75*tclk} 1.0585317 {tstart+51.75*tclk+200p} 1.0712143
++ {tstart+52.75*tclk} 1.0712143 {tstart+52.75*tclk+200p} 1.0838968
++ {tstart+53.75*tclk} 1.0838968 {tstart+53.75*tclk+200p} 1.0965794
++ {tstart+54.75*tclk} 1.0965794 {tstart+54.75*tclk+200p} 1.1092619
++ {tstart+55.75*tclk} 1.1092619 {tstart+55.75*tclk+200p} 1.1219444
++ {tstart+56.75*tclk} 1.1219444 {tstart+56.75*tclk+200p} 1.1346270
++ {tstart+57.75*tclk} 1.1346270 {tstart+57.75*tclk+200p} 1.1473095
++ {tstart+58.75*tclk} 1.1473095 {tstart+58.75*tclk+200p} 1.1599921
++ {tstart+59.75*tclk} 1.1599921 {tstart+59.75*tclk+200p} 1.1726746
++ {tstart+60.75*tclk} 1.1726746 {tstart+60.75*tclk+200p} 1.1853571
++ {tstart+61.75*tclk} 1.1853571 {tstart+61.75*tclk+200p} 1.1980397
++ {tstart+62.75*tclk} 1.1980397 {tstart+62.75*tclk+200p} 1.2107222
++ {tstart+63.75*tclk} 1.2107222 {tstart+63.75*tclk+200p} 1.2234048
++ {tstart+64.75*tclk} 1.2234048 {tstart+64.75*tclk+200p} 1.2360873
++ {tstart+65.75*tclk} 1.2360873 {tstart+65.75*tclk+200p} 1.2487698
++ {tstart+66.75*tclk} 1.2487698 {tstart+66.75*tclk+200p} 1.2614524
++ {tstart+67.75*tclk} 1.2614524 {tstart+67.75*tclk+200p} 1.2741349
++ {tstart+68.75*tclk} 1.2741349 {tstart+68.75*tclk+200p} 1.2868175
++ {tstart+69.75*tclk} 1.2868175 {tstart+69.75*tclk+200p} 1.2995000
++ {tstart+70.75*tclk} 1.2995000 {tstart+70.75*tclk+200p} 1.2500000
++ {tstart+71.75*tclk} 1.2500000 {tstart+71.75*tclk+200p} 0.5500000
++ {tstart+72.75*tclk} 0.5500000 {tstart+72.75*tclk+200p} 1.2500000
++ {tstart+73.75*tclk} 1.2500000 {tstart+73.75*tclk+200p} 0.5500000
++ )
+vinn_src vinn_s 0 pwl(
++ 0 0.9000000
++ {tstart+0.75*tclk} 0.9000000 {tstart+0.75*tclk+200p} 0.9000000
++ {tstart+1.75*tclk} 0.9000000 {tstart+1.75*tclk+200p} 0.9000000
++ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 1.2995000
++ {tstart+3.75*tclk} 1.2995000 {tstart+3.75*tclk+200p} 1.2868175
++ {tstart+4.75*tclk} 1.2868175 {tstart+4.75*tclk+200p} 1.2741349
++ {tstart+5.75*tclk} 1.2741349 {tstart+5.75*tclk+200p} 1.2614524
++ {tstart+6.75*tclk} 1.2614524 {tstart+6.75*tclk+200p} 1.2487698
++ {tstart+7.75*tclk} 1.2487698 {tstart+7.75*tclk+200p} 1.2360873
++ {tstart+8.75*tclk} 1.2360873 {tstart+8.75*tclk+200p} 1.2234048
++ {tstart+9.75*tclk} 1.2234048 {tstart+9.75*tclk+200p} 1.2107222
++ {tstart+10.75*tclk} 1.2107222 {tstart+10.75*tclk+200p} 1.1980397
++ {tstart+11.75*tclk} 1.1980397 {tstart+11.75*tclk+200p} 1.1853571
++ {tstart+12.75*tclk} 1.1853571 {tstart+12.75*tclk+200p} 1.1726746
++ {tstart+13.75*tclk} 1.1726746 {tstart+13.75*tclk+200p} 1.1599921
++ {tstart+14.75*tclk} 1.1599921 {tstart+14.75*tclk+200p} 1.1473095
++ {tstart+15.75*tclk} 1.1473095 {tstart+15.75*tclk+200p} 1.1346270
++ {tstart+16.75*tclk} 1.1346270 {tstart+16.75*tclk+200p} 1.1219444
++ {tstart+17.75*tclk} 1.1219444 {tstart+17.75*tclk+200p} 1.1092619
++ {tstart+18.75*tclk} 1.1092619 {tstart+18.75*tclk+200p} 1.0965794
++ {tstart+19.75*tclk} 1.0965794 {tstart+19.75*tclk+200p} 1.0838968
++ {tstart+20.75*tclk} 1.0838968 {tstart+20.75*tclk+200p} 1.0712143
++ {tstart+21.75*tclk} 1.0712143 {tstart+21.75*tclk+200p} 1.0585317
++ {tstart+22.75*tclk} 1.0585317 {tstart+22.75*tclk+200p} 1.0458492
++ {tstart+23.75*tclk} 1.0458492 {tstart+23.75*tclk+200p} 1.0331667
++ {tstart+24.75*tclk} 1.0331667 {tstart+24.75*tclk+200p} 1.0204841
++ {tstart+25.75*tclk} 1.0204841 {tstart+25.75*tclk+200p} 1.0078016
++ {tstart+26.75*tclk} 1.0078016 {tstart+26.75*tclk+200p} 1.0000250
++ {tstart+27.75*tclk} 1.0000250 {tstart+27.75*tclk+200p} 0.9999750
++ {tstart+28.75*tclk} 0.9999750 {tstart+28.75*tclk+200p} 0.9951190
++ {tstart+29.75*tclk} 0.9951190 {tstart+29.75*tclk+200p} 0.9824365
++ {tstart+30.75*tclk} 0.9824365 {tstart+30.75*tclk+200p} 0.9697540
++ {tstart+31.75*tclk} 0.9697540 {tstart+31.75*tclk+200p} 0.9570714
++ {tstart+32.75*tclk} 0.9570714 {tstart+32.75*tclk+200p} 0.9443889
++ {tstart+33.75*tclk} 0.9443889 {tstart+33.75*tclk+200p} 0.9317063
++ {tstart+34.75*tclk} 0.9317063 {tstart+34.75*tclk+200p} 0.9190238
++ {tstart+35.75*tclk} 0.9190238 {tstart+35.75*tclk+200p} 0.9063413
++ {tstart+36.75*tclk} 0.9063413 {tstart+36.75*tclk+200p} 0.8936587
++ {tstart+37.75*tclk} 0.8936587 {tstart+37.75*tclk+200p} 0.8809762
++ {tstart+38.75*tclk} 0.8809762 {tstart+38.75*tclk+200p} 0.8682937
++ {tstart+39.75*tclk} 0.8682937 {tstart+39.75*tclk+200p} 0.8556111
++ {tstart+40.75*tclk} 0.8556111 {tstart+40.75*tclk+200p} 0.8429286
++ {tstart+41.75*tclk} 0.8429286 {tstart+41.75*tclk+200p} 0.8302460
++ {tstart+42.75*tclk} 0.8302460 {tstart+42.75*tclk+200p} 0.8175635
++ {tstart+43.75*tclk} 0.8175635 {tstart+43.75*tclk+200p} 0.8048810
++ {tstart+44.75*tclk} 0.8048810 {tstart+44.75*tclk+200p} 0.8000250
++ {tstart+45.75*tclk} 0.8000250 {tstart+45.75*tclk+200p} 0.7999750
++ {tstart+46.75*tclk} 0.7999750 {tstart+46.75*tclk+200p} 0.7921984
++ {tstart+47.75*tclk} 0.7921984 {tstart+47.75*tclk+200p} 0.7795159
++ {tstart+48.75*tclk} 0.7795159 {tstart+48.75*tclk+200p} 0.7668333
++ {tstart+49.75*tclk} 0.7668333 {tstart+49.75*tclk+200p} 0.7541508
++ {tstart+50.75*tclk} 0.7541508 {tstart+50.75*tclk+200p} 0.7414683
++ {tstart+51.75*tclk} 0.7414683 {tstart+51.75*tclk+200p} 0.7287857
++ {tstart+52.75*tclk} 0.7287857 {tstart+52.75*tclk+200p} 0.7161032
++ {tstart+53.75*tclk} 0.7161032 {tstart+53.75*tclk+200p} 0.7034206
++ {tstart+54.75*tclk} 0.7034206 {tstart+54.75*tclk+200p} 0.6907381
++ {tstart+55.75*tclk} 0.6907381 {tstart+55.75*tclk+200p} 0.6780556
++ {tstart+56.75*tclk} 0.6780556 {tstart+56.75*tclk+200p} 0.6653730
++ {tstart+57.75*tclk} 0.6653730 {tstart+57.75*tclk+200p} 0.6526905
++ {tstart+58.75*tclk} 0.6526905 {tstart+58.75*tclk+200p} 0.6400079
++ {tstart+59.75*tclk} 0.6400079 {tstart+59.75*tclk+200p} 0.6273254
++ {tstart+60.75*tclk} 0.6273254 {tstart+60.75*tclk+200p} 0.6146429
++ {tstart+61.75*tclk} 0.6146429 {tstart+61.75*tclk+200p} 0.6019603
++ {tstart+62.75*tclk} 0.6019603 {tstart+62.75*tclk+200p} 0.5892778
++ {tstart+63.75*tclk} 0.5892778 {tstart+63.75*tclk+200p} 0.5765952
++ {tstart+64.75*tclk} 0.5765952 {tstart+64.75*tclk+200p} 0.5639127
++ {tstart+65.75*tclk} 0.5639127 {tstart+65.75*tclk+200p} 0.5512302
++ {tstart+66.75*tclk} 0.5512302 {tstart+66.75*tclk+200p} 0.5385476
++ {tstart+67.75*tclk} 0.5385476 {tstart+67.75*tclk+200p} 0.5258651
++ {tstart+68.75*tclk} 0.5258651 {tstart+68.75*tclk+200p} 0.5131825
++ {tstart+69.75*tclk} 0.5131825 {tstart+69.75*tclk+200p} 0.5005000
++ {tstart+70.75*tclk} 0.5005000 {tstart+70.75*tclk+200p} 0.5500000
++ {tstart+71.75*tclk} 0.5500000 {tstart+71.75*tclk+200p} 1.2500000
++ {tstart+72.75*tclk} 1.2500000 {tstart+72.75*tclk+200p} 0.5500000
++ {tstart+73.75*tclk} 0.5500000 {tstart+73.75*tclk+200p} 1.2500000
++ )
+* end generated input
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* ------------------------------------------------------------------------------
+* Stage
+* ------------------------------------------------------------------------------
+
+xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
++ voutp voutn dp dn vdd 0 stage
+
+* The CMFB gate has no DC path, so the operating point starts it near its
+* settled level and the first periods finish the job.
+.ic v(xstage.cmfb)={vdd-1.08}
+
+cl_dp dp 0 10f
+cl_dn dn 0 10f
+
+* ------------------------------------------------------------------------------
+* Next stage, bottom-plate sampling
+* ------------------------------------------------------------------------------
+* It samples in phi2: its top plates open on the fall of phi2 and its bottom
+* plates 0.3 to 0.5 ns later, through its own clkgen. In phi1 both plates float,
+* so the charge across its capacitors holds the residue.
+
+xnclk phi2 phi1 q1 q1b q1d q1db q2 q2b qck vdd 0 clkgen
+vncm  ncm_s 0 0.4
+rncm  ncm_s ncm 50
+
+xnbp  voutp nbot_p q1d q1db vdd 0 tgate wn=12 wp=24
+xnbn  voutn nbot_n q1d q1db vdd 0 tgate wn=12 wp=24
+xntp  ntop_p ncm q1 q1b vdd 0 tgate wn=4 wp=8
+xntn  ntop_n ncm q1 q1b vdd 0 tgate wn=4 wp=8
+xncp  ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
+xncn  ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
+cn_tp ntop_p 0 20f
+cn_tn ntop_n 0 20f
+
+.control
+set num_threads=1
+save phi1 phi2 vinp_s vinn_s vrefp vrefn voutp voutn dp dn nbot_p nbot_n ntop_p ntop_n tclk_v count_v warm_v samp_v vdd vdd#branch
+op
+let tclk_s  = v(tclk_v)
+let periods = v(count_v)
+let tstop   = 1n + periods*tclk_s + 20n
+let tstep   = tclk_s/1000
+tran $&tstep $&tstop 0 $&tstep
+let tclk_s  = v(tclk_v)[0]
+let vdd_v   = v(vdd)[0]
+let periods = v(count_v)[0]
+let warmup  = v(warm_v)[0]
+let samples = v(samp_v)[0]
+
+* waveforms for the residue script
+let vin  = v(vinp_s) - v(vinn_s)
+let vres = (v(nbot_p) - v(ntop_p)) - (v(nbot_n) - v(ntop_n))
+let vota = v(voutp) - v(voutn)
+let vdac = v(vrefp) - v(vrefn)
+let phi1 = v(phi1)
+let phi2 = v(phi2)
+let voutp = v(voutp)
+let voutn = v(voutn)
+let dp = v(dp)
+let dn = v(dn)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat phi1 phi2 vin vres vota voutp voutn dp dn vdac
+
+echo "tclk = $&tclk_s" > ramp.par
+echo "vdd = $&vdd_v" >> ramp.par
+echo "vref = 0.8" >> ramp.par
+echo "warmup = $&warmup" >> ramp.par
+echo "samples = $&samples" >> ramp.par
+
+* supply current over the sampled periods
+let t_from = 1n + warmup*tclk_s
+let t_to   = 1n + periods*tclk_s
+meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
+let idd_ma = -1e3*idd_avg
+echo "idd_ma = $&idd_ma"
+.endc
+.end

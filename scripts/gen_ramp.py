@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# gen_ramp.py    Writes the input sources of the ramp testbench
+# ------------------------------------------------------------------------------
+
+import sys
+
+VCM = 0.9
+EDGE = "200p"
+WARMUP = [0.0, 0.0, 0.0]
+FULL_SCALE = 0.799          # ideal residue stays 2 mV inside Vref at the ends
+STEPS = 64
+NEAR_THRESHOLD = [-0.20005, -0.19995, 0.19995, 0.20005]
+ALTERNATING = [0.7, -0.7, 0.7, -0.7]
+
+BEGIN = "* begin generated input (scripts/gen_ramp.py)"
+END = "* end generated input"
+
+
+def levels():
+    ramp = [-FULL_SCALE + 2 * FULL_SCALE * k / (STEPS - 1) for k in range(STEPS)]
+    return WARMUP + sorted(ramp + NEAR_THRESHOLD) + ALTERNATING
+
+
+def source(name, node, sign):
+    # Sample n is held from 0.75 tclk into period n-1 to 0.75 tclk into period n.
+    values = [VCM + sign * level / 2 for level in levels()]
+    points = [f"0 {values[0]:.7f}"]
+    for n in range(1, len(values)):
+        start = f"{{tstart+{n - 1}.75*tclk}}"
+        stop = f"{{tstart+{n - 1}.75*tclk+{EDGE}}}"
+        points.append(f"{start} {values[n - 1]:.7f} {stop} {values[n]:.7f}")
+    lines = [f"{name} {node} 0 pwl("]
+    lines += [f"+ {point}" for point in points]
+    lines.append("+ )")
+    return lines
+
+
+def block():
+    count = len(levels())
+    lines = [
+        BEGIN,
+        f".param periods={count} warmup={len(WARMUP)} samples={count - len(WARMUP)}",
+    ]
+    lines += source("vinp_src", "vinp_s", +1)
+    lines += source("vinn_src", "vinn_s", -1)
+    lines.append(END)
+    return lines
+
+
+def main(path):
+    with open(path) as file:
+        text = file.read().splitlines()
+    start, stop = text.index(BEGIN), text.index(END)
+    text[start:stop + 1] = block()
+    with open(path, "w") as file:
+        file.write("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "benches/ramp.sp")

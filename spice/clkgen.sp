@@ -1,0 +1,115 @@
+* ------------------------------------------------------------------------------
+* clkgen.sp    Local switch phases and their drivers
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Gates
+* ------------------------------------------------------------------------------
+
+.subckt clkgen_inv a y vdd vss wn=1 wp=3
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_inv
+
+* stacked inverter for the phi2 delay line
+.subckt clkgen_delay a y vdd vss wn=0.42 wp=1 l=0.15
+xn1 y  a n1  vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn2 n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp1 y  a p1  vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp2 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_delay
+
+.subckt clkgen_nor2 a b y vdd vss wn=1 wp=5
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa n a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b n   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_nor2
+
+* ------------------------------------------------------------------------------
+* Phase generator
+* ------------------------------------------------------------------------------
+
+.subckt clkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd vss
+
+* phi1 input
+xi1  phi1 a1 vdd vss clkgen_inv wn=1   wp=3  $ ramp gate and two short paths
+
+
+* ------------------------------------------------------------------------------
+* p1 and p1d
+* ------------------------------------------------------------------------------
+* p1d is delayed by an inverter whose pull-down is a long NMOS, so its output
+* ramps down at a nearly constant current. At full gate drive a long channel
+* gains mobility in the cold about as fast as it loses overdrive to the higher
+* threshold, so the ramp should move less between corners than a chain of short
+* gates, which stretches by about 1.55 from ff_hot to ss_cold. p1 runs through
+* a copy of the same gates with a short pull-down, so the gate delays cancel in
+* the p1d lag and only the ramp is left.
+
+* gate copy for p1
+xt0  a1  t0   vdd vss clkgen_inv wn=0.42 wp=2  $ copy of the ramp inverter
+xty  t0  ty   vdd vss clkgen_inv wn=1.5  wp=3  $ copy of the sensing inverter
+
+* p1 and p1b drivers
+xtu  ty  tu   vdd vss clkgen_inv wn=0.6  wp=1.8   $ copy of the sensing buffer
+xt2  tu  t2   vdd vss clkgen_inv wn=0.6  wp=1.8   $ p1d chain scaled to the p1 load
+xt3  t2  p1   vdd vss clkgen_inv wn=2    wp=6     $ 30 fF of NMOS switch gates
+
+* comparator clock
+* ck is taken from p1, so the comparators start to evaluate, and kick their
+* inputs, only after the top plates have opened and the sample is taken.
+xc1  p1  c1   vdd vss clkgen_inv wn=0.42 wp=1.26  $ light load on p1
+xc2  c1  c2   vdd vss clkgen_inv wn=1    wp=3     $ fanout of three
+xc3  c2  ck   vdd vss clkgen_inv wn=2.5  wp=7.5   $ 50 fF of comparator clock gates
+xtb2 tu  tb2  vdd vss clkgen_inv wn=0.42 wp=1.26  $ p1db chain scaled to the p1b load
+xtb3 tb2 tb3  vdd vss clkgen_inv wn=1    wp=3     $ fanout of three
+xtb4 tb3 p1b  vdd vss clkgen_inv wn=3.4  wp=10.2  $ 95 fF of PMOS switch gates
+
+* ramp
+* z carries only about 10 fF, and each fF of wire on it adds about 40 ps of
+* lag, so the layout must keep z short and cw_z must follow extraction.
+xrn  z  a1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2.45 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ long channel sets the p1d lag
+xrp  z  a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ quick reset when phi1 rises
+xy   z  y  vdd vss clkgen_inv wn=1.5 wp=3                                                 $ its gate is most of the ramp load
+
+* p1d and p1db drivers
+xu1  y   u1   vdd vss clkgen_inv wn=0.6  wp=1.8  $ only load on the sensing node
+xdt2 u1  dt2  vdd vss clkgen_inv wn=2    wp=6    $ fanout of four
+xdt3 dt2 p1d  vdd vss clkgen_inv wn=7    wp=21   $ 100 fF of NMOS switch gates
+xdb2 u1  db2  vdd vss clkgen_inv wn=1.4  wp=4.2  $ fanout of three
+xdb3 db2 db3  vdd vss clkgen_inv wn=5    wp=15   $ fanout of three
+xdb4 db3 p1db vdd vss clkgen_inv wn=12   wp=36   $ 330 fF of PMOS switch gates
+
+* ------------------------------------------------------------------------------
+* p2
+* ------------------------------------------------------------------------------
+* phi2 goes through its own delay line so that p2 falls after phi2 by more than
+* 0.3 ns, and the decoder selects rise well after the comparators decide.
+
+xi2  phi2 a2 vdd vss clkgen_inv wn=0.84 wp=2.5        $ light load on phi2
+xe1  a2 e1  vdd vss clkgen_delay wn=0.42 wp=1 l=0.22  $ long stacks set the p2 lag
+xe2  e1 e2  vdd vss clkgen_delay wn=0.42 wp=1 l=0.22  $ long stacks set the p2 lag
+
+* p2 only after p1d has fallen
+xg   e2 p1d g vdd vss clkgen_nor2 wn=1 wp=4  $ series PMOS sized for an even edge
+
+* p2 pair
+xpt1 g   pt1 vdd vss clkgen_inv wn=1.5 wp=4.5  $ fanout of three
+xpt2 pt1 p2  vdd vss clkgen_inv wn=2.5 wp=7.5  $ 25 fF of NMOS gates and the decoder
+xpb1 g   pb1 vdd vss clkgen_inv wn=0.8 wp=2.4  $ light load on the gate
+xpb2 pb1 pb2 vdd vss clkgen_inv wn=2   wp=6    $ fanout of three
+xpb3 pb2 p2b vdd vss clkgen_inv wn=4   wp=12   $ 70 fF of PMOS switch gates
+
+* wire loads
+cw_phi1 phi1 vss 2f
+cw_phi2 phi2 vss 2f
+cw_z    z    vss 1f
+cw_p1   p1   vss 5f
+cw_p1b  p1b  vss 5f
+cw_p1d  p1d  vss 8f
+cw_p1db p1db vss 8f
+cw_p2   p2   vss 5f
+cw_p2b  p2b  vss 5f
+cw_ck   ck   vss 5f
+.ends clkgen
