@@ -86,7 +86,7 @@ cload_lo_n  lo_n  0  10f
 
 .control
 set num_threads=1
-save v(vdd) v(phi1) v(hi_p) v(hi_n) v(lo_p) v(lo_n) i(vrefp) i(vdd)
+save v(vdd) v(ck) v(hi_p) v(hi_n) v(lo_p) v(lo_n) i(vrefp) i(vdd)
 
 let valid      = 1
 let steps      = 10
@@ -176,7 +176,8 @@ let thr_lo = (lo_lower + lo_upper)/2
 * Decision time, currents and exclusive outputs
 * ------------------------------------------------------------------------------
 * The hi comparator decides low in the first period and sees 1 mV overdrive
-* in the second, so the timed decision follows the opposite one.
+* in the second, so the timed decision follows the opposite one. It is timed
+* from the rise of ck, because the phase generator sets when ck follows phi1.
 
 let start = thr_hi - 0.05
 let final = thr_hi + 0.001
@@ -187,7 +188,7 @@ reset
 tran 0.1n 199.5n
 
 let half = v(vdd)[0]/2
-meas tran t_clock  when v(phi1)=$&half fall=2 > /dev/null
+meas tran t_clock  when v(ck)=$&half rise=2 > /dev/null
 meas tran t_output when v(hi_p)=$&half rise=1 td=140n > /dev/null
 let t_dec_ns = (t_output - t_clock)*1e9
 
