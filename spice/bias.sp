@@ -35,7 +35,7 @@ xrn  vbnc  ncbot vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift ove
 xn5  ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ M9 density, 12/4.5 of 20 uA
 
 * DC path gate, replica of M3c under its cascode
-xn6  dcs  vbdc vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as M3c, 20 uA
+xn6  dcs  vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as M3c, 20 uA
 xn7  vbdc  vbnc dcs vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as M11b
 
 * wire loads
