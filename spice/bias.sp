@@ -6,24 +6,17 @@
 * Cascode gates are shifted by 20 uA through 12.5 kohm (0.25 V), which sets the
 * drain-source voltage of the devices under the cascodes.
 
-.subckt bias ibias vtail vbp vcmb vbpc vbnc vbdc vdd vss
+.subckt bias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd vss
 
 * reference and NMOS sinks
 xn0  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror accuracy
 xn1  vtail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2  vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn3  vcmb  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn4  vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS replicas
-* The output branches carry about 40 uA at tt rather than 53 uA, because the
-* tail and M1b run at a lower Vsd than their replicas. The CMFB level replica
-* is sized to that current, since its error moves the output common mode by
-* the same amount as the gate of M5.
 xp1  vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tail is 80/15 of this
-xp2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ M5 and M6 are 40/15 of this
-xp3  ycm   vcmb vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of M5 at its 40 uA, see below
-xp3c vcmb  vbpc ycm  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of M7, so xp3 sees the Vds of M5
+xp2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gate of the PMOS sources below
 xp4  pctop pctop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xrp  pctop vbpc vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift under the PMOS replica
 * PMOS sources
@@ -38,6 +31,31 @@ xn5  ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=
 xn6  dcs  vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as M3c, 20 uA
 xn7  vbdc  vbnc dcs vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as M11b
 
+* ------------------------------------------------------------------------------
+* CMFB level: one half of the OTA at full scale
+* ------------------------------------------------------------------------------
+* The SC CMFB holds out_cm - cmfb at vcmo - vcmb, so the output common mode is
+* off by exactly the distance of vcmb from the gate voltage at which M5 carries
+* its branch current. That current is (10/3)(I1b - I3c) - I1a, and it moves
+* from 30 to 43 uA over the corners as the split pair and the mirrors see
+* different drain voltages. This half copies every device and bias of one OTA
+* side, with its input at vcmi and M5 closed as a diode through its cascode, so
+* vcmb follows that current. Half-scale copies put M3b and M11 in other model
+* bins and left the common mode 20 mV high, so the devices are kept identical.
+xr0   rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ M0
+xr1a  rx1   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ M1a
+xr1b1 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ M1b
+xr1b2 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr1b3 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr3b  rc3b  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ M3b
+xr11a rd3   vbnc  rc3b  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ M11a
+xr3c  rc3c  vbdc  vss   vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M3c
+xr11b rd3   vbnc  rc3c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ M11b
+xr3a  rx1   rd3   vss   vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ M3a
+xr9   vcmb  vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ M9
+xr7   vcmb  vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ M7
+xr5   ry    vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ M5, diode through M7
+
 * wire loads
 cw_vtail vtail vss 20f
 cw_vbp   vbp   vss 20f
@@ -45,4 +63,6 @@ cw_vcmb  vcmb  vss 20f
 cw_vbpc  vbpc  vss 20f
 cw_vbnc  vbnc  vss 20f
 cw_vbdc  vbdc  vss 20f
+cw_rd3   rd3   vss 4f
+cw_rx1   rx1   vss 4f
 .ends bias
