@@ -7,9 +7,13 @@ CONFIG  := signoff/liftresidue.toml
 CORNER  ?= tt
 RUNS    := build/signoff/liftresidue.sim.ramp/spec/ramp
 
-.PHONY: all ramp bench netlists test signoff pending clean
+.PHONY: all setup ramp bench netlists test signoff pending clean
 
 all: test
+
+# Python packages of the scripts and tests
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
 
 # main job: the ramp at one corner and its residue plot
 ramp:

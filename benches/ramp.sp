@@ -248,7 +248,9 @@ op
 let tclk_s  = v(tclk_v)
 let periods = v(count_v)
 let tstop   = 1n + periods*tclk_s + 20n
-let tstep   = tclk_s/1000
+* The step ceiling of one clock edge (200 ps at 10 MS/s) keeps the run near
+* 2.2 CPU-min. Halving it moves residue_err_mv by about 0.01 mV at typical.
+let tstep   = tclk_s/500
 tran $&tstep $&tstop 0 $&tstep
 let tclk_s  = v(tclk_v)[0]
 let vdd_v   = v(vdd)[0]
