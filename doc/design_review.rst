@@ -81,8 +81,9 @@ run that made it is named in section 2.
        the lower.
      - loop at every corner in both phases, and one CM step during p1 at
        ff_cold.
-     - The loop is run, 79.2 degrees worst. The CM step at ff_cold has not
-       been run and is listed.
+     - Run. The loop gives 79.2 degrees worst. The cm_step testbench at
+       ff_cold kicks the common mode by 111 mV with no swing past its
+       starting level, and 0.11 mV remains 25 ns later.
    * - DR-7
      - serious
      - At 20 MS/s the decision and slewing leave less settling time than first
@@ -157,6 +158,9 @@ The runs named above are listed in the following table.
      - residue_err_mv 0.4982 mV against 0.5038 mV.
    * - ``signoff sim signoff/liftresidue.toml startup --corner tt``
      - cm_err_mv 0.84 mV.
+   * - ``signoff sim signoff/liftresidue.toml cm_step --corner ff_cold``
+     - kick_mv 110.6 mV, ring_pct 0, residual_mv 0.11 mV (97.2 mV, 0 and
+       0.14 mV at typical).
    * - ``signoff sim signoff/liftresidue.toml caps --corner tt --samples 30``
      - Ratio error sigma 0.0216%, ratio term 0.015 to 0.27 mV.
 
@@ -186,3 +190,5 @@ Single-thread CPU time of one run of each testbench at typical, measured with
      - 1.0 s
    * - caps
      - 0.3 s
+   * - cm_step, at ff_cold
+     - 60.3 s

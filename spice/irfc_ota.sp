@@ -29,23 +29,23 @@ xm2b3 d3  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd
 * mirror group 3: M3a (10 units) at x1, M3b (3) cascoded diode, M3c DC path at
 * the current of 3 units. M3c is not a mirror unit and is sized for noise alone.
 xm3b  c3b d3   vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ alpha(1-p), short for the mirror pole
-xm11a d3  vbnc c3b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ holds M3b at the Vds of M3a
+xm11a d3  vbnc c3b vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ holds M3b at the Vds of M3a, M9 density
 xm3c  c3c vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gamma(1-p), constant gate, long for low gm and 1/f
-xm11b d3  vbnc c3c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ DC path cascode
+xm11b d3  vbnc c3c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ DC path cascode, only keeps M3c saturated
 xm3a  x1  d3   vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ (1+p), 10 units of the M3b unit
 
 * mirror group 4
 xm4b  c4b d4   vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xm12a d4  vbnc c4b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xm12a d4  vbnc c4b vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm4c  c4c vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm12b d4  vbnc c4c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xm4a  x2  d4   vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * output cascodes
-xm9  outn vbnc x1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same density as M11, so x1 sits at the M3b Vds
-xm10 outp vbnc x2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm7  outn vbpc y1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ wide for 0.4 V top headroom at ss_cold
-xm8  outp vbpc y2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm9  outn vbnc x1 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same density as M11a, so x1 sits at the M3b Vds; L = 1 for output resistance when hot
+xm10 outp vbnc x2 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm7  outn vbpc y1 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L = 1 for output resistance when hot, wide for top headroom at ss_cold
+xm8  outp vbpc y2 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xm5  y1   cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ Ib, gate driven by the CMFB
 xm6  y2   cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 

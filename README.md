@@ -154,6 +154,7 @@ rows that they feed are listed in the following table.
 | phases | clkgen at its switch loads | phase_rules |
 | decode | decoder over every comparator code | decode_rules |
 | caps | Cs/Cf ratio of one array, 30 mismatch samples by hand | none |
+| cm_step | whole stage, CM current kick during p1 | none, a recorded run |
 
 One planted fault, tests/faults/irfc_mirror_gates_swapped.patch, ties each output
 mirror to the wrong diode and must fail function_tt. The design review's findings
