@@ -91,7 +91,7 @@ cck      ck  0  4f
 .control
 set num_threads=1
 save vdd p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn
-tran 10p 800n 0 50p
+tran 10p 806n 0 50p
 
 let vh  = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]

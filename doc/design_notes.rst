@@ -54,6 +54,23 @@ the CMFB node its clocked value as an initial condition. Start-up from a
 supply at zero is shown separately by the startup bench, which has no initial
 condition.
 
+1.5 Decoder testbench stopped before the last select fell
+---------------------------------------------------------
+
+The decode testbench ran to exactly eight periods, and at ss_hot the last
+select fell after the end of the run, so its timing measure found nothing and
+the row had no value. The run now stops 6 ns later.
+
+1.6 p1d delay outside its window
+--------------------------------
+
+The phase table of the plan puts p1d 0.3 to 0.5 ns after p1. The clkgen's
+inverter chain gives 0.244 ns at ff_cold and 0.525 ns at ss_hot (phases
+testbench in the full corner run), a spread of 2.15 times against the 1.67
+that the window allows, so no single chain length fits. The residue rows hold
+at both corners. A delay whose current follows the bias reference would
+narrow the spread. This is not fixed yet and stands in the open items.
+
 2 Attempts at missed limits
 ===========================
 
@@ -84,8 +101,29 @@ mirror pole.
 2.2 DC gain, stretch row
 ------------------------
 
-The stretch row asks for 72 dB at every corner. The full corner run after
-attempt 1 (`signoff run signoff/liftresidue.toml`) gave 68.4 dB at ff_hot and 71.0 dB at ss_hot, against 72.6 dB at
-typical (schematic). No attempt has been made on this row yet. The hot corners
-lose output resistance in the L = 0.5 um cascodes, so longer cascodes are the
-first candidate, checked against the output swing at ss_cold.
+The stretch row asks for 72 dB at every corner. The full corner run after the
+noise fix (`signoff run signoff/liftresidue.toml`) gave 68.4 dB at ff_hot and
+71.0 dB at ss_hot, against 72.6 dB at typical (schematic). The large-signal
+gain at ±0.8 V, which the review asks to hold 66 dB, was 63.5 dB at ss_hot and
+65.1 dB at ff_hot. At ff_hot the output resistance was 2.1 Mohm on the NMOS side,
+set by the short M3a under an L = 0.5 um cascode, against 5.2 Mohm on the PMOS
+side.
+
+Attempt 1 lengthened the output cascodes to L = 1 um at the same current
+density: M9 and M10 to W = 24 um, M7 and M8 to W = 80 um, M11a and M12a (which
+set the M3b drain voltage to match M3a) to W = 9 um, and their bias replicas
+with them. The ota decks that signoff had written, run by hand with these
+sizes, gave 71.5 dB at ff_hot with the NMOS cascodes alone and 74.0 dB with
+both. The longer cascodes raised the noise from 225 to 239 uVrms at typical.
+M11b and M12b, which only keep the DC path saturated, went back to
+L = 0.5 um, which brought it to 235 uVrms (`signoff sim
+signoff/liftresidue.toml noise --corner tt`, schematic). At typical the
+residue error fell from 0.49 to 0.27 mV and the CM phase margin in p1 from
+79 to 67 degrees, because the wider M7 loads the CM path at its source
+(`signoff sim signoff/liftresidue.toml ramp --corner tt` and `loop`). The
+corner figures are in the README's results table. The full corner run gave
+73.8 dB at ff_hot, which meets the stretch row at every corner, and a
+large-signal gain of at least 66.6 dB. The 20 MS/s stretch row, at 1.61 mV
+before, rose to 2.18 mV at ss_hot. The larger cascodes add capacitance at x1, which
+is the likely cause of the slower settling there, though no run has isolated
+it yet.

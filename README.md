@@ -51,26 +51,25 @@ The blocks are listed in the following table.
 ## 2 Results
 
 All figures below come from schematic simulations with junction areas and
-estimated wire loads, and no layout has been extracted yet. The corner figures
-are from `signoff run signoff/liftresidue.toml`, and the typical figures from
-`signoff sim signoff/liftresidue.toml BENCH --corner tt`. The behavioural model
-does not exist yet, so no figure comes from it.
+estimated wire loads, and no layout has been extracted yet. They are from
+`signoff run signoff/liftresidue.toml` as .ci/run makes it on a clean clone.
+The behavioural model does not exist yet, so no figure comes from it.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| Residue error after one offset | ≤ 2 mV | 0.51 mV | 1.25 mV (ss_hot) | schematic |
-| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.64 mV worst | tt only | schematic |
+| Residue error after one offset | ≤ 2 mV | 0.27 mV | 1.11 mV (ss_hot) | schematic |
+| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.40 mV worst | tt only | schematic |
 | Samples off the line by more than Vref/64 | 0 | 0 | 0 | schematic |
-| Open-loop DC gain | ≥ 66 dB | 72.6 dB | 68.4 dB (ff_hot) | schematic |
-| Phase margin | ≥ 60° | 87.1° | 81.8° (ss_cold) | schematic |
-| CM loop phase margin, lower of p1 and p2 | ≥ 45° | 79.4° | 79.2° (ss_cold) | schematic |
+| Open-loop DC gain | ≥ 66 dB | 77.6 dB | 73.8 dB (ff_hot) | schematic |
+| Phase margin | ≥ 60° | 85.6° | 80.3° (ss_cold) | schematic |
+| CM loop phase margin, lower of p1 and p2 | ≥ 45° | 66.9° | 66.3° (ss_cold) | schematic |
 | Comparator threshold error, 30 samples | ≤ 50 mV | 22.8 mV worst | tt only | schematic |
-| Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 225 uVrms | tt only | schematic |
+| Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 235 uVrms | tt only | schematic |
 | Supply current | ≤ 1.2 mA | 0.41 mA | tt only | schematic |
-| Output CM error after power-up | ≤ 20 mV | 0.84 mV | see signoff/pending | schematic |
+| Output CM error after power-up | ≤ 20 mV | 0.99 mV | 1.10 mV (ff_hot) | schematic |
 | Model against transistors | ≤ 0.75 mV | not built | | |
-| DC gain, stretch | ≥ 72 dB | 72.6 dB | 68.4 dB (ff_hot), missed | schematic |
-| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.59 mV | 1.61 mV (ss_hot) | schematic |
+| DC gain, stretch | ≥ 72 dB | 77.6 dB | 73.8 dB (ff_hot) | schematic |
+| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.40 mV | 2.18 mV (ss_hot), missed | schematic |
 
 The residue at typical over the ramp is plotted below (`make ramp`).
 
@@ -163,7 +162,9 @@ bring-up are in doc/design_notes.rst.
 
 ## 6 Sign-off status
 
-`signoff run signoff/liftresidue.toml` ends SIGNOFF OPEN. Every transistor row
-is met on the schematic, and the model, the code logic, its flow and the drawn
-core are not built yet. These items, the stretch row that is missed and the
-review runs still to do are listed in signoff/pending, which CI prints.
+`signoff run signoff/liftresidue.toml` ends SIGNOFF OPEN. Every row of the
+specification that runs on transistors is met on the schematic, and the model,
+the code logic, its flow and the drawn core are not built yet. The clkgen misses
+the 0.3 to 0.5 ns window of the p1d delay at ff_cold and ss_hot (phase_rules),
+and the 20 MS/s stretch row is missed at ss_hot. These items and the review
+runs still to do are listed in signoff/pending, which CI prints.
