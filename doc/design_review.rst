@@ -119,7 +119,7 @@ run that made it is named in section 2.
        by both comparators' latch rails.
      - The ramp's alternating samples at every corner, and the decode bench
        (decode_rules) at every corner.
-     - Run. decode_rules is met at typical and ss_hot.
+     - Run. decode_rules is met at every corner.
    * - R2-1
      - blocking
      - A random Cs/Cf ratio error δ gives δ·(Vin - D·Vref), up to 0.6 V·δ, and
