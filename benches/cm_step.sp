@@ -10,6 +10,7 @@ cm_step: common-mode step response during p1
 * cm_pm_p1_deg figure of the loop testbench.
 
 .include "$ROOT/spice/stage.sp"
+.include "$ROOT/benches/next_stage.sp"
 
 .param tclk=100n
 .param tstart=1n
@@ -68,17 +69,9 @@ ikick_n 0 voutn pulse(0 {ikick} {tkick} 200p 200p {wkick} 1)
 * Next stage, bottom-plate sampling in phi2
 * ------------------------------------------------------------------------------
 
-xnclk phi2 phi1 q1 q1b q1d q1db q2 q2b qck vdd 0 clkgen
 vncm  ncm_s 0 0.4
 rncm  ncm_s ncm 50
-xnbp  voutp nbot_p q1d q1db vdd 0 tgate wn=12 wp=24
-xnbn  voutn nbot_n q1d q1db vdd 0 tgate wn=12 wp=24
-xntp  ntop_p ncm q1 q1b vdd 0 tgate wn=4 wp=8
-xntn  ntop_n ncm q1 q1b vdd 0 tgate wn=4 wp=8
-xncp  ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
-xncn  ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
-cn_tp ntop_p 0 20f
-cn_tn ntop_n 0 20f
+xnext voutp voutn ncm phi1 phi2 vdd 0 next_stage
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ ramp: whole stage over a full-scale ramp
 * ramp.dat and prints the residue figures.
 
 .include "$ROOT/spice/stage.sp"
+.include "$ROOT/benches/next_stage.sp"
 
 .param tclk=100n
 .param tstart=1n
@@ -224,26 +225,14 @@ cl_dn dn 0 10f
 * ------------------------------------------------------------------------------
 * Next stage, bottom-plate sampling
 * ------------------------------------------------------------------------------
-* It samples in phi2: its top plates open on the fall of phi2 and its bottom
-* plates 0.3 to 0.5 ns later, through its own clkgen. In phi1 both plates float,
-* so the charge across its capacitors holds the residue.
 
-xnclk phi2 phi1 q1 q1b q1d q1db q2 q2b qck vdd 0 clkgen
 vncm  ncm_s 0 0.4
 rncm  ncm_s ncm 50
-
-xnbp  voutp nbot_p q1d q1db vdd 0 tgate wn=12 wp=24
-xnbn  voutn nbot_n q1d q1db vdd 0 tgate wn=12 wp=24
-xntp  ntop_p ncm q1 q1b vdd 0 tgate wn=4 wp=8
-xntn  ntop_n ncm q1 q1b vdd 0 tgate wn=4 wp=8
-xncp  ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
-xncn  ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
-cn_tp ntop_p 0 20f
-cn_tn ntop_n 0 20f
+xnext voutp voutn ncm phi1 phi2 vdd 0 next_stage
 
 .control
 set num_threads=1
-save phi1 phi2 vinp_s vinn_s vrefp vrefn voutp voutn dp dn nbot_p nbot_n ntop_p ntop_n tclk_v count_v warm_v samp_v vdd vdd#branch
+save phi1 phi2 vinp_s vinn_s vrefp vrefn voutp voutn dp dn xnext.nbot_p xnext.nbot_n xnext.ntop_p xnext.ntop_n tclk_v count_v warm_v samp_v vdd vdd#branch
 op
 let tclk_s  = v(tclk_v)
 let periods = v(count_v)
@@ -260,7 +249,7 @@ let samples = v(samp_v)[0]
 
 * waveforms for the residue script
 let vin  = v(vinp_s) - v(vinn_s)
-let vres = (v(nbot_p) - v(ntop_p)) - (v(nbot_n) - v(ntop_n))
+let vres = (v(xnext.nbot_p) - v(xnext.ntop_p)) - (v(xnext.nbot_n) - v(xnext.ntop_n))
 let vota = v(voutp) - v(voutn)
 let vdac = v(vrefp) - v(vrefn)
 let phi1 = v(phi1)

@@ -7,6 +7,7 @@ startup: output common mode after power-up
 * from time zero. The input is held at zero differential.
 
 .include "$ROOT/spice/stage.sp"
+.include "$ROOT/benches/next_stage.sp"
 
 .param tclk=100n
 .param tstart=1n
@@ -51,17 +52,9 @@ xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
 cl_dp dp 0 10f
 cl_dn dn 0 10f
 
-xnclk phi2 phi1 q1 q1b q1d q1db q2 q2b qck vdd 0 clkgen
 vncm  ncm_s 0 pwl(0 0 {tramp} 0.4)
 rncm  ncm_s ncm 50
-xnbp  voutp nbot_p q1d q1db vdd 0 tgate wn=12 wp=24
-xnbn  voutn nbot_n q1d q1db vdd 0 tgate wn=12 wp=24
-xntp  ntop_p ncm q1 q1b vdd 0 tgate wn=4 wp=8
-xntn  ntop_n ncm q1 q1b vdd 0 tgate wn=4 wp=8
-xncp  ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
-xncn  ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=20
-cn_tp ntop_p 0 20f
-cn_tn ntop_n 0 20f
+xnext voutp voutn ncm phi1 phi2 vdd 0 next_stage
 
 .control
 set num_threads=1

@@ -34,23 +34,28 @@ p1, so evaluation starts only after the sample is taken.
 A switched-capacitor CMFB holds out_cm - cmfb at vcmo - vcmb, so the output
 common mode is off by exactly the distance of vcmb from the gate voltage at
 which M5 carries its branch current. The first bias took vcmb from a diode at
-20 uA and left the common mode 26 mV high at typical. A cascoded replica of M5
-at 40 uA brought typical to within 1 mV, but the full corner run of the first
-noise fix (section 2) showed 19.8 mV at ff_cold against the 20 mV limit,
+20 uA and left the common mode 26 mV high at typical (startup testbench,
+schematic). A cascoded replica of M5 at 40 uA brought typical to within 1 mV
+on the same testbench, but the full corner run of the first noise fix
+(`signoff run signoff/liftresidue.toml`, section 2) showed 19.8 mV at ff_cold
+against the 20 mV limit,
 because the branch current is (10/3)(I1b - I3c) - I1a and moves from 30 to
 43 uA over the corners. vcmb now comes from a full-scale copy of one OTA half
 with its input at vcmi and M5 closed as a diode through its cascode. A
-half-scale copy was tried first and left the common mode 20 mV high, since
-M3b and the cascodes at half width fall into other model bins. At typical the
-startup bench now gives 0.84 mV (`signoff sim signoff/liftresidue.toml startup
---corner tt`, schematic). The copy adds about 70 uA of supply current.
+half-scale copy was tried first and left the common mode 20 mV high at every
+corner, since M3b and the cascodes at half width fall into other model bins
+(the ota decks of that corner run, rerun by hand with each copy, schematic).
+The startup row now gives at most 1.10 mV, at ff_hot, in the clean-clone CI run
+(schematic). The copy adds about 70 uA of supply current, and a test compares
+its device sizes with the OTA's.
 
 1.4 First sample taken from an unsettled common mode
 ----------------------------------------------------
 
 The ramp started in p2 with the CMFB node at its power-up value, so the first
-periods were spent settling the common mode. The ramp now starts with phi1 high at t = 0 and gives
-the CMFB node its clocked value as an initial condition. Start-up from a
+periods were spent settling the common mode. The ramp now starts with phi1
+high at t = 0 and gives the CMFB node its clocked value as an initial
+condition. Start-up from a
 supply at zero is shown separately by the startup bench, which has no initial
 condition.
 
@@ -71,6 +76,24 @@ that the window allows, so no single chain length fits. The residue rows hold
 at both corners. A delay whose current follows the bias reference would
 narrow the spread. This is not fixed yet and stands in the open items.
 
+1.7 Ramp over its CPU budget
+----------------------------
+
+After the noise fix and the CMFB copy the ramp took 213 s of CPU on one thread
+at typical, over its 3 minute budget, with its step ceiling at tclk/1000. A
+ceiling of one clock edge (tclk/500) brings it to 134 s and moves
+residue_err_mv by 0.012 mV at typical, against 0.025 mV for tclk/250 (the
+ramp deck at typical, run by hand under /usr/bin/time, schematic).
+
+1.8 Common-mode step taken before the loop had settled
+------------------------------------------------------
+
+The first cm_step deck kicked the common mode in the sixth period, when the
+SC loop, which removes about 40% of its error per period, was still 143 mV
+from its final level at ff_cold. The kick now comes in the twelfth period,
+where the level before it sits within 10 mV of 0.9 V (cm_step at tt and
+ff_cold, schematic).
+
 2 Attempts at missed limits
 ===========================
 
@@ -80,7 +103,7 @@ narrow the spread. This is not fixed yet and stands in the open items.
 The first complete stage gave 314 uVrms against the specification's 250 uVrms
 (`signoff sim signoff/liftresidue.toml noise --corner tt`, schematic), with
 91 uV of sampled kT/C and 301 uV from the amplify phase. The .noise
-contributions showed the d3 and d4 nodes in charge: the DC-path sinks M3c and
+contributions of the same deck, printed by hand, showed the d3 and d4 nodes in charge: the DC-path sinks M3c and
 M4c gave 33% of the output noise power, the mirror diodes M3b and M4b 26% and
 the output mirrors M3a and M4a 11%, because every current noise at d3 reaches
 the output through the mirror gain of 10/3. The split input pair itself ran at
@@ -94,7 +117,9 @@ which raises the signal transconductance against every mirror term. A 0.3 pF
 MIM capacitor on each output narrows the noise bandwidth. The same bench then
 gave 225 uVrms (kT/C 91 uV, amplify phase 206 uV), which meets the limit. At
 typical the ramp's residue error went from 0.70 to 0.50 mV, the phase margin
-from 91 to 87 degrees, and the 20 MS/s residue stayed under 0.6 mV. The
+from 91 to 87 degrees, and the 20 MS/s residue stayed under 0.6 mV
+(`signoff sim signoff/liftresidue.toml ramp --corner tt` and `loop`,
+schematic). The
 remaining contributors are M3b and M4b, whose length is held near 0.3 um by the
 mirror pole.
 

@@ -9,6 +9,8 @@
 * Half-tail current Ib = 53.3 uA, so the DC path carries exactly the 20 uA of
 * its bias replica. Currents: M1a 13.3, M1b 40, M3a 66.7, M3b 20, M3c 20,
 * output branches 53.3 uA each. Total 4 Ib = 213 uA.
+* bias.sp holds a full-scale copy of one half for the CMFB level, so resize
+* both together (tests/test_netlists.py compares them).
 
 .subckt irfc_ota inp inn outp outn cmfb vtail vbpc vbnc vbdc vdd vss
 

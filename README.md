@@ -83,7 +83,7 @@ SIGNOFF PASS is signed off. Run these two commands from the repository root:
 
 ```
 make setup ramp   # Python packages, then the ramp at typical and build/residue_tt.png
-make test         # residue script tests and generated netlist checks
+make test         # residue script tests, replica sizes and generated netlist checks
 ```
 
 `make signoff` runs every row at every corner, and `make bench BENCH=loop`
@@ -138,7 +138,7 @@ vcmo is the ladder's middle tap.
 
 The testbenches are plain ngspice decks in benches/. They drive every input
 through 50 ohms with 200 ps clock edges and load the stage with a next stage
-that samples on its bottom plates. The residue figures are computed by
+that samples on its bottom plates (benches/next_stage.sp). The residue figures are computed by
 benches/residue.py, which has its own tests in tests/. The testbenches and the
 rows that they feed are listed in the following table.
 
