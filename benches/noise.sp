@@ -103,7 +103,7 @@ rbleed_n top_n vcmi 1G noisy=0
 * ------------------------------------------------------------------------------
 * The p-side top plate drives inn and the n-side top plate inp.
 
-xcore top_n top_p outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb vdd 0 ota_core
+xcore top_n top_p outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb cmfb vdd 0 ota_core
 
 * Bench-only CMFB servo. It gives the capacitor-coupled cmfb node the operating
 * point of the clocked loop (cmfb = out_cm - vcmo + vcmb) and acts below 1 Hz.

@@ -30,7 +30,7 @@ rip inp_s inp 50
 rin inn_s inn 50
 
 xbias ibias cm vtail vbp vcmb vbpc vbnc vbdc vdd vss bias
-xcore inp inn outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb vdd vss ota_core
+xcore inp inn outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb cmfb vdd vss ota_core
 
 * load in p2
 clp outp 0 1p
@@ -50,9 +50,9 @@ option reltol=1e-6 abstol=1e-15 vntol=1e-9
 * operating point
 op
 let vtail_sd   = v(vdd)-v(xcore.xota.tail)
-let tail_sat   = @m.xcore.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_sat   = @m.xcore.xota.xm0_1.msky130_fd_pr__pfet_01v8[vdsat]
 let tail_margin = 1e3*(vtail_sd - abs(tail_sat))
-let id_m3b     = 1e6*@m.xcore.xota.xm3b.msky130_fd_pr__nfet_01v8[id]
+let id_m3b     = 3e6*@m.xcore.xota.xm3b_1.msky130_fd_pr__nfet_01v8[id]
 let idd        = -1e3*i(vdd)
 echo "tail_margin_mv = $&tail_margin"
 echo "m3b_ua = $&id_m3b"

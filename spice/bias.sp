@@ -4,32 +4,66 @@
 * ibias takes 20 uA from the bench. Every branch copies it 1:1, and each
 * voltage comes from a replica at the current density of the device it biases.
 * Cascode gates are shifted by 20 uA through 12.5 kohm (0.25 V), which sets the
-* drain-source voltage of the devices under the cascodes.
+* drain-source voltage of the devices under the cascodes. Replicas of core
+* devices use the core's own finger width, since the models are binned by width.
 
 .subckt bias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd vss
 
-* reference and NMOS sinks
-xn0  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror accuracy
-xn1  vtail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2  vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn4  vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ------------------------------------------------------------------------------
+* Reference and NMOS sinks
+* ------------------------------------------------------------------------------
 
+xn0   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror accuracy
+xn1   vtail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2   vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn4   vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
 * PMOS replicas
-xp1  vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tail is 80/15 of this
-xp2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gate of the PMOS sources below
-xp4  pctop pctop vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ M7 density, 80/30 of 20 uA
-xrp  pctop vbpc vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift under the PMOS replica
+* ------------------------------------------------------------------------------
+
+* tail gate, 3 fingers of the M0 finger, so the tail is 80:15 of this
+xp1_1 vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp1_2 vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp1_3 vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* gate of the PMOS sources below
+xp2_1 vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp2_2 vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp2_3 vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* M7 density, 3 of its 8 fingers at 20 uA against 53.3 uA
+xp4_1 pctop pctop vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp4_2 pctop pctop vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp4_3 pctop pctop vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrp   pctop vbpc  vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift under the PMOS replica
+
 * PMOS sources
-xp5  vbnc  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp6  vbdc  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xp5_1 vbnc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp5_2 vbnc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp5_3 vbnc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp6_1 vbdc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp6_2 vbdc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp6_3 vbdc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* ------------------------------------------------------------------------------
 * NMOS cascode gate
-xrn  vbnc  ncbot vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift over the NMOS replica
-xn5  ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ M9 density, 24/9 of 20 uA
+* ------------------------------------------------------------------------------
 
-* DC path gate, replica of M3c under its cascode
-xn6  dcs  vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as M3c, 20 uA
-xn7  vbdc  vbnc dcs vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as M11b
+xrn   vbnc  ncbot vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.5 kohm shift over the NMOS replica
+
+* M9 density, 3 of its 8 fingers at 20 uA against 53.3 uA
+xn5_1 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn5_2 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn5_3 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ------------------------------------------------------------------------------
+* DC path gate, replica of M3c under its cascode at 20 uA
+* ------------------------------------------------------------------------------
+
+xn6_1 dcs   vbdc  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn6_2 dcs   vbdc  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn7_1 vbdc  vbnc  dcs vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * ------------------------------------------------------------------------------
 * CMFB level: one half of the OTA at full scale
@@ -38,25 +72,90 @@ xn7  vbdc  vbnc dcs vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9
 * off by exactly the distance of vcmb from the gate voltage at which M5 carries
 * its branch current. That current is (10/3)(I1b - I3c) - I1a, and it moves
 * from 30 to 43 uA over the corners as the split pair and the mirrors see
-* different drain voltages. This half copies every device and bias of one OTA
+* different drain voltages. This half copies every finger and bias of one OTA
 * side, with its input at vcmi and M5 closed as a diode through its cascode, so
 * vcmb follows that current. Half-scale copies put M3b and M11 in other model
 * bins and left the common mode 20 mV high, so the devices are kept identical.
-xr0   rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ M0
-xr1a  rx1   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ M1a
-xr1b1 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ M1b
-xr1b2 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr1b3 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr3b  rc3b  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ M3b
-xr11a rd3   vbnc  rc3b  vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ M11a
-xr3c  rc3c  vbdc  vss   vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M3c
-xr11b rd3   vbnc  rc3c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ M11b
-xr3a  rx1   rd3   vss   vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ M3a
-xr9   vcmb  vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ M9
-xr7   vcmb  vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ M7
-xr5   ry    vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ M5, diode through M7
 
-* wire loads
+* M0, one of the two tail devices
+xr0_1  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_2  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_3  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_4  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_5  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_6  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_7  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr0_8  rtail vtail vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* M1a and M1b
+xr1a_1 rx1   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1a_2 rx1   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1b_1 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1b_2 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1b_3 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1b_4 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1b_5 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1b_6 rd3   vcmi  rtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* M3b under M11a
+xr3b_1  rc3b rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3b_2  rc3b rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3b_3  rc3b rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr11a_1 rd3  vbnc  rc3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr11a_2 rd3  vbnc  rc3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr11a_3 rd3  vbnc  rc3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* M3c under M11b
+xr3c_1  rc3c vbdc  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3c_2  rc3c vbdc  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr11b_1 rd3  vbnc  rc3c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* M3a
+xr3a_1  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_2  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_3  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_4  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_5  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_6  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_7  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_8  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_9  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr3a_10 rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* M9
+xr9_1   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_2   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_3   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_4   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_5   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_6   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_7   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_8   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* M7
+xr7_1   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_2   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_3   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_4   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_5   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_6   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_7   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr7_8   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* M5, a diode through M7
+xr5_1   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_2   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_3   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_4   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_5   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_6   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_7   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr5_8   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
 cw_vtail vtail vss 20f
 cw_vbp   vbp   vss 20f
 cw_vcmb  vcmb  vss 20f

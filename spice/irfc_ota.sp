@@ -9,63 +9,198 @@
 * Half-tail current Ib = 53.3 uA, so the DC path carries exactly the 20 uA of
 * its bias replica. Currents: M1a 13.3, M1b 40, M3a 66.7, M3b 20, M3c 20,
 * output branches 53.3 uA each. Total 4 Ib = 213 uA.
-* bias.sp holds a full-scale copy of one half for the CMFB level, so resize
-* both together (tests/test_netlists.py compares them).
+*
+* Every device is written one instance per finger, at the finger width that
+* layout/ota_core.py draws, because the kit's models are binned by width and
+* LVS merges parallel fingers. bias.sp holds a full-scale copy of one half for
+* the CMFB level, so resize both together (tests/test_netlists.py compares them
+* finger by finger).
 
-.subckt irfc_ota inp inn outp outn cmfb vtail vbpc vbnc vbdc vdd vss
+.subckt irfc_ota inp inn outp outn cmfb_gate vtail vbpc vbnc vbdc vdd vss
 
-* tail
-xm0  tail vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 53 uA half of 2 Ib
-xm0b tail vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 40:15 of the bias replica
+* ------------------------------------------------------------------------------
+* Tail, 16 fingers of 5 um
+* ------------------------------------------------------------------------------
+* two halves of 8 fingers, 80:15 of the bias replica, 106.7 uA
 
-* input pair, split 1:3
-xm1a  x1  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ p share, LVT for ss_cold headroom, wide for gm/Id near 14
-xm1b1 d4  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ (1-p) share, three units
-xm1b2 d4  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1b3 d4  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2a  x2  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2b1 d3  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2b2 d3  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2b3 d3  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm0_1   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_2   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_3   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_4   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_5   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_6   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_7   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0_8   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_1  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_2  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_3  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_4  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_5  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_6  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_7  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm0b_8  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* mirror group 3: M3a (10 units) at x1, M3b (3) cascoded diode, M3c DC path at
-* the current of 3 units. M3c is not a mirror unit and is sized for noise alone.
-xm3b  c3b d3   vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ alpha(1-p), short for the mirror pole
-xm11a d3  vbnc c3b vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ holds M3b at the Vds of M3a, M9 density
-xm3c  c3c vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gamma(1-p), constant gate, long for low gm and 1/f
-xm11b d3  vbnc c3c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ DC path cascode, only keeps M3c saturated
-xm3a  x1  d3   vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ (1+p), 10 units of the M3b unit
+* ------------------------------------------------------------------------------
+* Input pair, split 1:3, units of two 8 um fingers
+* ------------------------------------------------------------------------------
+* LVT for headroom at ss_cold, wide for a gm/Id near 14. M1a carries the p
+* share, M1b the (1-p) share in three units.
 
-* mirror group 4
-xm4b  c4b d4   vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xm12a d4  vbnc c4b vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm4c  c4c vbdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm12b d4  vbnc c4c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xm4a  x2  d4   vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm1a_1  x1   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1a_2  x1   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b_1  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b_2  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b_3  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b_4  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b_5  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b_6  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output cascodes
-xm9  outn vbnc x1 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same density as M11a, so x1 sits at the M3b Vds; L = 1 for output resistance when hot
-xm10 outp vbnc x2 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm7  outn vbpc y1 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L = 1 for output resistance when hot, wide for top headroom at ss_cold
-xm8  outp vbpc y2 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm5  y1   cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ Ib, gate driven by the CMFB
-xm6  y2   cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2a_1  x2   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a_2  x2   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_1  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_2  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_3  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_4  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_5  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b_6  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output band limit
+* ------------------------------------------------------------------------------
+* Mirror group 3
+* ------------------------------------------------------------------------------
+* M3a (10 units) at x1 and the cascoded diode M3b (3 units) share one 1.5 um
+* unit, short for the mirror pole. M3c is the DC path at the current of 3
+* units, not a mirror unit, and long for low gm and 1/f.
+
+xm3b_1  c3b  d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3b_2  c3b  d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3b_3  c3b  d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* holds M3b at the Vds of M3a, at the density of M9
+xm11a_1 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm11a_2 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm11a_3 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+xm3c_1  c3c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3c_2  c3c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DC path cascode, only keeps M3c saturated
+xm11b_1 d3   vbnc c3c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+xm3a_1  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_2  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_3  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_4  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_5  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_6  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_7  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_8  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_9  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3a_10 x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ------------------------------------------------------------------------------
+* Mirror group 4
+* ------------------------------------------------------------------------------
+
+xm4b_1  c4b  d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4b_2  c4b  d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4b_3  c4b  d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+xm12a_1 d4   vbnc c4b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm12a_2 d4   vbnc c4b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm12a_3 d4   vbnc c4b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+xm4c_1  c4c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c_2  c4c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xm12b_1 d4   vbnc c4c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+xm4a_1  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_2  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_3  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_4  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_5  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_6  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_7  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_8  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_9  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4a_10 x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ------------------------------------------------------------------------------
+* NMOS output cascodes, 8 fingers of 3 um
+* ------------------------------------------------------------------------------
+* Same density as M11a, so x1 sits at the M3b Vds. L = 1 um for output
+* resistance when hot.
+
+xm9_1   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_2   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_3   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_4   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_5   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_6   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_7   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_8   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+xm10_1  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_2  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_3  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_4  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_5  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_6  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_7  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_8  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ------------------------------------------------------------------------------
+* PMOS output cascodes, 8 fingers of 10 um
+* ------------------------------------------------------------------------------
+* L = 1 um for output resistance when hot, wide for top headroom at ss_cold
+
+xm7_1   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_2   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_3   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_4   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_5   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_6   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_7   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_8   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+xm8_1   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_2   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_3   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_4   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_5   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_6   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_7   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_8   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* PMOS sources, 8 fingers of 5 um, gates driven by the CMFB
+* ------------------------------------------------------------------------------
+
+xm5_1   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_2   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_3   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_4   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_5   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_6   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_7   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_8   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+xm6_1   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_2   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_3   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_4   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_5   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_6   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_7   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_8   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ------------------------------------------------------------------------------
+* Output band limit
+* ------------------------------------------------------------------------------
 * The DC path and the mirror diode put their noise on d3 and d4, where the
 * mirror gain of 10/3 lifts it above the input pair's. These caps narrow the
 * noise bandwidth, which settling at 10 MS/s can afford.
-xcl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
-xcl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* wire loads
-cw_tail tail vss 5f
-cw_x1   x1   vss 4f
-cw_x2   x2   vss 4f
-cw_d3   d3   vss 4f
-cw_d4   d4   vss 4f
-cw_outp outp vss 8f
-cw_outn outn vss 8f
-cw_inp  inp  vss 3f
-cw_inn  inn  vss 3f
+xcl_p   outp vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
+xcl_n   outn vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 .ends irfc_ota

@@ -29,7 +29,9 @@ xdecoder hp hn lp ln p2 sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd vss dec
 
 xcap_p top_p bot_sp bot_fp cap_array
 xcap_n top_n bot_sn bot_fn cap_array
-xcore  top_n top_p voutp voutn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb vdd vss ota_core
+* The core's two common-mode loop pins are joined here into one cmfb net.
+xcore  top_n top_p voutp voutn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc
++ cmfb cmfb vdd vss ota_core
 
 * ------------------------------------------------------------------------------
 * Sampling switches (p1, p1d)
