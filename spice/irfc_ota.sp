@@ -199,8 +199,9 @@ xm6_8   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45
 * ------------------------------------------------------------------------------
 * The DC path and the mirror diode put their noise on d3 and d4, where the
 * mirror gain of 10/3 lifts it above the input pair's. These caps narrow the
-* noise bandwidth, which settling at 10 MS/s can afford.
+* noise bandwidth, which settling at 10 MS/s can afford. 0.45 pF rather than
+* 0.3 pF buys noise margin at the cost of 20 MS/s settling.
 
-xcl_p   outp vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
-xcl_n   outn vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xcl_p   outp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+xcl_n   outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends irfc_ota
