@@ -4,8 +4,8 @@ cm_step: common-mode step response during p1
 * ------------------------------------------------------------------------------
 * In p1 the outputs are shorted and carry little load, so the CM loop runs at
 * its highest crossover. Equal current pulses into both outputs, 10 ns into
-* the p1 of the twelfth period, after the SC loop has settled from its initial
-* condition, kick the common mode. The ringing after the
+* the p1 of the twelfth period, after the SC loop has taken up the switch
+* injection of its first periods, kick the common mode. The ringing after the
 * pulse gives the damping of the CM loop in p1 as a transient, beside the
 * cm_pm_p1_deg figure of the loop testbench.
 
@@ -57,7 +57,12 @@ rphi2 phi2_s phi2 50
 xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
 + voutp voutn dp dn vdd 0 stage
 
-.ic v(xstage.cmfb)={vdd-1.08}
+* Bench-only CMFB servo, active in the operating point alone. It gives the
+* capacitor-coupled cmfb node the charge balance of the clocked loop
+* (cmfb = out_cm - vcmo + vcmb) and lets go for the transient, so the node then
+* floats on its own charge.
+bcmfb 0 xstage.cmfb i = time > 0 ? 0 : 1e-3*((v(voutp) + v(voutn))/2
++ - v(xstage.vcmo) + v(xstage.vcmb) - v(xstage.cmfb))
 
 cl_dp dp 0 10f
 cl_dn dn 0 10f

@@ -2,17 +2,23 @@ loop differential and common-mode loop gain of the stage
 * ------------------------------------------------------------------------------
 * loop.sp    Differential and common-mode loop stability of the stage
 * ------------------------------------------------------------------------------
-* irfc_ota and sc_cmfb are placed apart, with the wire loads of ota_core, so
-* that the common-mode loop can be broken at the cmfb gate. Both loops are
+* Both loops are broken at the pins of ota_core, so the figures hold for its
+* extracted layout too. The differential loop is broken at the core's inputs
+* with antisymmetric sources, so the common-mode loop stays closed while it is
+* measured. The common-mode loop is broken between cmfb (the CMFB sense node)
+* and cmfb_gate (the gates of M5 and M6), which stage.sp joins. Each loop is
 * measured by Middlebrook's double injection (a series voltage source and a
-* shunt current source at the break, one run each). The differential loop is
-* broken at both OTA inputs with antisymmetric sources, so the common-mode loop
-* stays closed while it is measured.
+* shunt current source at the break, one run each).
 *
-* Every switch is held at the DC level of one phase. The SC CMFB capacitors are
-* therefore modelled as the continuous-time network of that switch state, the
-* refresh capacitors across the sense capacitors in p2 and parked at vcmo and
-* vcmb in p1. The reference selects hold D = +1.
+* Every switch is held at the DC level of one phase, so the SC CMFB is the
+* continuous-time network of that switch state: the refresh capacitors across
+* the sense capacitors in p2, parked at vcmo and vcmb in p1. The reference
+* selects hold D = +1. The stage's switches, capacitor arrays and wire loads
+* are copies of spice/stage.sp, which tests/test_bench_copies.py compares
+* device by device. The next stage is the product's own, with phi1 and phi2
+* held so that its clkgen keeps its switches in the same phase.
+
+.include "$ROOT/benches/next_stage.sp"
 
 .param p1on = 0
 
@@ -46,6 +52,11 @@ xbias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
 * ------------------------------------------------------------------------------
 * p1on = 0 holds the amplify phase p2 with sel_p (D = +1), and p1on = 1 the
 * sampling phase p1 with every select low. p1d is held with p1.
+
+vphi1  phi1_src  0  {p1on*vdd}
+vphi2  phi2_src  0  {(1-p1on)*vdd}
+rphi1  phi1_src  phi1   50
+rphi2  phi2_src  phi2   50
 
 vp1    p1_src    0  {p1on*vdd}
 vp1b   p1b_src   0  {(1-p1on)*vdd}
@@ -99,21 +110,27 @@ xrefz   bs_p bs_n  selz selzb vdd 0 tgate wn=4 wp=8
 * output short
 xshort outp outn p1 p1b vdd 0 tgate wn=4 wp=8
 
+* stage wire loads
+cw_vinp  vinp  0 20f
+cw_vinn  vinn  0 20f
+cw_vrefp vrefp 0 15f
+cw_vrefn vrefn 0 15f
+cw_top_p top_p 0 4f
+cw_top_n top_n 0 4f
+cw_voutp outp  0 15f
+cw_voutn outn  0 15f
+
 * Bench-only DC path for the top plates, which float in p2. Its corner is near
 * 150 Hz, below the first frequency of the sweep.
 rbleed_p top_p vcmi 1G
 rbleed_n top_n vcmi 1G
 
 * ------------------------------------------------------------------------------
-* OTA and CMFB, with the wire loads of ota_core
+* OTA core
 * ------------------------------------------------------------------------------
 
-xota ota_inp ota_inn outp outn cmfb_gate vtail vbpc vbnc vbdc vdd 0 irfc_ota
-xcm  outp outn cmfb vcmo vcmb p1 p1b p2 p2b vdd 0 sc_cmfb
-
-cw_outp outp      0  10f
-cw_outn outn      0  10f
-cw_cmfb cmfb_gate 0  5f
+xcore ota_inp ota_inn outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc
++ cmfb cmfb_gate vdd 0 ota_core
 
 * Bench-only CMFB servo. It gives the capacitor-coupled cmfb node the operating
 * point of the clocked loop (cmfb = out_cm - vcmo + vcmb) and acts below 1 Hz.
@@ -124,17 +141,10 @@ bsv srv  0   v=v(avg)-v(vcmo)+v(vcmb)
 rsv srv  cmfb 1G
 
 * ------------------------------------------------------------------------------
-* Next stage, sampling with bottom-plate switches
+* Next stage
 * ------------------------------------------------------------------------------
 
-xnb_p outp nbot_p p2 p2b vdd 0 tgate wn=4 wp=8
-xnb_n outn nbot_n p2 p2b vdd 0 tgate wn=4 wp=8
-xnc_p1 ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnc_p2 ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnc_n1 ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnc_n2 ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnt_p ntop_p vcmi_next p2 p2b vdd 0 tgate wn=2 wp=4
-xnt_n ntop_n vcmi_next p2 p2b vdd 0 tgate wn=2 wp=4
+xnext outp outn vcmi_next phi1 phi2 vdd 0 next_stage
 
 * ------------------------------------------------------------------------------
 * Loop breaks

@@ -12,6 +12,14 @@ noise input-referred noise estimate of the stage
 * The bench-only resistors (top-plate bleeds and CMFB servo) are noiseless,
 * because they would put their own kT/C on nodes that the clocked circuit
 * resets every period. They shape the transfer only below about 200 Hz.
+*
+* The stage's switches, capacitor arrays and wire loads are copies of
+* spice/stage.sp, which tests/test_bench_copies.py compares device by device.
+* The next stage is the product's own, with phi1 and phi2 held so that its
+* clkgen keeps its switches closed. No noise is read from inside ota_core,
+* whose extracted netlist is flat and renumbered.
+
+.include "$ROOT/benches/next_stage.sp"
 
 * ------------------------------------------------------------------------------
 * Supply, bias and references
@@ -41,6 +49,11 @@ xbias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
 * ------------------------------------------------------------------------------
 * Phases and reference selects, held in p2 with sel_p
 * ------------------------------------------------------------------------------
+
+vphi1  phi1_src  0  0
+vphi2  phi2_src  0  {vdd}
+rphi1  phi1_src  phi1   50
+rphi2  phi2_src  phi2   50
 
 vp1    p1_src    0  0
 vp1b   p1b_src   0  {vdd}
@@ -94,6 +107,16 @@ xrefz   bs_p bs_n  selz selzb vdd 0 tgate wn=4 wp=8
 * output short
 xshort outp outn p1 p1b vdd 0 tgate wn=4 wp=8
 
+* stage wire loads
+cw_vinp  vinp  0 20f
+cw_vinn  vinn  0 20f
+cw_vrefp vrefp 0 15f
+cw_vrefn vrefn 0 15f
+cw_top_p top_p 0 4f
+cw_top_n top_n 0 4f
+cw_voutp outp  0 15f
+cw_voutn outn  0 15f
+
 * bench-only DC path for the floating top plates
 rbleed_p top_p vcmi 1G noisy=0
 rbleed_n top_n vcmi 1G noisy=0
@@ -114,17 +137,10 @@ bsv srv  0   v=v(avg)-v(vcmo)+v(vcmb)
 rsv srv  cmfb 1G noisy=0
 
 * ------------------------------------------------------------------------------
-* Next stage, sampling with bottom-plate switches
+* Next stage
 * ------------------------------------------------------------------------------
 
-xnb_p outp nbot_p p2 p2b vdd 0 tgate wn=4 wp=8
-xnb_n outn nbot_n p2 p2b vdd 0 tgate wn=4 wp=8
-xnc_p1 ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnc_p2 ntop_p nbot_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnc_n1 ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnc_n2 ntop_n nbot_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=10
-xnt_p ntop_p vcmi_next p2 p2b vdd 0 tgate wn=2 wp=4
-xnt_n ntop_n vcmi_next p2 p2b vdd 0 tgate wn=2 wp=4
+xnext outp outn vcmi_next phi1 phi2 vdd 0 next_stage
 
 * circuit temperature in kelvin, for kT/C
 btemp tkelvin 0 v=temper+273.15

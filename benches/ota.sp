@@ -6,6 +6,7 @@
 * refresh capacitors). Its arms are 1 Gohm with a 1 F average, so it acts
 * below 1 Hz and only sets DC. The switches sit in their p2 state.
 
+.include "$ROOT/spice/bias.sp"
 .param vcmi=0.4 vd=0
 
 * supplies and references
@@ -47,22 +48,25 @@ rsv srv cmfb 1G
 set num_threads=1
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
-* operating point
+* Operating point. Only nets inside the core are read, because the extracted
+* core has no devices of these names. The tail's source-drain voltage stands
+* for its saturation margin and d3, the gate of the M3b diode, for its current.
 op
-let vtail_sd   = v(vdd)-v(xcore.xota.tail)
-let tail_sat   = @m.xcore.xota.xm0_1.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_margin = 1e3*(vtail_sd - abs(tail_sat))
-let id_m3b     = 3e6*@m.xcore.xota.xm3b_1.msky130_fd_pr__nfet_01v8[id]
-let idd        = -1e3*i(vdd)
-echo "tail_margin_mv = $&tail_margin"
-echo "m3b_ua = $&id_m3b"
+let tail_sd = 1e3*(v(vdd) - v(xcore.xota.tail))
+let d3      = 1e3*v(xcore.xota.d3)
+let idd     = -1e3*i(vdd)
+echo "tail_sd_mv = $&tail_sd"
+echo "d3_mv = $&d3"
 let out_cm = 1e3*(v(outp)+v(outn))/2
 echo "out_cm_mv = $&out_cm"
 echo "cmfb_v = $&v(cmfb)"
 echo "idd_ma = $&idd"
 
-* open-loop transfer
-dc vdif -0.6m 0.6m 2u
+* Open-loop transfer. Under signoff's HSPICE compatibility mode every sweep
+* point of the fingered core needs gmin stepping, whatever the tolerances, so
+* the step is 10 uV (121 points, about 30 CPU-s). Against a 2 uV step it lowers
+* dc_gain_db by 0.006 dB at tt.
+dc vdif -0.6m 0.6m 10u
 let vo  = v(outp)-v(outn)
 let gain = deriv(vo)
 meas dc a_mid  find gain when vo=0

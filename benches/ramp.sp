@@ -2,10 +2,11 @@ ramp: whole stage over a full-scale ramp
 * ------------------------------------------------------------------------------
 * ramp.sp    Residue, code and supply current over a stepped ramp
 * ------------------------------------------------------------------------------
-* Each period holds one input level. Three warm-up periods at 0 V are followed by
-* 64 levels across full scale, four within 0.05 mV of the thresholds, and four
-* alternating between +0.7 V and -0.7 V. benches/residue.py reads ramp.par and
-* ramp.dat and prints the residue figures.
+* Each period holds one input level. Six warm-up periods at 0 V are followed by
+* 64 levels across full scale, one level 0.05 mV either side of each comparator
+* threshold, four alternating between +0.7 V and -0.7 V, and the first level once
+* more, against which the output common mode of the first sample is judged.
+* benches/residue.py reads ramp.par and ramp.dat and prints the residue figures.
 
 .include "$ROOT/spice/stage.sp"
 .include "$ROOT/benches/next_stage.sp"
@@ -49,160 +50,168 @@ rphi2 phi2_s phi2 50
 * ------------------------------------------------------------------------------
 
 * begin generated input (scripts/gen_ramp.py)
-.param periods=75 warmup=3 samples=72
+.param periods=79 warmup=6 samples=73
 vinp_src vinp_s 0 pwl(
 + 0 0.9000000
 + {tstart+0.75*tclk} 0.9000000 {tstart+0.75*tclk+200p} 0.9000000
 + {tstart+1.75*tclk} 0.9000000 {tstart+1.75*tclk+200p} 0.9000000
-+ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 0.5005000
-+ {tstart+3.75*tclk} 0.5005000 {tstart+3.75*tclk+200p} 0.5131825
-+ {tstart+4.75*tclk} 0.5131825 {tstart+4.75*tclk+200p} 0.5258651
-+ {tstart+5.75*tclk} 0.5258651 {tstart+5.75*tclk+200p} 0.5385476
-+ {tstart+6.75*tclk} 0.5385476 {tstart+6.75*tclk+200p} 0.5512302
-+ {tstart+7.75*tclk} 0.5512302 {tstart+7.75*tclk+200p} 0.5639127
-+ {tstart+8.75*tclk} 0.5639127 {tstart+8.75*tclk+200p} 0.5765952
-+ {tstart+9.75*tclk} 0.5765952 {tstart+9.75*tclk+200p} 0.5892778
-+ {tstart+10.75*tclk} 0.5892778 {tstart+10.75*tclk+200p} 0.6019603
-+ {tstart+11.75*tclk} 0.6019603 {tstart+11.75*tclk+200p} 0.6146429
-+ {tstart+12.75*tclk} 0.6146429 {tstart+12.75*tclk+200p} 0.6273254
-+ {tstart+13.75*tclk} 0.6273254 {tstart+13.75*tclk+200p} 0.6400079
-+ {tstart+14.75*tclk} 0.6400079 {tstart+14.75*tclk+200p} 0.6526905
-+ {tstart+15.75*tclk} 0.6526905 {tstart+15.75*tclk+200p} 0.6653730
-+ {tstart+16.75*tclk} 0.6653730 {tstart+16.75*tclk+200p} 0.6780556
-+ {tstart+17.75*tclk} 0.6780556 {tstart+17.75*tclk+200p} 0.6907381
-+ {tstart+18.75*tclk} 0.6907381 {tstart+18.75*tclk+200p} 0.7034206
-+ {tstart+19.75*tclk} 0.7034206 {tstart+19.75*tclk+200p} 0.7161032
-+ {tstart+20.75*tclk} 0.7161032 {tstart+20.75*tclk+200p} 0.7287857
-+ {tstart+21.75*tclk} 0.7287857 {tstart+21.75*tclk+200p} 0.7414683
-+ {tstart+22.75*tclk} 0.7414683 {tstart+22.75*tclk+200p} 0.7541508
-+ {tstart+23.75*tclk} 0.7541508 {tstart+23.75*tclk+200p} 0.7668333
-+ {tstart+24.75*tclk} 0.7668333 {tstart+24.75*tclk+200p} 0.7795159
-+ {tstart+25.75*tclk} 0.7795159 {tstart+25.75*tclk+200p} 0.7921984
-+ {tstart+26.75*tclk} 0.7921984 {tstart+26.75*tclk+200p} 0.7999750
-+ {tstart+27.75*tclk} 0.7999750 {tstart+27.75*tclk+200p} 0.8000250
-+ {tstart+28.75*tclk} 0.8000250 {tstart+28.75*tclk+200p} 0.8048810
-+ {tstart+29.75*tclk} 0.8048810 {tstart+29.75*tclk+200p} 0.8175635
-+ {tstart+30.75*tclk} 0.8175635 {tstart+30.75*tclk+200p} 0.8302460
-+ {tstart+31.75*tclk} 0.8302460 {tstart+31.75*tclk+200p} 0.8429286
-+ {tstart+32.75*tclk} 0.8429286 {tstart+32.75*tclk+200p} 0.8556111
-+ {tstart+33.75*tclk} 0.8556111 {tstart+33.75*tclk+200p} 0.8682937
-+ {tstart+34.75*tclk} 0.8682937 {tstart+34.75*tclk+200p} 0.8809762
-+ {tstart+35.75*tclk} 0.8809762 {tstart+35.75*tclk+200p} 0.8936587
-+ {tstart+36.75*tclk} 0.8936587 {tstart+36.75*tclk+200p} 0.9063413
-+ {tstart+37.75*tclk} 0.9063413 {tstart+37.75*tclk+200p} 0.9190238
-+ {tstart+38.75*tclk} 0.9190238 {tstart+38.75*tclk+200p} 0.9317063
-+ {tstart+39.75*tclk} 0.9317063 {tstart+39.75*tclk+200p} 0.9443889
-+ {tstart+40.75*tclk} 0.9443889 {tstart+40.75*tclk+200p} 0.9570714
-+ {tstart+41.75*tclk} 0.9570714 {tstart+41.75*tclk+200p} 0.9697540
-+ {tstart+42.75*tclk} 0.9697540 {tstart+42.75*tclk+200p} 0.9824365
-+ {tstart+43.75*tclk} 0.9824365 {tstart+43.75*tclk+200p} 0.9951190
-+ {tstart+44.75*tclk} 0.9951190 {tstart+44.75*tclk+200p} 0.9999750
-+ {tstart+45.75*tclk} 0.9999750 {tstart+45.75*tclk+200p} 1.0000250
-+ {tstart+46.75*tclk} 1.0000250 {tstart+46.75*tclk+200p} 1.0078016
-+ {tstart+47.75*tclk} 1.0078016 {tstart+47.75*tclk+200p} 1.0204841
-+ {tstart+48.75*tclk} 1.0204841 {tstart+48.75*tclk+200p} 1.0331667
-+ {tstart+49.75*tclk} 1.0331667 {tstart+49.75*tclk+200p} 1.0458492
-+ {tstart+50.75*tclk} 1.0458492 {tstart+50.75*tclk+200p} 1.0585317
-+ {tstart+51.75*tclk} 1.0585317 {tstart+51.75*tclk+200p} 1.0712143
-+ {tstart+52.75*tclk} 1.0712143 {tstart+52.75*tclk+200p} 1.0838968
-+ {tstart+53.75*tclk} 1.0838968 {tstart+53.75*tclk+200p} 1.0965794
-+ {tstart+54.75*tclk} 1.0965794 {tstart+54.75*tclk+200p} 1.1092619
-+ {tstart+55.75*tclk} 1.1092619 {tstart+55.75*tclk+200p} 1.1219444
-+ {tstart+56.75*tclk} 1.1219444 {tstart+56.75*tclk+200p} 1.1346270
-+ {tstart+57.75*tclk} 1.1346270 {tstart+57.75*tclk+200p} 1.1473095
-+ {tstart+58.75*tclk} 1.1473095 {tstart+58.75*tclk+200p} 1.1599921
-+ {tstart+59.75*tclk} 1.1599921 {tstart+59.75*tclk+200p} 1.1726746
-+ {tstart+60.75*tclk} 1.1726746 {tstart+60.75*tclk+200p} 1.1853571
-+ {tstart+61.75*tclk} 1.1853571 {tstart+61.75*tclk+200p} 1.1980397
-+ {tstart+62.75*tclk} 1.1980397 {tstart+62.75*tclk+200p} 1.2107222
-+ {tstart+63.75*tclk} 1.2107222 {tstart+63.75*tclk+200p} 1.2234048
-+ {tstart+64.75*tclk} 1.2234048 {tstart+64.75*tclk+200p} 1.2360873
-+ {tstart+65.75*tclk} 1.2360873 {tstart+65.75*tclk+200p} 1.2487698
-+ {tstart+66.75*tclk} 1.2487698 {tstart+66.75*tclk+200p} 1.2614524
-+ {tstart+67.75*tclk} 1.2614524 {tstart+67.75*tclk+200p} 1.2741349
-+ {tstart+68.75*tclk} 1.2741349 {tstart+68.75*tclk+200p} 1.2868175
-+ {tstart+69.75*tclk} 1.2868175 {tstart+69.75*tclk+200p} 1.2995000
-+ {tstart+70.75*tclk} 1.2995000 {tstart+70.75*tclk+200p} 1.2500000
-+ {tstart+71.75*tclk} 1.2500000 {tstart+71.75*tclk+200p} 0.5500000
-+ {tstart+72.75*tclk} 0.5500000 {tstart+72.75*tclk+200p} 1.2500000
-+ {tstart+73.75*tclk} 1.2500000 {tstart+73.75*tclk+200p} 0.5500000
++ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 0.9000000
++ {tstart+3.75*tclk} 0.9000000 {tstart+3.75*tclk+200p} 0.9000000
++ {tstart+4.75*tclk} 0.9000000 {tstart+4.75*tclk+200p} 0.9000000
++ {tstart+5.75*tclk} 0.9000000 {tstart+5.75*tclk+200p} 0.5005000
++ {tstart+6.75*tclk} 0.5005000 {tstart+6.75*tclk+200p} 0.5131825
++ {tstart+7.75*tclk} 0.5131825 {tstart+7.75*tclk+200p} 0.5258651
++ {tstart+8.75*tclk} 0.5258651 {tstart+8.75*tclk+200p} 0.5385476
++ {tstart+9.75*tclk} 0.5385476 {tstart+9.75*tclk+200p} 0.5512302
++ {tstart+10.75*tclk} 0.5512302 {tstart+10.75*tclk+200p} 0.5639127
++ {tstart+11.75*tclk} 0.5639127 {tstart+11.75*tclk+200p} 0.5765952
++ {tstart+12.75*tclk} 0.5765952 {tstart+12.75*tclk+200p} 0.5892778
++ {tstart+13.75*tclk} 0.5892778 {tstart+13.75*tclk+200p} 0.6019603
++ {tstart+14.75*tclk} 0.6019603 {tstart+14.75*tclk+200p} 0.6146429
++ {tstart+15.75*tclk} 0.6146429 {tstart+15.75*tclk+200p} 0.6273254
++ {tstart+16.75*tclk} 0.6273254 {tstart+16.75*tclk+200p} 0.6400079
++ {tstart+17.75*tclk} 0.6400079 {tstart+17.75*tclk+200p} 0.6526905
++ {tstart+18.75*tclk} 0.6526905 {tstart+18.75*tclk+200p} 0.6653730
++ {tstart+19.75*tclk} 0.6653730 {tstart+19.75*tclk+200p} 0.6780556
++ {tstart+20.75*tclk} 0.6780556 {tstart+20.75*tclk+200p} 0.6907381
++ {tstart+21.75*tclk} 0.6907381 {tstart+21.75*tclk+200p} 0.7034206
++ {tstart+22.75*tclk} 0.7034206 {tstart+22.75*tclk+200p} 0.7161032
++ {tstart+23.75*tclk} 0.7161032 {tstart+23.75*tclk+200p} 0.7287857
++ {tstart+24.75*tclk} 0.7287857 {tstart+24.75*tclk+200p} 0.7414683
++ {tstart+25.75*tclk} 0.7414683 {tstart+25.75*tclk+200p} 0.7541508
++ {tstart+26.75*tclk} 0.7541508 {tstart+26.75*tclk+200p} 0.7668333
++ {tstart+27.75*tclk} 0.7668333 {tstart+27.75*tclk+200p} 0.7795159
++ {tstart+28.75*tclk} 0.7795159 {tstart+28.75*tclk+200p} 0.7921984
++ {tstart+29.75*tclk} 0.7921984 {tstart+29.75*tclk+200p} 0.8022700
++ {tstart+30.75*tclk} 0.8022700 {tstart+30.75*tclk+200p} 0.8023200
++ {tstart+31.75*tclk} 0.8023200 {tstart+31.75*tclk+200p} 0.8048810
++ {tstart+32.75*tclk} 0.8048810 {tstart+32.75*tclk+200p} 0.8175635
++ {tstart+33.75*tclk} 0.8175635 {tstart+33.75*tclk+200p} 0.8302460
++ {tstart+34.75*tclk} 0.8302460 {tstart+34.75*tclk+200p} 0.8429286
++ {tstart+35.75*tclk} 0.8429286 {tstart+35.75*tclk+200p} 0.8556111
++ {tstart+36.75*tclk} 0.8556111 {tstart+36.75*tclk+200p} 0.8682937
++ {tstart+37.75*tclk} 0.8682937 {tstart+37.75*tclk+200p} 0.8809762
++ {tstart+38.75*tclk} 0.8809762 {tstart+38.75*tclk+200p} 0.8936587
++ {tstart+39.75*tclk} 0.8936587 {tstart+39.75*tclk+200p} 0.9063413
++ {tstart+40.75*tclk} 0.9063413 {tstart+40.75*tclk+200p} 0.9190238
++ {tstart+41.75*tclk} 0.9190238 {tstart+41.75*tclk+200p} 0.9317063
++ {tstart+42.75*tclk} 0.9317063 {tstart+42.75*tclk+200p} 0.9443889
++ {tstart+43.75*tclk} 0.9443889 {tstart+43.75*tclk+200p} 0.9570714
++ {tstart+44.75*tclk} 0.9570714 {tstart+44.75*tclk+200p} 0.9697540
++ {tstart+45.75*tclk} 0.9697540 {tstart+45.75*tclk+200p} 0.9824365
++ {tstart+46.75*tclk} 0.9824365 {tstart+46.75*tclk+200p} 0.9951190
++ {tstart+47.75*tclk} 0.9951190 {tstart+47.75*tclk+200p} 0.9976800
++ {tstart+48.75*tclk} 0.9976800 {tstart+48.75*tclk+200p} 0.9977300
++ {tstart+49.75*tclk} 0.9977300 {tstart+49.75*tclk+200p} 1.0078016
++ {tstart+50.75*tclk} 1.0078016 {tstart+50.75*tclk+200p} 1.0204841
++ {tstart+51.75*tclk} 1.0204841 {tstart+51.75*tclk+200p} 1.0331667
++ {tstart+52.75*tclk} 1.0331667 {tstart+52.75*tclk+200p} 1.0458492
++ {tstart+53.75*tclk} 1.0458492 {tstart+53.75*tclk+200p} 1.0585317
++ {tstart+54.75*tclk} 1.0585317 {tstart+54.75*tclk+200p} 1.0712143
++ {tstart+55.75*tclk} 1.0712143 {tstart+55.75*tclk+200p} 1.0838968
++ {tstart+56.75*tclk} 1.0838968 {tstart+56.75*tclk+200p} 1.0965794
++ {tstart+57.75*tclk} 1.0965794 {tstart+57.75*tclk+200p} 1.1092619
++ {tstart+58.75*tclk} 1.1092619 {tstart+58.75*tclk+200p} 1.1219444
++ {tstart+59.75*tclk} 1.1219444 {tstart+59.75*tclk+200p} 1.1346270
++ {tstart+60.75*tclk} 1.1346270 {tstart+60.75*tclk+200p} 1.1473095
++ {tstart+61.75*tclk} 1.1473095 {tstart+61.75*tclk+200p} 1.1599921
++ {tstart+62.75*tclk} 1.1599921 {tstart+62.75*tclk+200p} 1.1726746
++ {tstart+63.75*tclk} 1.1726746 {tstart+63.75*tclk+200p} 1.1853571
++ {tstart+64.75*tclk} 1.1853571 {tstart+64.75*tclk+200p} 1.1980397
++ {tstart+65.75*tclk} 1.1980397 {tstart+65.75*tclk+200p} 1.2107222
++ {tstart+66.75*tclk} 1.2107222 {tstart+66.75*tclk+200p} 1.2234048
++ {tstart+67.75*tclk} 1.2234048 {tstart+67.75*tclk+200p} 1.2360873
++ {tstart+68.75*tclk} 1.2360873 {tstart+68.75*tclk+200p} 1.2487698
++ {tstart+69.75*tclk} 1.2487698 {tstart+69.75*tclk+200p} 1.2614524
++ {tstart+70.75*tclk} 1.2614524 {tstart+70.75*tclk+200p} 1.2741349
++ {tstart+71.75*tclk} 1.2741349 {tstart+71.75*tclk+200p} 1.2868175
++ {tstart+72.75*tclk} 1.2868175 {tstart+72.75*tclk+200p} 1.2995000
++ {tstart+73.75*tclk} 1.2995000 {tstart+73.75*tclk+200p} 1.2500000
++ {tstart+74.75*tclk} 1.2500000 {tstart+74.75*tclk+200p} 0.5500000
++ {tstart+75.75*tclk} 0.5500000 {tstart+75.75*tclk+200p} 1.2500000
++ {tstart+76.75*tclk} 1.2500000 {tstart+76.75*tclk+200p} 0.5500000
++ {tstart+77.75*tclk} 0.5500000 {tstart+77.75*tclk+200p} 0.5005000
 + )
 vinn_src vinn_s 0 pwl(
 + 0 0.9000000
 + {tstart+0.75*tclk} 0.9000000 {tstart+0.75*tclk+200p} 0.9000000
 + {tstart+1.75*tclk} 0.9000000 {tstart+1.75*tclk+200p} 0.9000000
-+ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 1.2995000
-+ {tstart+3.75*tclk} 1.2995000 {tstart+3.75*tclk+200p} 1.2868175
-+ {tstart+4.75*tclk} 1.2868175 {tstart+4.75*tclk+200p} 1.2741349
-+ {tstart+5.75*tclk} 1.2741349 {tstart+5.75*tclk+200p} 1.2614524
-+ {tstart+6.75*tclk} 1.2614524 {tstart+6.75*tclk+200p} 1.2487698
-+ {tstart+7.75*tclk} 1.2487698 {tstart+7.75*tclk+200p} 1.2360873
-+ {tstart+8.75*tclk} 1.2360873 {tstart+8.75*tclk+200p} 1.2234048
-+ {tstart+9.75*tclk} 1.2234048 {tstart+9.75*tclk+200p} 1.2107222
-+ {tstart+10.75*tclk} 1.2107222 {tstart+10.75*tclk+200p} 1.1980397
-+ {tstart+11.75*tclk} 1.1980397 {tstart+11.75*tclk+200p} 1.1853571
-+ {tstart+12.75*tclk} 1.1853571 {tstart+12.75*tclk+200p} 1.1726746
-+ {tstart+13.75*tclk} 1.1726746 {tstart+13.75*tclk+200p} 1.1599921
-+ {tstart+14.75*tclk} 1.1599921 {tstart+14.75*tclk+200p} 1.1473095
-+ {tstart+15.75*tclk} 1.1473095 {tstart+15.75*tclk+200p} 1.1346270
-+ {tstart+16.75*tclk} 1.1346270 {tstart+16.75*tclk+200p} 1.1219444
-+ {tstart+17.75*tclk} 1.1219444 {tstart+17.75*tclk+200p} 1.1092619
-+ {tstart+18.75*tclk} 1.1092619 {tstart+18.75*tclk+200p} 1.0965794
-+ {tstart+19.75*tclk} 1.0965794 {tstart+19.75*tclk+200p} 1.0838968
-+ {tstart+20.75*tclk} 1.0838968 {tstart+20.75*tclk+200p} 1.0712143
-+ {tstart+21.75*tclk} 1.0712143 {tstart+21.75*tclk+200p} 1.0585317
-+ {tstart+22.75*tclk} 1.0585317 {tstart+22.75*tclk+200p} 1.0458492
-+ {tstart+23.75*tclk} 1.0458492 {tstart+23.75*tclk+200p} 1.0331667
-+ {tstart+24.75*tclk} 1.0331667 {tstart+24.75*tclk+200p} 1.0204841
-+ {tstart+25.75*tclk} 1.0204841 {tstart+25.75*tclk+200p} 1.0078016
-+ {tstart+26.75*tclk} 1.0078016 {tstart+26.75*tclk+200p} 1.0000250
-+ {tstart+27.75*tclk} 1.0000250 {tstart+27.75*tclk+200p} 0.9999750
-+ {tstart+28.75*tclk} 0.9999750 {tstart+28.75*tclk+200p} 0.9951190
-+ {tstart+29.75*tclk} 0.9951190 {tstart+29.75*tclk+200p} 0.9824365
-+ {tstart+30.75*tclk} 0.9824365 {tstart+30.75*tclk+200p} 0.9697540
-+ {tstart+31.75*tclk} 0.9697540 {tstart+31.75*tclk+200p} 0.9570714
-+ {tstart+32.75*tclk} 0.9570714 {tstart+32.75*tclk+200p} 0.9443889
-+ {tstart+33.75*tclk} 0.9443889 {tstart+33.75*tclk+200p} 0.9317063
-+ {tstart+34.75*tclk} 0.9317063 {tstart+34.75*tclk+200p} 0.9190238
-+ {tstart+35.75*tclk} 0.9190238 {tstart+35.75*tclk+200p} 0.9063413
-+ {tstart+36.75*tclk} 0.9063413 {tstart+36.75*tclk+200p} 0.8936587
-+ {tstart+37.75*tclk} 0.8936587 {tstart+37.75*tclk+200p} 0.8809762
-+ {tstart+38.75*tclk} 0.8809762 {tstart+38.75*tclk+200p} 0.8682937
-+ {tstart+39.75*tclk} 0.8682937 {tstart+39.75*tclk+200p} 0.8556111
-+ {tstart+40.75*tclk} 0.8556111 {tstart+40.75*tclk+200p} 0.8429286
-+ {tstart+41.75*tclk} 0.8429286 {tstart+41.75*tclk+200p} 0.8302460
-+ {tstart+42.75*tclk} 0.8302460 {tstart+42.75*tclk+200p} 0.8175635
-+ {tstart+43.75*tclk} 0.8175635 {tstart+43.75*tclk+200p} 0.8048810
-+ {tstart+44.75*tclk} 0.8048810 {tstart+44.75*tclk+200p} 0.8000250
-+ {tstart+45.75*tclk} 0.8000250 {tstart+45.75*tclk+200p} 0.7999750
-+ {tstart+46.75*tclk} 0.7999750 {tstart+46.75*tclk+200p} 0.7921984
-+ {tstart+47.75*tclk} 0.7921984 {tstart+47.75*tclk+200p} 0.7795159
-+ {tstart+48.75*tclk} 0.7795159 {tstart+48.75*tclk+200p} 0.7668333
-+ {tstart+49.75*tclk} 0.7668333 {tstart+49.75*tclk+200p} 0.7541508
-+ {tstart+50.75*tclk} 0.7541508 {tstart+50.75*tclk+200p} 0.7414683
-+ {tstart+51.75*tclk} 0.7414683 {tstart+51.75*tclk+200p} 0.7287857
-+ {tstart+52.75*tclk} 0.7287857 {tstart+52.75*tclk+200p} 0.7161032
-+ {tstart+53.75*tclk} 0.7161032 {tstart+53.75*tclk+200p} 0.7034206
-+ {tstart+54.75*tclk} 0.7034206 {tstart+54.75*tclk+200p} 0.6907381
-+ {tstart+55.75*tclk} 0.6907381 {tstart+55.75*tclk+200p} 0.6780556
-+ {tstart+56.75*tclk} 0.6780556 {tstart+56.75*tclk+200p} 0.6653730
-+ {tstart+57.75*tclk} 0.6653730 {tstart+57.75*tclk+200p} 0.6526905
-+ {tstart+58.75*tclk} 0.6526905 {tstart+58.75*tclk+200p} 0.6400079
-+ {tstart+59.75*tclk} 0.6400079 {tstart+59.75*tclk+200p} 0.6273254
-+ {tstart+60.75*tclk} 0.6273254 {tstart+60.75*tclk+200p} 0.6146429
-+ {tstart+61.75*tclk} 0.6146429 {tstart+61.75*tclk+200p} 0.6019603
-+ {tstart+62.75*tclk} 0.6019603 {tstart+62.75*tclk+200p} 0.5892778
-+ {tstart+63.75*tclk} 0.5892778 {tstart+63.75*tclk+200p} 0.5765952
-+ {tstart+64.75*tclk} 0.5765952 {tstart+64.75*tclk+200p} 0.5639127
-+ {tstart+65.75*tclk} 0.5639127 {tstart+65.75*tclk+200p} 0.5512302
-+ {tstart+66.75*tclk} 0.5512302 {tstart+66.75*tclk+200p} 0.5385476
-+ {tstart+67.75*tclk} 0.5385476 {tstart+67.75*tclk+200p} 0.5258651
-+ {tstart+68.75*tclk} 0.5258651 {tstart+68.75*tclk+200p} 0.5131825
-+ {tstart+69.75*tclk} 0.5131825 {tstart+69.75*tclk+200p} 0.5005000
-+ {tstart+70.75*tclk} 0.5005000 {tstart+70.75*tclk+200p} 0.5500000
-+ {tstart+71.75*tclk} 0.5500000 {tstart+71.75*tclk+200p} 1.2500000
-+ {tstart+72.75*tclk} 1.2500000 {tstart+72.75*tclk+200p} 0.5500000
-+ {tstart+73.75*tclk} 0.5500000 {tstart+73.75*tclk+200p} 1.2500000
++ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 0.9000000
++ {tstart+3.75*tclk} 0.9000000 {tstart+3.75*tclk+200p} 0.9000000
++ {tstart+4.75*tclk} 0.9000000 {tstart+4.75*tclk+200p} 0.9000000
++ {tstart+5.75*tclk} 0.9000000 {tstart+5.75*tclk+200p} 1.2995000
++ {tstart+6.75*tclk} 1.2995000 {tstart+6.75*tclk+200p} 1.2868175
++ {tstart+7.75*tclk} 1.2868175 {tstart+7.75*tclk+200p} 1.2741349
++ {tstart+8.75*tclk} 1.2741349 {tstart+8.75*tclk+200p} 1.2614524
++ {tstart+9.75*tclk} 1.2614524 {tstart+9.75*tclk+200p} 1.2487698
++ {tstart+10.75*tclk} 1.2487698 {tstart+10.75*tclk+200p} 1.2360873
++ {tstart+11.75*tclk} 1.2360873 {tstart+11.75*tclk+200p} 1.2234048
++ {tstart+12.75*tclk} 1.2234048 {tstart+12.75*tclk+200p} 1.2107222
++ {tstart+13.75*tclk} 1.2107222 {tstart+13.75*tclk+200p} 1.1980397
++ {tstart+14.75*tclk} 1.1980397 {tstart+14.75*tclk+200p} 1.1853571
++ {tstart+15.75*tclk} 1.1853571 {tstart+15.75*tclk+200p} 1.1726746
++ {tstart+16.75*tclk} 1.1726746 {tstart+16.75*tclk+200p} 1.1599921
++ {tstart+17.75*tclk} 1.1599921 {tstart+17.75*tclk+200p} 1.1473095
++ {tstart+18.75*tclk} 1.1473095 {tstart+18.75*tclk+200p} 1.1346270
++ {tstart+19.75*tclk} 1.1346270 {tstart+19.75*tclk+200p} 1.1219444
++ {tstart+20.75*tclk} 1.1219444 {tstart+20.75*tclk+200p} 1.1092619
++ {tstart+21.75*tclk} 1.1092619 {tstart+21.75*tclk+200p} 1.0965794
++ {tstart+22.75*tclk} 1.0965794 {tstart+22.75*tclk+200p} 1.0838968
++ {tstart+23.75*tclk} 1.0838968 {tstart+23.75*tclk+200p} 1.0712143
++ {tstart+24.75*tclk} 1.0712143 {tstart+24.75*tclk+200p} 1.0585317
++ {tstart+25.75*tclk} 1.0585317 {tstart+25.75*tclk+200p} 1.0458492
++ {tstart+26.75*tclk} 1.0458492 {tstart+26.75*tclk+200p} 1.0331667
++ {tstart+27.75*tclk} 1.0331667 {tstart+27.75*tclk+200p} 1.0204841
++ {tstart+28.75*tclk} 1.0204841 {tstart+28.75*tclk+200p} 1.0078016
++ {tstart+29.75*tclk} 1.0078016 {tstart+29.75*tclk+200p} 0.9977300
++ {tstart+30.75*tclk} 0.9977300 {tstart+30.75*tclk+200p} 0.9976800
++ {tstart+31.75*tclk} 0.9976800 {tstart+31.75*tclk+200p} 0.9951190
++ {tstart+32.75*tclk} 0.9951190 {tstart+32.75*tclk+200p} 0.9824365
++ {tstart+33.75*tclk} 0.9824365 {tstart+33.75*tclk+200p} 0.9697540
++ {tstart+34.75*tclk} 0.9697540 {tstart+34.75*tclk+200p} 0.9570714
++ {tstart+35.75*tclk} 0.9570714 {tstart+35.75*tclk+200p} 0.9443889
++ {tstart+36.75*tclk} 0.9443889 {tstart+36.75*tclk+200p} 0.9317063
++ {tstart+37.75*tclk} 0.9317063 {tstart+37.75*tclk+200p} 0.9190238
++ {tstart+38.75*tclk} 0.9190238 {tstart+38.75*tclk+200p} 0.9063413
++ {tstart+39.75*tclk} 0.9063413 {tstart+39.75*tclk+200p} 0.8936587
++ {tstart+40.75*tclk} 0.8936587 {tstart+40.75*tclk+200p} 0.8809762
++ {tstart+41.75*tclk} 0.8809762 {tstart+41.75*tclk+200p} 0.8682937
++ {tstart+42.75*tclk} 0.8682937 {tstart+42.75*tclk+200p} 0.8556111
++ {tstart+43.75*tclk} 0.8556111 {tstart+43.75*tclk+200p} 0.8429286
++ {tstart+44.75*tclk} 0.8429286 {tstart+44.75*tclk+200p} 0.8302460
++ {tstart+45.75*tclk} 0.8302460 {tstart+45.75*tclk+200p} 0.8175635
++ {tstart+46.75*tclk} 0.8175635 {tstart+46.75*tclk+200p} 0.8048810
++ {tstart+47.75*tclk} 0.8048810 {tstart+47.75*tclk+200p} 0.8023200
++ {tstart+48.75*tclk} 0.8023200 {tstart+48.75*tclk+200p} 0.8022700
++ {tstart+49.75*tclk} 0.8022700 {tstart+49.75*tclk+200p} 0.7921984
++ {tstart+50.75*tclk} 0.7921984 {tstart+50.75*tclk+200p} 0.7795159
++ {tstart+51.75*tclk} 0.7795159 {tstart+51.75*tclk+200p} 0.7668333
++ {tstart+52.75*tclk} 0.7668333 {tstart+52.75*tclk+200p} 0.7541508
++ {tstart+53.75*tclk} 0.7541508 {tstart+53.75*tclk+200p} 0.7414683
++ {tstart+54.75*tclk} 0.7414683 {tstart+54.75*tclk+200p} 0.7287857
++ {tstart+55.75*tclk} 0.7287857 {tstart+55.75*tclk+200p} 0.7161032
++ {tstart+56.75*tclk} 0.7161032 {tstart+56.75*tclk+200p} 0.7034206
++ {tstart+57.75*tclk} 0.7034206 {tstart+57.75*tclk+200p} 0.6907381
++ {tstart+58.75*tclk} 0.6907381 {tstart+58.75*tclk+200p} 0.6780556
++ {tstart+59.75*tclk} 0.6780556 {tstart+59.75*tclk+200p} 0.6653730
++ {tstart+60.75*tclk} 0.6653730 {tstart+60.75*tclk+200p} 0.6526905
++ {tstart+61.75*tclk} 0.6526905 {tstart+61.75*tclk+200p} 0.6400079
++ {tstart+62.75*tclk} 0.6400079 {tstart+62.75*tclk+200p} 0.6273254
++ {tstart+63.75*tclk} 0.6273254 {tstart+63.75*tclk+200p} 0.6146429
++ {tstart+64.75*tclk} 0.6146429 {tstart+64.75*tclk+200p} 0.6019603
++ {tstart+65.75*tclk} 0.6019603 {tstart+65.75*tclk+200p} 0.5892778
++ {tstart+66.75*tclk} 0.5892778 {tstart+66.75*tclk+200p} 0.5765952
++ {tstart+67.75*tclk} 0.5765952 {tstart+67.75*tclk+200p} 0.5639127
++ {tstart+68.75*tclk} 0.5639127 {tstart+68.75*tclk+200p} 0.5512302
++ {tstart+69.75*tclk} 0.5512302 {tstart+69.75*tclk+200p} 0.5385476
++ {tstart+70.75*tclk} 0.5385476 {tstart+70.75*tclk+200p} 0.5258651
++ {tstart+71.75*tclk} 0.5258651 {tstart+71.75*tclk+200p} 0.5131825
++ {tstart+72.75*tclk} 0.5131825 {tstart+72.75*tclk+200p} 0.5005000
++ {tstart+73.75*tclk} 0.5005000 {tstart+73.75*tclk+200p} 0.5500000
++ {tstart+74.75*tclk} 0.5500000 {tstart+74.75*tclk+200p} 1.2500000
++ {tstart+75.75*tclk} 1.2500000 {tstart+75.75*tclk+200p} 0.5500000
++ {tstart+76.75*tclk} 0.5500000 {tstart+76.75*tclk+200p} 1.2500000
++ {tstart+77.75*tclk} 1.2500000 {tstart+77.75*tclk+200p} 1.2995000
 + )
 * end generated input
 rinp vinp_s vinp 50
@@ -215,9 +224,13 @@ rinn vinn_s vinn 50
 xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
 + voutp voutn dp dn vdd 0 stage
 
-* The CMFB gate has no DC path, so the operating point starts it near its
-* settled level and the first periods finish the job.
-.ic v(xstage.cmfb)={vdd-1.08}
+* Bench-only CMFB servo, active in the operating point alone. The cmfb node is
+* coupled by capacitors only, so the servo gives it the charge balance of the
+* clocked loop (cmfb = out_cm - vcmo + vcmb) and lets go for the transient.
+* The node then floats on its own charge, and the warm-up periods take up the
+* switch injection.
+bcmfb 0 xstage.cmfb i = time > 0 ? 0 : 1e-3*((v(voutp) + v(voutn))/2
++ - v(xstage.vcmo) + v(xstage.vcmb) - v(xstage.cmfb))
 
 cl_dp dp 0 10f
 cl_dn dn 0 10f
@@ -238,7 +251,8 @@ let tclk_s  = v(tclk_v)
 let periods = v(count_v)
 let tstop   = 1n + periods*tclk_s + 20n
 * The step ceiling of one clock edge (200 ps at 10 MS/s) keeps the run near
-* 2.2 CPU-min. Halving it moves residue_err_mv by about 0.01 mV at typical.
+* 3.7 CPU-min at tt on the extracted core. Halving it moves residue_err_mv by
+* about 0.01 mV at typical.
 let tstep   = tclk_s/500
 tran $&tstep $&tstop 0 $&tstep
 let tclk_s  = v(tclk_v)[0]

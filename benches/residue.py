@@ -13,6 +13,7 @@ COLUMNS = ("time", "phi1", "phi2", "vin", "vres", "vota", "voutp", "voutn", "dp"
 AVERAGE_WINDOW = 1e-9      # vota averaged over the end of p2
 MIN_HOLD = 2e-9            # data past the phi2 fall that clears the load's bottom-plate switches
 PERIOD_TOLERANCE = 0.05    # phi1 falls one tclk apart, within this fraction
+REPEAT_TOLERANCE = 1e-6    # input of the sample that repeats the first one, in V
 
 
 class InputError(Exception):
@@ -191,6 +192,49 @@ def find_samples(parameters, waves):
 # Figures
 # ------------------------------------------------------------------------------
 
+def segment_fit(samples, vref):
+    groups = {}
+    for sample in samples:
+        if sample["code"] is not None:
+            ideal = 2 * sample["vin"] - sample["code"] * vref
+            groups.setdefault(sample["code"], []).append((ideal, sample["vres"]))
+
+    # Least squares of vres = slope * ideal + offset[D]. Raw segment means would
+    # differ with no three-level error, because the finite-gain error is odd in
+    # the residue. The slope is fitted about each segment's own means.
+    means = {}
+    variance = covariance = 0.0
+    for code, points in groups.items():
+        ideal_mean = sum(ideal for ideal, _ in points) / len(points)
+        held_mean = sum(held for _, held in points) / len(points)
+        means[code] = (ideal_mean, held_mean)
+        variance += sum((ideal - ideal_mean) ** 2 for ideal, _ in points)
+        covariance += sum((ideal - ideal_mean) * (held - held_mean) for ideal, held in points)
+    if variance < 1e-12:
+        raise InputError("no segment has two distinct residues to fit the slope")
+
+    slope = covariance / variance
+    offsets = {code: held_mean - slope * ideal_mean
+               for code, (ideal_mean, held_mean) in means.items()}
+    return slope, offsets
+
+
+def common_mode(sample):
+    return (sample["voutp"] + sample["voutn"]) / 2
+
+
+# The last sample with the first one's input stands for its settled level. A
+# mirrored input would not do, because a drawn core's common mode can move
+# with the sign of the output.
+def first_common_mode_error(samples):
+    first = samples[0]
+    repeats = [sample for sample in samples[1:]
+               if abs(sample["vin"] - first["vin"]) <= REPEAT_TOLERANCE]
+    if not repeats:
+        raise InputError(f"no later sample repeats the first input of {first['vin']:.6f} V")
+    return abs(common_mode(first) - common_mode(repeats[-1]))
+
+
 def figures(parameters, samples):
     vref = parameters["vref"]
 
@@ -221,17 +265,17 @@ def figures(parameters, samples):
         ("samples", len(samples)),
     ]
 
-    segment_means = []
+    slope, offsets = segment_fit(samples, vref)
     for code, label in ((1, "p"), (0, "z"), (-1, "m")):
-        segment = [sample["err"] for sample in samples if sample["code"] == code]
-        if segment:
-            segment_means.append(sum(segment) / len(segment))
-            result.append((f"seg_offset_{label}_mv", 1e3 * segment_means[-1]))
-    result.append(("seg_spread_mv", 1e3 * (max(segment_means) - min(segment_means))))
+        if code in offsets:
+            result.append((f"seg_offset_{label}_mv", 1e3 * offsets[code]))
+    result.append(("seg_spread_mv", 1e3 * (max(offsets.values()) - min(offsets.values()))))
+    result.append(("seg_slope", slope))
+    result.append(("cm_first_err_mv", 1e3 * first_common_mode_error(samples)))
 
     vdac = [sample["vdac"] for sample in samples]
     hold = [sample["vres"] - sample["vota"] for sample in samples]
-    common = [(sample["voutp"] + sample["voutn"]) / 2 for sample in samples]
+    common = [common_mode(sample) for sample in samples]
     voutp = [sample["voutp"] for sample in samples]
     voutn = [sample["voutn"] for sample in samples]
     result += [
@@ -281,7 +325,7 @@ def main():
     for name, value in result:
         if isinstance(value, int):
             print(f"{name} = {value}")
-        elif name.endswith("_v"):
+        elif name.endswith("_v") or name == "seg_slope":
             print(f"{name} = {value:.6f}")
         else:
             print(f"{name} = {value:.4f}")

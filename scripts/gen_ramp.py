@@ -7,11 +7,18 @@ import sys
 
 VCM = 0.9
 EDGE = "200p"
-WARMUP = [0.0, 0.0, 0.0]
+WARMUP = [0.0] * 6          # the CMFB takes about 40% of its injection error a period
 FULL_SCALE = 0.799          # ideal residue stays 2 mV inside Vref at the ends
 STEPS = 64
-NEAR_THRESHOLD = [-0.20005, -0.19995, 0.19995, 0.20005]
 ALTERNATING = [0.7, -0.7, 0.7, -0.7]
+
+# Comparator thresholds on the schematic, nominal devices at tt, as printed by
+# `signoff sim signoff/liftresidue.toml comp --corner tt --samples 0`. A sample
+# lies 0.05 mV either side of each, so that the comparator decides from the
+# smallest overdrive in both directions.
+THRESHOLDS = [-0.195410, 0.195410]
+STRADDLE = 0.05e-3
+NEAR_THRESHOLD = [level + side * STRADDLE for level in THRESHOLDS for side in (-1, 1)]
 
 BEGIN = "* begin generated input (scripts/gen_ramp.py)"
 END = "* end generated input"
@@ -19,7 +26,8 @@ END = "* end generated input"
 
 def levels():
     ramp = [-FULL_SCALE + 2 * FULL_SCALE * k / (STEPS - 1) for k in range(STEPS)]
-    return WARMUP + sorted(ramp + NEAR_THRESHOLD) + ALTERNATING
+    # the first level once more, as the settled reference of the first sample
+    return WARMUP + sorted(ramp + NEAR_THRESHOLD) + ALTERNATING + ramp[:1]
 
 
 def source(name, node, sign):

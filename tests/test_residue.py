@@ -48,7 +48,8 @@ def stage(vin, gain=1.0, error=0.0, code=None, pedestal=1e-3, tail=2e-3, vdac=VR
 
 KICK = 7e-3                # bottom-plate injection after the phi2 fall, never read
 
-RAMP = [round(-0.8 + 0.05 * i, 10) for i in range(33)]
+# a full-scale ramp whose first input comes back at the end, as in the testbench
+RAMP = [round(-0.8 + 0.05 * i, 10) for i in range(33)] + [-0.8]
 WARMUP = [stage(0.0, error=0.3, vdac=0.7, cm=1.0), stage(0.5, error=-0.3, vdac=0.9, cm=0.8)]
 
 
@@ -167,12 +168,14 @@ def check(values, expected, tolerance=0.005):
 # ------------------------------------------------------------------------------
 
 # Gain 1% low and 3 mV held offset: the ideal residue spans -0.8 to +0.8 V, so the
-# error runs from +11 to -5 mV. Segment means follow from the mean ideal residue of
-# each segment (+0.25, 0, -0.25 V). The OTA output is 1 mV below the held value, and
-# its 2 mV settling tail averages to 1 mV over the last ns.
+# error runs from +11 to -5 mV. The fitted slope takes the gain error, so every
+# segment keeps the 3 mV. The OTA output is 1 mV below the held value, and its 2 mV
+# settling tail averages to 1 mV over the last ns. The warm-up common modes of 1.0
+# and 0.8 V are never read.
 KNOWN = {
-    "residue_err_mv": 8.0, "offset_mv": 3.0, "bad_samples": 0, "samples": 33,
-    "seg_offset_p_mv": 0.5, "seg_offset_z_mv": 3.0, "seg_offset_m_mv": 5.5, "seg_spread_mv": 5.0,
+    "residue_err_mv": 8.0, "offset_mv": 3.0, "bad_samples": 0, "samples": 34,
+    "seg_offset_p_mv": 3.0, "seg_offset_z_mv": 3.0, "seg_offset_m_mv": 3.0, "seg_spread_mv": 0.0,
+    "seg_slope": 0.99, "cm_first_err_mv": 0.0,
     "vdac_min_mv": 800.0, "vdac_max_mv": 800.0, "hold_spread_mv": 0.0, "out_cm_mv": 900.0,
     "voutp_min_v": 0.9 + (-0.792 + 0.002) / 2, "voutp_max_v": 0.9 + (0.792 + 0.002) / 2,
     "voutn_min_v": 0.9 - (0.792 + 0.002) / 2, "voutn_max_v": 0.9 - (-0.792 + 0.002) / 2,
@@ -197,14 +200,14 @@ def test_input_sampled_at_phi1_fall(tmp_path):
 def test_swapped_sign(tmp_path):
     # Error is -2 x ideal, zero only at the three samples whose ideal residue is zero
     write_case(tmp_path, [stage(vin, gain=-1.0) for vin in RAMP])
-    check(figures(tmp_path), {"residue_err_mv": 1600.0, "offset_mv": 0.0, "bad_samples": 30})
+    check(figures(tmp_path), {"residue_err_mv": 1600.0, "offset_mv": 0.0, "bad_samples": 31})
 
 
 def test_three_level_segment_error(tmp_path):
-    # Both end samples are held at 805 mV, outside Vref, so they alone are bad
+    # The samples at both ends are held at 805 mV, outside Vref, so they alone are bad
     write_case(tmp_path, [stage(vin, error=code_of(vin) * 5e-3) for vin in RAMP])
     check(figures(tmp_path), {
-        "residue_err_mv": 5.0, "offset_mv": 0.0, "bad_samples": 2, "seg_spread_mv": 10.0,
+        "residue_err_mv": 5.0, "offset_mv": 0.0, "bad_samples": 3, "seg_spread_mv": 10.0,
         "seg_offset_p_mv": 5.0, "seg_offset_z_mv": 0.0, "seg_offset_m_mv": -5.0,
     })
 
@@ -218,7 +221,7 @@ def test_range_after_offset(tmp_path):
 def test_range_beyond_vref(tmp_path):
     # 1 mV past Vref after the offset is out of range, though only 1 mV off the line
     samples = [stage(vin) for vin in RAMP]
-    samples[-1]["vres"] += 1e-3
+    samples[-2]["vres"] += 1e-3
     samples[0]["vres"] -= 1e-3
     write_case(tmp_path, samples)
     check(figures(tmp_path), {"residue_err_mv": 1.0, "offset_mv": 0.0, "bad_samples": 2})
@@ -228,7 +231,7 @@ def test_invalid_code_is_bad(tmp_path):
     samples = known_ramp()
     samples[10]["code"] = "invalid"
     write_case(tmp_path, samples)
-    check(figures(tmp_path), {"residue_err_mv": 8.0, "bad_samples": 1, "samples": 33})
+    check(figures(tmp_path), {"residue_err_mv": 8.0, "bad_samples": 1, "samples": 34})
 
 
 def test_bad_sample_limit(tmp_path):
@@ -240,8 +243,41 @@ def test_bad_sample_limit(tmp_path):
     check(figures(tmp_path), {"residue_err_mv": 13.0, "offset_mv": 0.0, "bad_samples": 2})
 
 
+def test_slope_alone_leaves_no_segment_spread(tmp_path):
+    # Raw segment means of this error would be -2.5, 0 and +2.5 mV
+    write_case(tmp_path, [stage(vin, gain=0.99) for vin in RAMP])
+    check(figures(tmp_path), {
+        "seg_offset_p_mv": 0.0, "seg_offset_z_mv": 0.0, "seg_offset_m_mv": 0.0,
+        "seg_spread_mv": 0.0, "seg_slope": 0.99,
+    }, tolerance=1e-4)
+
+
+@pytest.mark.parametrize("levels, spread", [((3.0, -1.0, 0.5), 4.0), ((-1.5, 0.5, 2.0), 3.5)],
+                         ids=["p_highest", "m_highest"])
+def test_three_levels_under_a_slope(tmp_path, levels, spread):
+    offset = dict(zip((1, 0, -1), levels))
+    write_case(tmp_path, [stage(vin, gain=1.002, error=offset[code_of(vin)] * 1e-3)
+                          for vin in RAMP])
+    check(figures(tmp_path), {
+        "seg_offset_p_mv": levels[0], "seg_offset_z_mv": levels[1], "seg_offset_m_mv": levels[2],
+        "seg_spread_mv": spread, "seg_slope": 1.002,
+    }, tolerance=1e-4)
+
+
+@pytest.mark.parametrize("shift", [1.2e-3, -0.7e-3], ids=["above", "below"])
+def test_first_common_mode_against_its_repeat(tmp_path, shift):
+    # Only the first sample and the last one with its input are compared, so the
+    # mirrored input at +0.8 V is not read
+    samples = [stage(vin) for vin in RAMP]
+    samples[0]["cm"] += shift
+    samples[16]["cm"] += 5e-3
+    samples[-2]["cm"] += 3e-3
+    write_case(tmp_path, samples)
+    check(figures(tmp_path), {"cm_first_err_mv": abs(shift) * 1e3}, tolerance=1e-4)
+
+
 def test_missing_segment_not_printed(tmp_path):
-    write_case(tmp_path, [stage(vin) for vin in (-0.1, 0.0, 0.1, 0.3, 0.5)])
+    write_case(tmp_path, [stage(vin) for vin in (-0.1, 0.0, 0.1, 0.3, 0.5, -0.1)])
     values = figures(tmp_path)
     assert "seg_offset_m_mv" not in values
     check(values, {"seg_offset_p_mv": 0.0, "seg_offset_z_mv": 0.0, "seg_spread_mv": 0.0})
@@ -256,15 +292,22 @@ def ordered_samples():
     samples = [stage(vin) for vin in vins]
     samples[0].update(vres=0.706, pedestal=1.3e-3, tail=4e-3, vdac=0.801, cm=0.905)
     samples[-1].update(vres=-0.702, pedestal=1.4e-3, tail=2e-3, vdac=0.7995, cm=0.895)
-    return samples
+    return samples + [dict(samples[0])]
 
 
-# Errors +6 and -2 mV at the ends. Held minus averaged OTA output is 1.3 - 2.0 mV
-# first, 1.4 - 1.0 mV last and 1.0 - 1.0 mV between.
+# The +0.75 V sample comes back at the end, common mode and all. Errors are
+# +6 mV there, twice (ideal residue +0.7 V, D = +1), and -2 mV at -0.75 V
+# (ideal -0.7 V, D = -1). About the segment means (ideal 0.34, 0 and
+# -0.25 V, error 2.4, 0 and -0.5 mV) the fit sees a slope error of 5.22/1.262 mV/V,
+# which sets the offsets. Held minus averaged OTA output is 1.3 - 2.0 mV at
+# +0.75 V, 1.4 - 1.0 mV at -0.75 V and 1.0 - 1.0 mV between.
+SLOPE_ERROR = 5.22 / 1.262
 ORDERED = {
-    "residue_err_mv": 4.0, "offset_mv": 2.0, "bad_samples": 0, "samples": 12,
-    "seg_offset_p_mv": 1.5, "seg_offset_z_mv": 0.0, "seg_offset_m_mv": -0.5, "seg_spread_mv": 2.0,
-    "vdac_min_mv": 799.5, "vdac_max_mv": 801.0, "hold_spread_mv": 1.1, "out_cm_mv": 900.0,
+    "residue_err_mv": 4.0, "offset_mv": 2.0, "bad_samples": 0, "samples": 13,
+    "seg_offset_p_mv": 2.4 - 0.34 * SLOPE_ERROR, "seg_offset_z_mv": 0.0,
+    "seg_offset_m_mv": -0.5 + 0.25 * SLOPE_ERROR, "seg_spread_mv": 2.4 - 0.34 * SLOPE_ERROR,
+    "seg_slope": 1 + 1e-3 * SLOPE_ERROR, "cm_first_err_mv": 0.0,
+    "vdac_min_mv": 799.5, "vdac_max_mv": 801.0, "hold_spread_mv": 1.1, "out_cm_mv": 900 + 5 / 13,
     "voutp_max_v": 0.905 + 0.7047 / 2, "voutn_min_v": 0.905 - 0.7047 / 2,
     "voutp_min_v": 0.895 - 0.7034 / 2, "voutn_max_v": 0.895 + 0.7034 / 2,
 }
@@ -291,11 +334,12 @@ def test_samples_file(tmp_path):
     with open(tmp_path / "samples.csv") as file:
         rows = list(csv.DictReader(file))
     assert list(rows[0]) == ["k", "vin_v", "code", "vres_v", "err_mv"]
-    assert len(rows) == 33
+    assert len(rows) == 34
     assert int(rows[0]["k"]) == len(WARMUP)
     assert float(rows[0]["vin_v"]) == pytest.approx(-0.8)
     assert float(rows[0]["err_mv"]) == pytest.approx(8.0, abs=1e-3)
-    assert float(rows[-1]["err_mv"]) == pytest.approx(-8.0, abs=1e-3)
+    assert float(rows[-2]["err_mv"]) == pytest.approx(-8.0, abs=1e-3)
+    assert float(rows[-1]["err_mv"]) == pytest.approx(8.0, abs=1e-3)
     assert rows[10]["code"] == "x"
 
 
@@ -354,8 +398,18 @@ def test_missing_parameter(tmp_path):
 
 
 def test_too_few_samples(tmp_path):
-    write_case(tmp_path, known_ramp(), expected=34)
+    write_case(tmp_path, known_ramp(), expected=35)
     fails(tmp_path)
+
+
+def test_no_repeat_of_the_first_input(tmp_path):
+    write_case(tmp_path, [stage(vin) for vin in RAMP[:-1]])
+    assert "repeats" in fails(tmp_path)
+
+
+def test_segments_too_short_for_a_slope(tmp_path):
+    write_case(tmp_path, [stage(vin) for vin in (-0.5, 0.0, 0.5, -0.5)])
+    assert "slope" in fails(tmp_path)
 
 
 def test_missing_phi2_pulse(tmp_path):
