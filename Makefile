@@ -6,8 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/liftresidue.toml
 CORNER  ?= tt
 RUNS    := build/signoff/liftresidue.sim.ramp/spec/ramp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ramp bench netlists test signoff pending clean
+.PHONY: all setup ramp bench netlists layout layout-png test signoff pending clean
 
 all: test
 
@@ -16,13 +17,13 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
 
 # main job: the ramp at one corner and its residue plot
-ramp:
+ramp: layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 	$(PYTHON) scripts/plot_residue.py $(RUNS)/$(CORNER)/samples.csv build/residue_$(CORNER).png
 	@echo "plot: build/residue_$(CORNER).png"
 
 # one bench at one corner, for example make bench BENCH=loop
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # generated netlists, written into build/ and compared with the committed ones
@@ -34,11 +35,39 @@ netlists:
 	cmp spice/cap_array.sp build/generated/cap_array.sp
 	cmp benches/ramp.sp build/generated/ramp.sp
 
+# drawn OTA core, built into build/ and never committed
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/ota_core.py build/layout/ota_core.gds
+
+layout-png: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# every bench at the corner crossings, outside CI
+CROSSINGS        := ss_cold_rclow ff_hot_lowv_rclow ff_hot_lowv_rchigh ss_hot_rclow ff_cold_rchigh
+CROSSING_BENCHES := ota loop comp phases decode startup ramp
+
+.PHONY: crossings
+crossings: layout
+	signoff validate crossings/crossings.toml
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    mkdir -p build/crossings/$$bench; \
+	    log=build/crossings/$$bench/$$corner.log; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench/$$corner -j 2 > $$log 2>&1 || status=1; \
+	    cat $$log; \
+	  done; \
+	done; \
+	$(PYTHON) crossings/table.py build/crossings || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

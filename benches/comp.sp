@@ -59,7 +59,9 @@ vphi2    phi2_src   0  pulse(0 {vdd} 51n 0.2n 0.2n 48.8n 100n)
 rphi1    phi1_src   phi1  50
 rphi2    phi2_src   phi2  50
 
-xclkgen  phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd 0 clkgen
+xclkgen  phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
+iref     0     ibias  20u
+xref     ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the stage's reference diode
 
 * ------------------------------------------------------------------------------
 * Comparators and decoder loads
@@ -76,10 +78,12 @@ cload_lo_n  lo_n  0  10f
 * ------------------------------------------------------------------------------
 * Threshold search
 * ------------------------------------------------------------------------------
-* Both thresholds are bisected together, in 10 steps over a 200 mV bracket
-* each. A run holds three periods: a settling period and the hi candidate in
-* the second, the lo candidate in the third. Latches are read late in the
-* following phi2. The first period is not used because a decision made from
+* Both thresholds are bisected together, in 12 steps over a 100 mV bracket
+* each, to 0.024 mV, finer than the 0.05 mV by which the ramp's samples
+* straddle the typical threshold. A threshold outside its bracket is more
+* than 50 mV off and withholds the figure. A run holds three periods: a
+* settling period and the hi candidate in the second, the lo candidate in the
+* third. Latches are read late in the following phi2. The first period is not used because a decision made from
 * the operating point sits about 1 mV off the clocked steady state.
 * A decision that is not a clean rail pair, or a bracket that never saw both
 * decisions, withholds thr_err_mv.
@@ -89,11 +93,11 @@ set num_threads=1
 save v(vdd) v(ck) v(hi_p) v(hi_n) v(lo_p) v(lo_n) i(vrefp) i(vdd)
 
 let valid      = 1
-let steps      = 10
-let hi_lower   = 0.1
-let hi_upper   = 0.3
-let lo_lower   = -0.3
-let lo_upper   = -0.1
+let steps      = 12
+let hi_lower   = 0.15
+let hi_upper   = 0.25
+let lo_lower   = -0.25
+let lo_upper   = -0.15
 let hi_seen_up = 0
 let hi_seen_dn = 0
 let lo_seen_up = 0

@@ -6,7 +6,9 @@ decode: decoder selects and code over every comparator code
 * period), the latest that the comparators may decide. Over eight periods the
 * code runs 0, +1, -1, +1, 0, impossible (1,0), 0, +1.
 
-xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd 0 clkgen
+xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
+iref    0     ibias  20u
+xref    ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the stage's reference diode
 xdut    hp hn lp ln p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn vdd 0 decoder
 
 * ------------------------------------------------------------------------------

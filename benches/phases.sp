@@ -5,13 +5,15 @@ phases: clkgen timing at its switch loads
 * The bench phases are 49 ns high and 1 ns apart at their 50% points. Figures
 * come from the third period, at 50% crossings.
 
-xdut phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd 0 clkgen
+xdut phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
 
 * ------------------------------------------------------------------------------
-* Supply and phases
+* Supply, bias and phases
 * ------------------------------------------------------------------------------
 
 vsup  vdd  0    {vdd}
+iref  0    ibias 20u
+xref  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the stage's reference diode
 vphi1 src1 0    pulse(0 {vdd} 0   200p 200p 48.8n 100n)
 vphi2 src2 0    pulse(0 {vdd} 50n 200p 200p 48.8n 100n)
 rphi1 src1 phi1 50

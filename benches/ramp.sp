@@ -82,9 +82,9 @@ vinp_src vinp_s 0 pwl(
 + {tstart+26.75*tclk} 0.7541508 {tstart+26.75*tclk+200p} 0.7668333
 + {tstart+27.75*tclk} 0.7668333 {tstart+27.75*tclk+200p} 0.7795159
 + {tstart+28.75*tclk} 0.7795159 {tstart+28.75*tclk+200p} 0.7921984
-+ {tstart+29.75*tclk} 0.7921984 {tstart+29.75*tclk+200p} 0.8022700
-+ {tstart+30.75*tclk} 0.8022700 {tstart+30.75*tclk+200p} 0.8023200
-+ {tstart+31.75*tclk} 0.8023200 {tstart+31.75*tclk+200p} 0.8048810
++ {tstart+29.75*tclk} 0.7921984 {tstart+29.75*tclk+200p} 0.8022450
++ {tstart+30.75*tclk} 0.8022450 {tstart+30.75*tclk+200p} 0.8022950
++ {tstart+31.75*tclk} 0.8022950 {tstart+31.75*tclk+200p} 0.8048810
 + {tstart+32.75*tclk} 0.8048810 {tstart+32.75*tclk+200p} 0.8175635
 + {tstart+33.75*tclk} 0.8175635 {tstart+33.75*tclk+200p} 0.8302460
 + {tstart+34.75*tclk} 0.8302460 {tstart+34.75*tclk+200p} 0.8429286
@@ -100,9 +100,9 @@ vinp_src vinp_s 0 pwl(
 + {tstart+44.75*tclk} 0.9570714 {tstart+44.75*tclk+200p} 0.9697540
 + {tstart+45.75*tclk} 0.9697540 {tstart+45.75*tclk+200p} 0.9824365
 + {tstart+46.75*tclk} 0.9824365 {tstart+46.75*tclk+200p} 0.9951190
-+ {tstart+47.75*tclk} 0.9951190 {tstart+47.75*tclk+200p} 0.9976800
-+ {tstart+48.75*tclk} 0.9976800 {tstart+48.75*tclk+200p} 0.9977300
-+ {tstart+49.75*tclk} 0.9977300 {tstart+49.75*tclk+200p} 1.0078016
++ {tstart+47.75*tclk} 0.9951190 {tstart+47.75*tclk+200p} 0.9977050
++ {tstart+48.75*tclk} 0.9977050 {tstart+48.75*tclk+200p} 0.9977550
++ {tstart+49.75*tclk} 0.9977550 {tstart+49.75*tclk+200p} 1.0078016
 + {tstart+50.75*tclk} 1.0078016 {tstart+50.75*tclk+200p} 1.0204841
 + {tstart+51.75*tclk} 1.0204841 {tstart+51.75*tclk+200p} 1.0331667
 + {tstart+52.75*tclk} 1.0331667 {tstart+52.75*tclk+200p} 1.0458492
@@ -163,9 +163,9 @@ vinn_src vinn_s 0 pwl(
 + {tstart+26.75*tclk} 1.0458492 {tstart+26.75*tclk+200p} 1.0331667
 + {tstart+27.75*tclk} 1.0331667 {tstart+27.75*tclk+200p} 1.0204841
 + {tstart+28.75*tclk} 1.0204841 {tstart+28.75*tclk+200p} 1.0078016
-+ {tstart+29.75*tclk} 1.0078016 {tstart+29.75*tclk+200p} 0.9977300
-+ {tstart+30.75*tclk} 0.9977300 {tstart+30.75*tclk+200p} 0.9976800
-+ {tstart+31.75*tclk} 0.9976800 {tstart+31.75*tclk+200p} 0.9951190
++ {tstart+29.75*tclk} 1.0078016 {tstart+29.75*tclk+200p} 0.9977550
++ {tstart+30.75*tclk} 0.9977550 {tstart+30.75*tclk+200p} 0.9977050
++ {tstart+31.75*tclk} 0.9977050 {tstart+31.75*tclk+200p} 0.9951190
 + {tstart+32.75*tclk} 0.9951190 {tstart+32.75*tclk+200p} 0.9824365
 + {tstart+33.75*tclk} 0.9824365 {tstart+33.75*tclk+200p} 0.9697540
 + {tstart+34.75*tclk} 0.9697540 {tstart+34.75*tclk+200p} 0.9570714
@@ -181,9 +181,9 @@ vinn_src vinn_s 0 pwl(
 + {tstart+44.75*tclk} 0.8429286 {tstart+44.75*tclk+200p} 0.8302460
 + {tstart+45.75*tclk} 0.8302460 {tstart+45.75*tclk+200p} 0.8175635
 + {tstart+46.75*tclk} 0.8175635 {tstart+46.75*tclk+200p} 0.8048810
-+ {tstart+47.75*tclk} 0.8048810 {tstart+47.75*tclk+200p} 0.8023200
-+ {tstart+48.75*tclk} 0.8023200 {tstart+48.75*tclk+200p} 0.8022700
-+ {tstart+49.75*tclk} 0.8022700 {tstart+49.75*tclk+200p} 0.7921984
++ {tstart+47.75*tclk} 0.8048810 {tstart+47.75*tclk+200p} 0.8022950
++ {tstart+48.75*tclk} 0.8022950 {tstart+48.75*tclk+200p} 0.8022450
++ {tstart+49.75*tclk} 0.8022450 {tstart+49.75*tclk+200p} 0.7921984
 + {tstart+50.75*tclk} 0.7921984 {tstart+50.75*tclk+200p} 0.7795159
 + {tstart+51.75*tclk} 0.7795159 {tstart+51.75*tclk+200p} 0.7668333
 + {tstart+52.75*tclk} 0.7668333 {tstart+52.75*tclk+200p} 0.7541508

@@ -12,11 +12,12 @@ FULL_SCALE = 0.799          # ideal residue stays 2 mV inside Vref at the ends
 STEPS = 64
 ALTERNATING = [0.7, -0.7, 0.7, -0.7]
 
-# Comparator thresholds on the schematic, nominal devices at tt, as printed by
-# `signoff sim signoff/liftresidue.toml comp --corner tt --samples 0`. A sample
-# lies 0.05 mV either side of each, so that the comparator decides from the
-# smallest overdrive in both directions.
-THRESHOLDS = [-0.195410, 0.195410]
+# Comparator thresholds at tt with nominal devices, the mean magnitude of the
+# +195.47 and -195.45 mV that `signoff sim signoff/liftresidue.toml comp
+# --corner tt --samples 0` prints to 0.024 mV. A sample lies 0.05 mV either
+# side of each, so that the comparator decides from the smallest overdrive in
+# both directions.
+THRESHOLDS = [-0.195460, 0.195460]
 STRADDLE = 0.05e-3
 NEAR_THRESHOLD = [level + side * STRADDLE for level in THRESHOLDS for side in (-1, 1)]
 

@@ -30,26 +30,23 @@ xpb y b n   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 * Phase generator
 * ------------------------------------------------------------------------------
 
-.subckt clkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd vss
+.subckt clkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd vss
 
 * phi1 input
-xi1  phi1 a1 vdd vss clkgen_inv wn=1   wp=3  $ ramp gate and two short paths
+xi1  phi1 a1 vdd vss clkgen_inv wn=1   wp=3  $ ramp gates and the p1 copy
 
 
 * ------------------------------------------------------------------------------
 * p1 and p1d
 * ------------------------------------------------------------------------------
-* p1d is delayed by an inverter whose pull-down is a long NMOS, so its output
-* ramps down at a nearly constant current. At full gate drive a long channel
-* gains mobility in the cold about as fast as it loses overdrive to the higher
-* threshold, so the ramp should move less between corners than a chain of short
-* gates, which stretches by about 1.55 from ff_hot to ss_cold. p1 runs through
-* a copy of the same gates with a short pull-down, so the gate delays cancel in
-* the p1d lag and only the ramp is left.
+* p1d is delayed by a ramp on z that is discharged by a copy of the bias
+* reference, so its slope is set by the bench current and a few fF of gates and
+* not by gate speed. p1 runs through a copy of the same gates with a short
+* pull-down, so the gate delays cancel in the p1d lag and only the ramp is left.
 
 * gate copy for p1
-xt0  a1  t0   vdd vss clkgen_inv wn=0.42 wp=2  $ copy of the ramp inverter
-xty  t0  ty   vdd vss clkgen_inv wn=1.5  wp=3  $ copy of the sensing inverter
+xt0  a1  t0   vdd vss clkgen_inv wn=0.42 wp=2    $ short pull-down in place of the ramp
+xty  t0  ty   vdd vss clkgen_inv wn=0.5  wp=1    $ copy of the sensing inverter
 
 * p1 and p1b drivers
 xtu  ty  tu   vdd vss clkgen_inv wn=0.6  wp=1.8   $ copy of the sensing buffer
@@ -67,11 +64,18 @@ xtb3 tb2 tb3  vdd vss clkgen_inv wn=1    wp=3     $ fanout of three
 xtb4 tb3 p1b  vdd vss clkgen_inv wn=3.4  wp=10.2  $ 95 fF of PMOS switch gates
 
 * ramp
-* z carries only about 10 fF, and each fF of wire on it adds about 40 ps of
-* lag, so the layout must keep z short and cw_z must follow extraction.
-xrn  z  a1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2.45 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ long channel sets the p1d lag
-xrp  z  a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ quick reset when phi1 rises
-xy   z  y  vdd vss clkgen_inv wn=1.5 wp=3                                                 $ its gate is most of the ramp load
+* xrm sinks its copy of ibias at all times and is steered into z only while
+* phi1 is low. In phi1 xsb holds n near vdd - vt, so the ramp starts
+* without a charge-sharing step and the ibias net sees no drain swing at the
+* sampling edge. The steering costs about 7 uA of supply current at typical.
+* z carries only about 6 fF, and each fF of wire on it adds about 75 ps of lag,
+* so the layout must keep z short and cw_z must follow extraction.
+xb1  a1  b1   vdd vss clkgen_inv wn=0.42 wp=0.84  $ turns xsb off after xsa is on
+xsa  z   a1   n   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb  vdd b1   n   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrm  n   ibias vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38  $ 2.9/4 of the 20 uA diode
+xrp  z   a1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ reset while phi1 is high
+xy   z   y    vdd vss clkgen_inv wn=0.5 wp=1                                               $ sensing inverter
 
 * p1d and p1db drivers
 xu1  y   u1   vdd vss clkgen_inv wn=0.6  wp=1.8  $ only load on the sensing node

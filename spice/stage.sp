@@ -11,7 +11,7 @@
 * Phases, bias and references
 * ------------------------------------------------------------------------------
 
-xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck vdd vss clkgen
+xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd vss clkgen
 xbias   ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd vss bias
 xladder vrefp_ladder vrefn_ladder tap_hi vcmo tap_lo vss ladder
 
