@@ -70,11 +70,48 @@ the row had no value. The run now stops 6 ns later.
 --------------------------------
 
 The phase table of the plan puts p1d 0.3 to 0.5 ns after p1. The clkgen's
-inverter chain gives 0.244 ns at ff_cold and 0.525 ns at ss_hot (phases
+inverter chain gave 0.244 ns at ff_cold and 0.525 ns at ss_hot (phases
 testbench in the full corner run), a spread of 2.15 times against the 1.67
-that the window allows, so no single chain length fits. The residue rows hold
-at both corners. A delay whose current follows the bias reference would
-narrow the spread. This is not fixed yet and stands in the open items.
+that the window allows, so no single chain length fits.
+
+The lag now comes from a ramp on the node z that a copy of the bias reference
+discharges. xrm, 2.9/4 of the reference diode, carries about 14.5 uA at all
+times and is steered into z only while phi1 is low, and xsb holds its drain
+near vdd - vt in phi1, so the ramp starts without a charge-sharing step. The
+bench current is constant over corners, so only the few fF on z and the
+sensing threshold move the lag. The attempts are listed below, each from the
+phases testbench at the five corners on the schematic, with the lag at tt,
+ss_cold, ss_hot, ff_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - p1d lag (ns)
+   * - 1
+     - NMOS switch between z and a mirror (L = 1 um, W = 3 um)
+     - 0.348, 0.418, 0.320, 0.373, 0.365. It fits with 20 ps of margin at
+       ss_hot, since charge sharing at the switch loses a threshold-dependent
+       part of the swing.
+   * - 2
+     - Switch moved under the mirror
+     - 1.03 to 1.10. Pulling the mirror source down kicked ibias by 90 mV.
+   * - 3
+     - Steered mirror with the full-size sensing inverter
+     - 0.615 to 0.692 at W = 3 um. Fitting would need about 24 uA.
+   * - 4
+     - Steered mirror, minimum devices on z, W = 2.9 um (kept)
+     - 0.383, 0.427, 0.387, 0.366, 0.369 (p1db 0.373 to 0.434)
+
+phase_rules is met at every corner (failures 0, `signoff sim
+signoff/liftresidue.toml phases --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
+schematic), and decode_rules too. Ten mismatch samples at tt spread the lag
+from 0.367 to 0.410 ns (sigma 13 ps). Each fF of wire on z adds about 76 ps,
+so the layout of clkgen must keep z short. The steering costs about 7 uA of
+supply current in each clkgen. The next stage's own clkgen, biased from a
+poly resistor in benches/next_stage.sp, lags 0.27 to 0.41 ns, which no row
+holds because it stands for a later stage.
 
 1.7 Ramp over its CPU budget
 ----------------------------
@@ -93,6 +130,70 @@ SC loop, which removes about 40% of its error per period, was still 143 mV
 from its final level at ff_cold. The kick now comes in the twelfth period,
 where the level before it sits within 10 mV of 0.9 V (cm_step at tt and
 ff_cold, schematic).
+
+1.9 Layout and extraction
+-------------------------
+
+The failures met while drawing the core (layout/ota_core.py) are listed below.
+The kit's KLayout deck passed the first build, and every failure but the last
+two came from Magic's full rules or from LVS, in `signoff run
+signoff/ota_core.toml`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symptom
+     - Cause and fix
+   * - licon.1 and licon.8 on the 0.15 um switch gates
+     - The end contacts stuck 10 nm past the gate bar. The bar now extends
+       at least 0.135 um round each end gate.
+   * - LU.3, p diffusion over 15 um from an n tap
+     - The KLayout deck has no latch-up rule. N-tap bars now cross the well
+       ring between the PMOS bands.
+   * - MIM top plates open in LVS
+     - The met4 straps were drawn on the wrong side of the column edge (a
+       sign error in the script).
+   * - m4.3a and met4.3, half-covered via3
+     - The met4 straps now run past the via at their ends.
+   * - m2.2 between cap tabs and band tracks
+     - Via stacks from the large capacitors' bottom plates to the ring were
+       replaced by met3 tabs with via2 on the ring's own vss tracks.
+   * - m3.3cd and met3.3d, wide met3 spacing
+     - A met3 trunk sat 0.3 um from a bottom plate wider than 3 um, which
+       needs 0.4 um. The trunk was moved.
+   * - capm.11 in Magic only
+     - Magic keeps 1.34 um between a capm and any met3 that does not touch
+       its own plate. Every trunk now keeps that distance.
+   * - LVS area 225 against 150 um^2
+     - The band-limit capacitors had been widened in the schematic (section
+       3.2). The script's capacitor table now repeats the schematic's sizes,
+       and LVS catches any drift.
+   * - A diffusion break between every input unit
+     - The finger orientation rule flipped each unit. All units now share
+       the tail diffusion.
+
+1.10 Output common mode with the output sign
+--------------------------------------------
+
+The first ramp_start figure compared the first sample's common mode with the
+sample of the mirrored input, which has the same output magnitude. On the
+extracted core it read 1.89 mV at tt (the ramp at tt, extracted), because the
+common mode sits at 901.4 mV at -0.7 V and 899.9 mV at +0.7 V, about 1.3 mV
+per volt of differential output, which the schematic does not show. A small
+imbalance of the wiring between outp, outn and the CMFB sense capacitors is
+the likely cause, and no run has isolated it yet. The ramp now repeats its
+first input at the end and compares the two, which settles the question of
+the start without mixing in the sign.
+
+1.11 DC sweep stalled on the fingered core
+------------------------------------------
+
+The ota testbench's DC sweep took about 2.4 CPU-min a corner on the fingered
+core, because every point needed gmin stepping under signoff's ngspice
+settings (ngbehavior=hsa). Tighter or looser abstol and reltol did not help.
+A step of 10 uV in place of 2 uV brings it to about 30 CPU-s and moves
+dc_gain_db by -0.006 dB at tt (76.4532 to 76.4477 dB, `signoff sim
+signoff/liftresidue.toml ota --corner tt`, schematic).
 
 2 Attempts at missed limits
 ===========================
@@ -152,3 +253,232 @@ large-signal gain of at least 66.6 dB. The 20 MS/s stretch row, at 1.61 mV
 before, rose to 2.18 mV at ss_hot. The larger cascodes add capacitance at x1, which
 is the likely cause of the slower settling there, though no run has isolated
 it yet.
+
+3 Sizing before the layout
+==========================
+
+3.1 Fingers
+-----------
+
+The kit's models are binned by width, and LVS merges parallel fingers, so a
+schematic of single wide devices would match a fingered layout and still
+simulate other currents. The core and every replica of a core device in the
+bias block are therefore written one instance per finger, at the widths that
+the layout draws. The finger widths are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Finger W/L (um)
+     - Fingers
+   * - M0, M0b, M5, M6
+     - 5/0.5
+     - 8 each
+   * - M1a, M2a; M1b, M2b
+     - 8/0.5 (LVT)
+     - 2; 6
+   * - M3a, M4a; M3b, M4b
+     - 1.5/0.3
+     - 10; 3
+   * - M11a, M12a; M9, M10
+     - 3/1
+     - 3; 8
+   * - M3c, M4c
+     - 4/2
+     - 2
+   * - M11b, M12b
+     - 4.5/0.5
+     - 1
+   * - M7, M8
+     - 10/1
+     - 8
+
+The mirror unit of 1.5 um gives the 10:3 split in whole fingers, and the
+cascode finger of 3 um gives M11a and M9 the same density (3:8 fingers for
+20:53.3 uA). The ota testbench at the five corners on the fingered schematic
+(`signoff sim signoff/liftresidue.toml ota --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`)
+gave a DC gain of 72.7 dB at ff_hot (76.5 dB at typical) against 73.8 dB
+before, a large-signal gain at ±0.8 V of at least 65.9 dB (ss_hot), an
+output common mode of 895.8 to 901.4 mV and an M3b current of 13.4 to
+16.4 uA. The large-signal gain at ss_hot is 0.1 dB under the 66 dB that the
+error budget assumes, while the ramp's residue error at ss_hot stays near
+0.3 mV once the common mode has settled. The DC sweep of the ota testbench
+took about 2 CPU-min a corner on the fingered netlist, against 1 s before.
+
+3.2 Noise margin
+----------------
+
+The noise estimate was the thinnest row, so the output band limit was weighed
+against the 20 MS/s settling. The figures below come from `signoff sim
+signoff/liftresidue.toml noise loop ramp --corner tt --samples 0` on copies of
+the fingered schematic with each capacitor value (schematic). Current was not
+raised, because the DC path is fixed at 20 uA, so more tail current changes
+the IRFC split and every density with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band limit per output
+     - Noise (uVrms)
+     - Unity gain (MHz)
+     - CM margin in p1 (deg)
+     - Residue at 20 MS/s, tt (mV)
+     - Supply (mA)
+   * - 0.30 pF
+     - 229.9
+     - 79.5
+     - 66.0
+     - 0.48
+     - 0.407
+   * - 0.45 pF
+     - 216.5
+     - 71.6
+     - 71.8
+     - 0.67
+     - 0.407
+   * - 0.60 pF
+     - 206.3
+     - 65.2
+     - 75.2
+     - 0.81
+     - 0.407
+
+At ss_hot the ramp at 20 MS/s, read from its 11th sample on to leave out the
+unsettled start, gave 0.66 mV with 0.30 pF and 0.92 mV with 0.45 pF
+(`signoff sim signoff/liftresidue.toml ramp --corner ss_hot`, schematic). The
+stage takes 0.45 pF, which gives the noise row 34 uV of margin and keeps the
+20 MS/s residue under half its limit.
+
+4 Crossings
+===========
+
+Each block's shortest testbench was run once, outside CI, at the crossings
+that the specification's ranges allow, by `make crossings` from
+crossings/crossings.toml. ota, loop, startup and ramp place the extracted
+core (capacitance only), the others are schematic, and comp took nominal
+devices with the 10-step search that preceded the present one. The run was
+made on the tree of the clkgen change before it was committed, and took about
+62 minutes. The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process, supply, temperature
+     - res and cap
+   * - ss_cold_rclow
+     - ss, 1.7 V, -40 C
+     - low
+   * - ff_hot_lowv_rclow
+     - ff, 1.7 V, 85 C
+     - low
+   * - ff_hot_lowv_rchigh
+     - ff, 1.7 V, 85 C
+     - high
+   * - ss_hot_rclow
+     - ss, 1.7 V, 85 C
+     - low
+   * - ff_cold_rchigh
+     - ff, 1.9 V, -40 C
+     - high
+
+The figures are given below in the order of the crossings above, with the
+limit of the row that each feeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Values
+     - Result
+   * - ramp.residue_err_mv
+     - ≤ 2 mV
+     - 0.292, 0.590, 0.515, 0.507, 0.269
+     - met
+   * - ramp.bad_samples
+     - 0
+     - 0 at every crossing
+     - met
+   * - ramp.cm_first_err_mv
+     - ≤ 1 mV (ramp_start)
+     - 1.027, 0.752, 0.233, 0.377, 0.269
+     - missed at ss_cold_rclow
+   * - ramp.idd_ma
+     - ≤ 1.2 mA at tt only
+     - 0.391, 0.437, 0.437, 0.429, 0.419
+     - for information
+   * - ota.dc_gain_db
+     - ≥ 66 dB
+     - 78.28, 71.92, 73.85, 72.84, 79.19
+     - met
+   * - ota.lsg_gain_db
+     - 66 dB in the error budget
+     - 75.28, 66.19, 63.92, 67.12, 75.58
+     - under at ff_hot_lowv_rchigh
+   * - loop.pm_deg
+     - ≥ 60 degrees
+     - 70.46, 82.01, 84.14, 78.56, 82.49
+     - met
+   * - loop.cm_pm_deg
+     - ≥ 45 degrees
+     - 73.50, 74.16, 74.87, 74.15, 74.31
+     - met
+   * - comp.thr_err_mv
+     - ≤ 50 mV
+     - 6.35, 3.42, 1.66, 4.20, 3.03
+     - met
+   * - startup.cm_err_mv
+     - ≤ 20 mV
+     - 0.496, 0.545, 0.990, 0.364, 1.484
+     - met
+   * - phases.failures
+     - 0
+     - 0 at every crossing (p1d lag 0.338 to 0.427 ns)
+     - met
+   * - decode.failures
+     - 0
+     - 0 at every crossing
+     - met
+
+Every block keeps working at the crossings. ramp_start misses by 0.027 mV at
+ss_cold_rclow, where the CMFB's start error decays slowest, and the
+large-signal gain falls to 63.9 dB at ff_hot_lowv_rchigh while the residue
+error there is 0.52 mV. Both stand in the open items. Two more warm-up
+periods would take the first into its limit, at a cost in ramp CPU that is
+already over budget (section 5).
+
+5 CPU time
+==========
+
+One ramp on the extracted core takes 218 CPU-s at typical against the plan's
+3 minutes (`/usr/bin/time ngspice -b run.sp` on the deck that `signoff sim
+signoff/liftresidue.toml ramp --corner tt` wrote, alone on the machine). The
+settled start is cheaper than the old initial condition on the same netlist
+(262 s), so the extra time comes from the extracted core and the clkgen bias.
+The attempts are listed below, each on that deck at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU time
+     - residue_err_mv
+   * - Step ceiling tclk/500, as committed
+     - 218.5 s
+     - 0.3366
+   * - Step ceiling tclk/350
+     - 207.4 s
+     - 0.3310
+   * - reltol 2e-3
+     - 250.5 s
+     - 0.3447
+   * - Gear integration
+     - stopped after 281 s
+     - none
+
+The step is set by the truncation error rather than by the ceiling, so the
+ceiling stays at one clock edge and the budget stays open. The whole CI run
+took 19.8 minutes on 8 cores and 105 CPU-min (run A of the design review),
+within the plan's 150 CPU-min.

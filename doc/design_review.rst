@@ -9,8 +9,9 @@ The plan of the stage was reviewed before any circuit existed, and a second
 reading of the plan and the specification added two cases (R2-1 and R2-2). Each
 finding below gives the failing case, its severity, the fix and the test or run
 that covers it. Severity is blocking where the plan as written would miss a
-row of the specification. Every figure is from a schematic simulation, and the
-run that made it is named in section 2.
+row of the specification. The figures of this table are from schematic
+simulations, except where a status names run A, which simulates the extracted
+core. The runs are named in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +33,9 @@ run that made it is named in section 2.
      - The ramp prints the DAC-pin reference at the end of p2 and the offset of
        each D segment at every corner. The residue tests include a three-level
        segment error.
-     - Run. The pins read 800.0 mV at every corner, but the segment spread
-       reaches 0.31 mV at ff_hot (0.23 mV at typical) against the review's
-       0.2 mV, which is listed as open.
+     - Closed. The pins read 800.0 mV at every corner. The raw segment
+       means first gave 0.31 mV at ff_hot, and the fit of R3-2 gives 0.04 to
+       0.12 mV against the review's 0.2 mV (run A, extracted core).
    * - DR-2
      - blocking
      - A top-plate-sampled load put output-dependent switch charge on the held
@@ -76,7 +77,9 @@ run that made it is named in section 2.
      - pfet_01v8_lvt input pair, Vcmi = 0.4 V.
      - The ota bench prints the tail's margin above saturation and the M3b
        current at every corner.
-     - Run. The tail margin is 376 mV and M3b carries 12.6 uA at ss_cold.
+     - Run. The tail margin was 376 mV and M3b carried 12.6 uA at ss_cold.
+       The drawn core is probed by nets, and its tail now sits 490 mV below
+       vdd at ss_cold, with d3 at 788 mV (run A, extracted core).
    * - DR-6
      - serious
      - The CM loop margin was measured in p2 only, while p1 carries far less
@@ -95,8 +98,9 @@ run that made it is named in section 2.
        budgeted.
      - A higher unity-gain budget for 20 MS/s.
      - residue_20msps (stretch) at every corner.
-     - Run. 2.18 mV at ss_hot after the cascode change, against 1.61 mV
-       before, so the stretch row is missed there and listed.
+     - Closed. 2.18 mV at ss_hot after the cascode change, set by the
+       unsettled first sample (R3-1). With the settled ramp it is 1.19 mV at
+       ss_hot (run A, extracted core).
    * - DR-8
      - serious
      - Slow threshold ramps would take about 150 CPU-min for 30 comparator
@@ -110,7 +114,8 @@ run that made it is named in section 2.
      - The argument for the mirror pole ran the wrong way.
      - Mirror length held near 0.3 um.
      - phase_margin at ff_cold.
-     - Run. 82.3 degrees at ff_cold.
+     - Run. 82.3 degrees at ff_cold, and 79.5 degrees with the extracted
+       core (run A).
    * - DR-10
      - minor
      - A monotonic ramp never steps D from +1 to -1, so memory effects go
@@ -143,6 +148,137 @@ run that made it is named in section 2.
        logic.
      - Decoder and ramp run. The link to stage_code is listed as open.
 
+1.1 Findings on the first landing and on the plan for the drawn core
+---------------------------------------------------------------------
+
+The first landing was reviewed from its clean-clone run (R3), and the plan for
+the drawn core, the model and the logic was read once more (N). Their
+findings are listed below with the run that covers each. Figures marked
+extracted come from the stage with the C-only extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 24 24 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R3-1
+     - serious
+     - The ramp started from a CMFB initial condition that suited no corner,
+       so the output common mode was 123 to 236 mV off at the first sample
+       and set the worst residue at ss_hot and at 20 MS/s.
+     - A bench-only servo gives the CMFB node its clocked balance in the
+       operating point only, followed by six warm-up periods. The ramp
+       prints cm_first_err_mv, the common mode of the first sample against a
+       repeat of the same input at the end, held to 1 mV by the own row
+       ramp_start.
+     - ramp at every corner, extracted core (run A).
+     - Closed. 0.24 to 0.69 mV (ss_cold). At the crossing of ss, 1.7 V,
+       -40 C with res and cap low it is 1.03 mV, listed as open (run G). The mirrored sample first proposed
+       as the reference read 1.89 mV at tt because the extracted core's
+       common mode moves about 1.3 mV per volt of differential output, so
+       the first input is repeated instead.
+   * - R3-2
+     - serious
+     - Raw segment means differ with no three-level error, because the gain
+       error is odd in the residue.
+     - A least-squares fit of one slope and three segment offsets. Tests
+       cover a slope alone (zero spread) and three levels under a slope.
+     - ramp at every corner, extracted core (run A), and
+       tests/test_residue.py.
+     - Closed with DR-1. The spread is 0.04 to 0.12 mV against 0.2 mV.
+   * - R3-3
+     - blocking for the extracted rows
+     - The loop testbench placed irfc_ota and sc_cmfb apart, and the ota
+       testbench probed devices inside the core, which an extraction removes.
+     - ota_core brings out cmfb and cmfb_gate, joined in stage.sp. The loop
+       testbench places ota_core alone and breaks both loops at its pins.
+       The ota testbench prints the tail and d3 voltages.
+     - loop, noise and ota at every corner, extracted core (run A).
+     - Closed. Phase margin 73.5 degrees worst (ss_cold), CM margin
+       73.7 degrees worst (ff_cold), noise 203.1 uVrms, DC gain 72.7 dB
+       worst (ff_hot).
+   * - R3-4
+     - serious
+     - The noise and loop testbenches rebuilt the stage's switches and the
+       next-stage load by hand, and the copies had drifted.
+     - Both place the product next stage (benches/next_stage.sp) with its
+       phases held at DC. tests/test_bench_copies.py compares every copied
+       stage device of loop, noise, comp, phases and decode with its
+       original, with resized, missing and unlisted cases.
+     - tests/test_bench_copies.py in ``make test``, and loop and noise at
+       tt before and after the change on the same schematic core (run C).
+     - Closed. The same core gave 83.1 against 86.0 degrees and
+       215.1 against 229.6 uVrms. phases and decode still lump the eight
+       comparator precharge devices into two of the same total width.
+   * - R3-5
+     - serious
+     - The p1d lag was 0.244 ns at ff_cold and 0.525 ns at ss_hot against
+       0.3 to 0.5 ns.
+     - A ramp discharged by a copy of the bias reference sets the lag.
+     - phases at every corner (run A) and at the crossings (run G).
+     - Closed after four recorded attempts (design notes, section 1.6).
+       The lag is 0.366 to 0.427 ns over the corners and 0.338 to
+       0.427 ns over the crossings.
+   * - R3-6
+     - minor
+     - The noise estimate had the thinnest margin of any row.
+     - The output band limit went from 0.3 to 0.45 pF per side.
+     - noise, loop and ramp at tt for 0.3, 0.45 and 0.6 pF (design notes,
+       section 3.2).
+     - Closed. 203.1 uVrms at tt, extracted core (run A).
+   * - N-1
+     - blocking
+     - A fault that patches only the schematic of the drawn core is not seen
+       by benches that simulate its extraction.
+     - The IRFC fault patches spice/irfc_ota.sp and layout/ota_core.py, and
+       its build step remakes the layout.
+     - The faults check (run A).
+     - Closed. The faulted copy gave 581.1 mV for function_tt on the
+       extracted core.
+   * - N-2
+     - serious
+     - Single wide devices simulate other currents than the fingered layout
+       that LVS matches to them.
+     - The core and every replica are written one instance per finger. The
+       replica test compares finger by finger.
+     - ota at every corner on the fingered schematic (design notes, section
+       3.1), then every row with the extracted core (run A).
+     - Closed. DC gain 72.7 dB worst (ff_hot). The large-signal gain at
+       ss_hot fell from 66.6 to 65.9 dB, listed as open.
+   * - N-3
+     - serious
+     - A crossing corner added to the stage configuration would bind every
+       locked row there.
+     - The crossings run from their own configuration outside signoff/
+       (``make crossings``), which CI does not run.
+     - ``make crossings`` (run G, design notes, section 4).
+     - Run. Every block works at every crossing, with the two misses that
+       the design notes list.
+   * - N-4
+     - serious
+     - The fingered extraction and the settled ramp lengthen CI.
+     - Every testbench was timed on one thread on the extracted netlist. The
+       ota testbench's DC sweep, which needed gmin stepping at every point
+       of the fingered core, takes a 10 uV step.
+     - Timing table below, and the whole CI run (run A).
+     - CI took 19.8 minutes on 8 cores and 105 CPU-min. The ramp takes
+       218 s against its 3 minute budget (design notes, section 5), listed
+       as open. The model part waits for the model.
+   * - N-5
+     - minor
+     - The near-threshold samples sat at ±200 mV, 4 mV from the measured
+       thresholds, so no decision was slow.
+     - The samples sit 0.05 mV either side of ±195.46 mV, the thresholds
+       that comp gives at tt with nominal devices. comp bisects to
+       0.024 mV.
+     - comp at every corner with nominal devices (run F).
+     - Closed for the ramp. The model comparison waits for the model.
+
 2 Runs
 ======
 
@@ -154,11 +290,28 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
-   * - ``.ci/run`` on a clean clone, whose ``signoff run
-       signoff/liftresidue.toml`` gives every corner figure
-     - Segment spread, hold spread, output common mode, startup,
+   * - A: ``.ci/run`` on a clean clone of the commit that added the
+       crossings, with its ``signoff run`` of signoff/liftresidue.toml and
+       signoff/ota_core.toml (extracted core)
+     - Every corner figure of section 1.1, the faults check, and the CPU
+       time of CI.
+   * - B: an earlier ``.ci/run`` on a clean clone, whose ``signoff run
+       signoff/liftresidue.toml`` gave every corner figure on the schematic
+     - Segment spread 0.31 mV, hold spread, output common mode, startup,
        lsg_gain_db, tail margin, M3b current, loop margins, residue error at
        10 and 20 MS/s, residue_mismatch.
+   * - C: ``signoff sim signoff/liftresidue.toml loop noise --corner tt`` on
+       the schematic core, with the testbenches before and after R3-4
+     - Phase margin 85.97 and 83.09 degrees, CM margin 66.04 and 66.57
+       degrees, noise 229.6 and 215.1 uVrms.
+   * - F: ``signoff sim signoff/liftresidue.toml comp --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` with the 10-step
+       search
+     - Thresholds of ±195.4 mV at tt, ±196.0 mV at ss_cold, ±197.6 mV at
+       ss_hot, ±194.8 mV at ff_cold and ±195.0 mV at ff_hot, so the ramp's
+       samples lie 0.3 to 2.1 mV from the threshold away from typical.
+   * - G: ``make crossings`` on the tree of the clkgen change
+     - The crossing figures of the design notes, section 4.
    * - ``signoff run signoff/liftresidue.toml`` on the first noise fix
      - Startup 19.8 mV at ff_cold, lsg_gain_db 63.5 and 65.1 dB.
    * - The ramp deck at typical with the load switches at wn = 24, wp = 48 and
@@ -176,31 +329,44 @@ The runs named above are listed in the following table.
        phase and decode rows, which were then listed and mended.
 
 Single-thread CPU time of one run of each testbench at typical, measured with
-``/usr/bin/time`` on the decks that signoff wrote before the cascode change, is
-listed below.
+``/usr/bin/time`` on the decks that run A wrote, is listed below beside the
+figure of the decks before the cascode change. ramp, ota, loop, noise and
+startup place the extracted core. The eight decks ran side by side on an
+otherwise idle machine, so the ramp took 233 s here against 218 s alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
-     - CPU time
+     - CPU time, extracted core
+     - CPU time before the cascode change
    * - ramp
+     - 233 s
      - 134 s
    * - comp, one sample
+     - 37.0 s
      - 34.5 s
    * - decode
+     - 16.1 s
      - 17.6 s
    * - phases
+     - 10.3 s
      - 12.5 s
    * - startup
+     - 85.8 s
      - 50.4 s
    * - loop
+     - 3.6 s
      - 1.7 s
    * - ota
+     - 30.6 s
      - 1.0 s
    * - noise
+     - 1.6 s
      - 1.0 s
    * - caps
+     - not timed again
      - 0.3 s
    * - cm_step, at ff_cold
+     - not timed again
      - 60.3 s
