@@ -442,12 +442,21 @@ limit of the row that each feeds.
      - 0 at every crossing
      - met
 
-Every block keeps working at the crossings. ramp_start misses by 0.027 mV at
+Every block keeps working at the crossings. ramp_start missed by 0.027 mV at
 ss_cold_rclow, where the CMFB's start error decays slowest, and the
 large-signal gain falls to 63.9 dB at ff_hot_lowv_rchigh while the residue
-error there is 0.52 mV. Both stand in the open items. Two more warm-up
-periods would take the first into its limit, at a cost in ramp CPU that is
-already over budget (section 5).
+error there is 0.52 mV, which stands in the open items.
+
+The ramp now takes eight warm-up periods in place of six. The CMFB keeps about
+86% of its start error a period at ss_cold and about 40% at tt, so the two
+periods took the first-sample figure from 1.027 to 0.782 mV at ss_cold_rclow,
+from 0.687 to 0.497 mV at ss_cold and from 0.278 to 0.045 mV at tt
+(`signoff sim crossings/crossings.toml ramp --corner ss_cold_rclow` and
+`signoff sim signoff/liftresidue.toml ramp --corner tt,ss_cold`, extracted
+core). The crossing is kept as a row of its own in
+signoff/crossing_ss_cold.toml, which holds that corner, the ramp and
+ramp_start, so CI runs it without binding the other rows there. The two
+periods add about 2.5% to the ramp's CPU time.
 
 5 CPU time
 ==========

@@ -172,13 +172,15 @@ extracted come from the stage with the C-only extraction of the drawn core.
        so the output common mode was 123 to 236 mV off at the first sample
        and set the worst residue at ss_hot and at 20 MS/s.
      - A bench-only servo gives the CMFB node its clocked balance in the
-       operating point only, followed by six warm-up periods. The ramp
+       operating point only, followed by eight warm-up periods. The ramp
        prints cm_first_err_mv, the common mode of the first sample against a
        repeat of the same input at the end, held to 1 mV by the own row
        ramp_start.
      - ramp at every corner, extracted core (run A).
-     - Closed. 0.24 to 0.69 mV (ss_cold). At the crossing of ss, 1.7 V,
-       -40 C with res and cap low it is 1.03 mV, listed as open (run G). The mirrored sample first proposed
+     - Closed. 0.24 to 0.69 mV (ss_cold) with six warm-up periods. The
+       crossing of ss, 1.7 V, -40 C with res and cap low gave 1.03 mV (run
+       G), so the ramp gained two warm-up periods and that crossing became a
+       row of its own (design notes, section 4). The mirrored sample first proposed
        as the reference read 1.89 mV at tt because the extracted core's
        common mode moves about 1.3 mV per volt of differential output, so
        the first input is repeated instead.

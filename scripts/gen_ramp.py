@@ -7,7 +7,7 @@ import sys
 
 VCM = 0.9
 EDGE = "200p"
-WARMUP = [0.0] * 6          # the CMFB takes about 40% of its injection error a period
+WARMUP = [0.0] * 8          # the CMFB keeps 60 to 85% of its start error a period
 FULL_SCALE = 0.799          # ideal residue stays 2 mV inside Vref at the ends
 STEPS = 64
 ALTERNATING = [0.7, -0.7, 0.7, -0.7]
