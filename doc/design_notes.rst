@@ -489,5 +489,5 @@ The attempts are listed below, each on that deck at tt.
 
 The step is set by the truncation error rather than by the ceiling, so the
 ceiling stays at one clock edge and the budget stays open. The whole CI run
-took 19.8 minutes on 8 cores and 105 CPU-min (run A of the design review),
+took 22.6 minutes on 8 cores and 107 CPU-min (run A of the design review),
 within the plan's 150 CPU-min.

@@ -177,10 +177,11 @@ extracted come from the stage with the C-only extraction of the drawn core.
        repeat of the same input at the end, held to 1 mV by the own row
        ramp_start.
      - ramp at every corner, extracted core (run A).
-     - Closed. 0.24 to 0.69 mV (ss_cold) with six warm-up periods. The
-       crossing of ss, 1.7 V, -40 C with res and cap low gave 1.03 mV (run
-       G), so the ramp gained two warm-up periods and that crossing became a
-       row of its own (design notes, section 4). The mirrored sample first proposed
+     - Closed. 0.24 to 0.69 mV (ss_cold) with six warm-up periods (run A6).
+       The crossing of ss, 1.7 V, -40 C with res and cap low gave 1.03 mV
+       (run G), so the ramp gained two warm-up periods and that crossing
+       became a row of its own. Now 0.01 to 0.54 mV (ff_hot), and 0.78 mV at
+       the crossing (run A). The mirrored sample first proposed
        as the reference read 1.89 mV at tt because the extracted core's
        common mode moves about 1.3 mV per volt of differential output, so
        the first input is repeated instead.
@@ -240,7 +241,7 @@ extracted come from the stage with the C-only extraction of the drawn core.
      - The IRFC fault patches spice/irfc_ota.sp and layout/ota_core.py, and
        its build step remakes the layout.
      - The faults check (run A).
-     - Closed. The faulted copy gave 581.1 mV for function_tt on the
+     - Closed. The faulted copy gave 580.4 mV for function_tt on the
        extracted core.
    * - N-2
      - serious
@@ -268,7 +269,7 @@ extracted come from the stage with the C-only extraction of the drawn core.
        ota testbench's DC sweep, which needed gmin stepping at every point
        of the fingered core, takes a 10 uV step.
      - Timing table below, and the whole CI run (run A).
-     - CI took 19.8 minutes on 8 cores and 105 CPU-min. The ramp takes
+     - CI took 22.6 minutes on 8 cores and 107 CPU-min. The ramp takes
        218 s against its 3 minute budget (design notes, section 5), listed
        as open. The model part waits for the model.
    * - N-5
@@ -292,9 +293,11 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
-   * - A: ``.ci/run`` on a clean clone of the commit that added the
-       crossings, with its ``signoff run`` of signoff/liftresidue.toml and
-       signoff/ota_core.toml (extracted core)
+   * - A: ``.ci/run`` on a clean clone of the commit that gave the ramp
+       eight warm-up periods, with its ``signoff run`` of
+       signoff/liftresidue.toml, signoff/ota_core.toml and
+       signoff/crossing_ss_cold.toml (extracted core); an earlier clean-clone
+       run of the commit before, with six warm-up periods, is named A6
      - Every corner figure of section 1.1, the faults check, and the CPU
        time of CI.
    * - B: an earlier ``.ci/run`` on a clean clone, whose ``signoff run
@@ -331,7 +334,7 @@ The runs named above are listed in the following table.
        phase and decode rows, which were then listed and mended.
 
 Single-thread CPU time of one run of each testbench at typical, measured with
-``/usr/bin/time`` on the decks that run A wrote, is listed below beside the
+``/usr/bin/time`` on the decks that run A6 wrote, is listed below beside the
 figure of the decks before the cascode change. ramp, ota, loop, noise and
 startup place the extracted core. The eight decks ran side by side on an
 otherwise idle machine, so the ramp took 233 s here against 218 s alone.

@@ -51,8 +51,9 @@ The blocks are listed in the following table.
 ## 2 Results
 
 The figures below come from the clean-clone run of .ci/run on the commit that
-added the crossings (`signoff run signoff/liftresidue.toml` and `signoff run
-signoff/ota_core.toml`, 19.8 minutes on 8 cores). Every testbench that places
+gave the ramp eight warm-up periods (`signoff run` of signoff/liftresidue.toml,
+signoff/ota_core.toml and signoff/crossing_ss_cold.toml, 22.6 minutes on 8
+cores). Every testbench that places
 the OTA core simulates its C-only extraction by Magic, and every other block is
 a schematic with junction areas and estimated wire loads, so the source column
 says "extracted core" for those rows. signoff labels every stage row "met on
@@ -72,7 +73,8 @@ behavioural model does not exist yet, so no figure comes from it.
 | Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 203 uVrms | tt only | extracted core |
 | Supply current | ≤ 1.2 mA | 0.43 mA | tt only | extracted core |
 | Output CM error after power-up | ≤ 20 mV | 0.71 mV | 1.85 mV (ff_hot) | extracted core |
-| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.28 mV | 0.69 mV (ss_cold) | extracted core |
+| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.05 mV | 0.54 mV (ff_hot) | extracted core |
+| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.78 mV | extracted core |
 | Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic |
 | Decode rules (own row) | 0 failures | 0 | 0 | schematic |
 | Model against transistors | ≤ 0.75 mV | not built | | |
