@@ -22,6 +22,19 @@ ramp: layout
 	$(PYTHON) scripts/plot_residue.py $(RUNS)/$(CORNER)/samples.csv build/residue_$(CORNER).png
 	@echo "plot: build/residue_$(CORNER).png"
 
+# model transfer and DNL at typical and the worst corner, from the model bench's runs
+TRANSFER_CORNERS ?= tt ff_hot
+MODEL_RUNS       := build/model
+.PHONY: transfer
+transfer:
+	@for corner in $(TRANSFER_CORNERS); do \
+	  test -f $(MODEL_RUNS)/$$corner/spec/model/$$corner/parameters.json || { \
+	    $(MAKE) layout && \
+	    signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner -j 2; } || exit 1; \
+	done
+	$(PYTHON) model/transfer.py --points 16384 --plot doc/transfer.png \
+	  $(foreach corner,$(TRANSFER_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner)/parameters.json)
+
 # one bench at one corner, for example make bench BENCH=loop
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -68,6 +81,33 @@ crossings: layout
 	done; \
 	$(PYTHON) crossings/table.py build/crossings || status=1; \
 	exit $$status
+
+# loop gain plot of the datasheet, from the loop bench at tt
+.PHONY: plots
+plots: layout
+	signoff sim $(CONFIG) loop --corner tt --out build/plots -j 2
+	$(PYTHON) scripts/plot_loop.py build/plots/spec/loop/tt doc/loop_gain.png
+
+# ------------------------------------------------------------------------------
+# Code logic
+# ------------------------------------------------------------------------------
+
+.PHONY: rtl logic flow
+
+# stage_code for d_cosim in the decode testbench, which must exist before it runs
+rtl: build/rtl/stage_code.vvp
+
+build/rtl/stage_code.vvp: rtl/stage_code.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+bench signoff crossings: rtl
+
+logic:
+	signoff sim $(CONFIG) logic --out build/logic -j 2
+
+flow:
+	signoff sim $(CONFIG) flow --out build/flow -j 2
 
 pending:
 	@cat signoff/pending

@@ -4,7 +4,9 @@ decode: decoder selects and code over every comparator code
 * ------------------------------------------------------------------------------
 * The latch outputs change 1 ns after each fall of phi1 (50.1 ns into every
 * period), the latest that the comparators may decide. Over eight periods the
-* code runs 0, +1, -1, +1, 0, impossible (1,0), 0, +1.
+* code runs 0, +1, -1, +1, 0, impossible (1,0), 0, +1, and the pattern repeats
+* every six periods after that. dp and dn also drive stage_code (rtl/) through
+* d_cosim, and the run lasts until its delayed code has shown all eight.
 
 xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
 iref    0     ibias  20u
@@ -56,6 +58,24 @@ cdp dp 0 3f
 cdn dn 0 3f
 
 * ------------------------------------------------------------------------------
+* Code register
+* ------------------------------------------------------------------------------
+* build/rtl/stage_code.vvp is compiled by make rtl. The bridges would add 1 ns
+* by default, which is set to 1 ps so that the register samples where the
+* analog clock crosses.
+
+vrst   rst_src 0 pwl(0 0 150n 0 150.2n {vdd})
+rrst   rst_src rst_n 50
+
+abridge_in  [phi1 rst_n dp dn] [clk_d rst_d dp_d dn_d] code_in
+acode       [clk_d rst_d dp_d dn_d] [code1_d code0_d flag_d] stage_code
+abridge_out [code1_d code0_d flag_d] [code1 code0 flag] code_out
+
+.model code_in    adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model code_out   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
+.model stage_code d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stage_code.vvp"]
+
+* ------------------------------------------------------------------------------
 * Phase loads
 * ------------------------------------------------------------------------------
 
@@ -92,8 +112,8 @@ cck      ck  0  4f
 
 .control
 set num_threads=1
-save vdd p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn
-tran 10p 806n 0 50p
+save vdd p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn code1 code0 flag
+tran 10p 1306n 0 50p
 
 let vh  = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]
@@ -185,6 +205,36 @@ repeat 7
   let kp = k - 1
   if (code[k] <> code[kp]) & (rise_at[k] > 0) & (fall_at[kp] > 0)
     let select_gap_ns = min(select_gap_ns, (rise_at[k] - fall_at[kp])*1e9)
+  end
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* Registered code
+* ------------------------------------------------------------------------------
+* stage_code registers the decision of period k at the rise of phi1 that starts
+* period k+1 and shows it DELAY = 4 periods later, as code (sign, nonzero) and
+* flag. Reset lasts until 150 ns, so period 1 is the first decision registered
+* and every earlier slot must read zero.
+
+let delay = 4
+let first = 1
+let k = 0
+repeat 13
+  let t_read = k*100n + 98.9n
+  let source = k - 1 - delay
+  let d = 0
+  if source >= first
+    let d = exp_dp[source] - exp_dn[source]
+  end
+  meas tran v_sign    find v(code1) at=$&t_read > /dev/null
+  meas tran v_nonzero find v(code0) at=$&t_read > /dev/null
+  meas tran v_flag    find v(flag)  at=$&t_read > /dev/null
+  let sign_wrong    = ((d lt 0) & (v_sign lt vhi)) | ((d ge 0) & (v_sign gt vlo))
+  let nonzero_wrong = ((d ne 0) & (v_nonzero lt vhi)) | ((d eq 0) & (v_nonzero gt vlo))
+  if sign_wrong | nonzero_wrong | (v_flag > vlo)
+    echo "period $&k: registered code wrong"
+    let failures = failures + 1
   end
   let k = k + 1
 end

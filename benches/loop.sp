@@ -207,6 +207,7 @@ if valid
 else
   echo "loop: differential loop gain has no valid unity crossing"
 end
+wrdata loop_diff.dat tmag tph
 alter @idp[acmag] = 0
 alter @idn[acmag] = 0
 
@@ -242,6 +243,7 @@ if valid
 else
   echo "loop: common-mode loop gain in p2 has no valid unity crossing"
 end
+wrdata loop_cm_p2.dat tmag tph
 
 * common-mode loop in p1
 alterparam p1on = 1
@@ -277,6 +279,7 @@ if valid
 else
   echo "loop: common-mode loop gain in p1 has no valid unity crossing"
 end
+wrdata loop_cm_p1.dat tmag tph
 
 * lower of the two phases
 if valid and $cm_valid_p2

@@ -195,6 +195,44 @@ A step of 10 uV in place of 2 uV brings it to about 30 CPU-s and moves
 dc_gain_db by -0.006 dB at tt (76.4532 to 76.4477 dB, `signoff sim
 signoff/liftresidue.toml ota --corner tt`, schematic).
 
+1.12 Step response of the model testbench
+-----------------------------------------
+
+No failure of the stage itself was met while the behavioural model was
+built, but three effects of the transistor step runs set how the model
+testbench measures. Each is listed with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Effect
+     - Action
+   * - Kick at the rise of p2
+     - When the feedback and reference switches close, the differential
+       output first moves against its step, by about 20 mV for a 0.2 V
+       residue and up to 0.27 V for -0.76 V (tt, extracted core). The start
+       level is read 0.5 ns before p2 rises, and slew is taken between 20%
+       and 60% of the step.
+   * - Overshoot
+     - At ss_cold a 0.2 V residue overshoots by 2 to 6%, and a full-scale
+       step overshoots after slewing (-3 mV at 12 ns at tt). An exponential
+       fit of the tail failed there, so the time constant comes from the last
+       exits from the 1% and 0.1% error bands of the small steps. The
+       overshoot is below 5 uV at the fall of p2, so the model does not carry
+       it.
+   * - Knee of the gain curve
+     - A fifth-order fit of the open-loop transfer left 1 dB of gain error at
+       ss_hot, where the curve has a sharp knee near ±0.85 V. A ninth-order
+       fit leaves 0.29 uV of fit error and brings the gain within 0.15 dB of
+       the sweep's own slope.
+
+The difference that remains between the model and the transistors grows with
+the input, from -0.04 mV per volt (ss_hot) to -0.12 mV per volt (ff_cold),
+about 1e-4 of the input term, from a least-squares fit to the model
+testbench's samples. It follows the input rather than the residue, and its
+cause is not known. It stays well inside the model_agreement limit.
+
 2 Attempts at missed limits
 ===========================
 
@@ -491,3 +529,32 @@ The step is set by the truncation error rather than by the ceiling, so the
 ceiling stays at one clock edge and the budget stays open. The whole CI run
 took 22.6 minutes on 8 cores and 107 CPU-min (run A of the design review),
 within the plan's 150 CPU-min.
+
+The testbenches added with the model and the code logic were timed on one
+thread with `/usr/bin/time` around `signoff sim` at the corners given. The
+model testbench stays within the plan's 6 minutes a corner, and its five
+corners add about 24 CPU-min to CI. ``signoff run signoff/liftresidue.toml``
+with them took 19.8 minutes on 8 cores and 122 CPU-min (run H of the design
+review).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - CPU time
+     - Split
+   * - model, tt
+     - 283 s
+     - ramp 206 s, ota 28 s, comp 27 s, step 20 s, caps and Icarus under 1 s
+   * - model, ss_cold, ss_hot, ff_cold, ff_hot
+     - 300, 272, 305 and 272 s
+     -
+   * - decode with the code logic in d_cosim, tt
+     - 26 s
+     - 15 s before the logic was joined
+   * - logic
+     - about 1 s
+     - Icarus, two testbenches
+   * - flow
+     - about 67 s
+     - 58 s wall on 2 cores, stock flow and two timing runs

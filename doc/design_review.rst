@@ -143,10 +143,11 @@ core. The runs are named in section 2.
        decodes every D wrongly.
      - One truth table (README, section 4.2) in the decoder, and later in the
        model and stage_code. The ramp takes D from dp and dn.
-     - The decode bench checks dp and dn on every comparator code. A logic
-       bench replaying the ramp's pairs through stage_code waits for the
-       logic.
-     - Decoder and ramp run. The link to stage_code is listed as open.
+     - The decode bench checks dp and dn on every comparator code, and
+       joins them through d_cosim to stage_code on Icarus, whose registered
+       code four periods later must match.
+     - Closed. decode_rules is 0 at tt, ss_cold and ff_hot with the code
+       logic joined (decode, schematic), and at every corner (run H).
 
 1.1 Findings on the first landing and on the plan for the drawn core
 ---------------------------------------------------------------------
@@ -271,7 +272,9 @@ extracted come from the stage with the C-only extraction of the drawn core.
      - Timing table below, and the whole CI run (run A).
      - CI took 22.6 minutes on 8 cores and 107 CPU-min. The ramp takes
        218 s against its 3 minute budget (design notes, section 5), listed
-       as open. The model part waits for the model.
+       as open. The model testbench takes 272 to 305 CPU-s a corner (run I),
+       within its 6 minutes, and the model fault (a Cf unit lost from the
+       array) is aimed at function_tt, so it costs one ramp.
    * - N-5
      - minor
      - The near-threshold samples sat at ±200 mV, 4 mV from the measured
@@ -279,8 +282,12 @@ extracted come from the stage with the C-only extraction of the drawn core.
      - The samples sit 0.05 mV either side of ±195.46 mV, the thresholds
        that comp gives at tt with nominal devices. comp bisects to
        0.024 mV.
-     - comp at every corner with nominal devices (run F).
-     - Closed for the ramp. The model comparison waits for the model.
+     - comp at every corner with nominal devices (run F), and the model
+       testbench at every corner (run I).
+     - Closed. The model testbench evaluates the model at the transistors'
+       D and compares codes apart, more than 2 mV from either threshold.
+       No code differs at any corner, and model_agreement is 0.031 to
+       0.102 mV (run H).
 
 2 Runs
 ======
@@ -317,6 +324,16 @@ The runs named above are listed in the following table.
        samples lie 0.3 to 2.1 mV from the threshold away from typical.
    * - G: ``make crossings`` on the tree of the clkgen change
      - The crossing figures of the design notes, section 4.
+   * - H: ``signoff run signoff/liftresidue.toml`` on the commit that added
+       the model and the code logic (extracted core)
+     - SIGNOFF PASS in 19.8 minutes on 8 cores and 122 CPU-min.
+       model_agreement 0.031 (ss_hot) to 0.102 mV (ff_hot), model_codes and
+       decode_rules 0 at every corner, logic_bench 0, flow rows met, three
+       faults caught. Every other figure equals run A.
+   * - I: ``signoff sim signoff/liftresidue.toml model --corner C`` at each
+       corner, one at a time, under ``/usr/bin/time``
+     - 283 s at tt, 272 to 305 s at the other corners, the same figures as
+       run H.
    * - ``signoff run signoff/liftresidue.toml`` on the first noise fix
      - Startup 19.8 mV at ff_cold, lsg_gain_db 63.5 and 65.1 dB.
    * - The ramp deck at typical with the load switches at wn = 24, wp = 48 and

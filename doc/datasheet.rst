@@ -1,0 +1,771 @@
+=====================
+liftresidue datasheet
+=====================
+
+1 Description
+=============
+
+liftresidue is the first 1.5-bit stage of a 10-bit, 10 MS/s pipelined ADC on
+SKY130 (sky130A, 1.8 V devices). It samples a 1.6 Vpp differential input on a
+0.9 V common mode, resolves a code D in {-1, 0, +1} with two StrongARM
+comparators at ±Vref/4, and amplifies the residue 2·Vin - D·Vref into the next
+stage's 0.5 pF per side within one 100 ns clock period. Vref is 0.8 V
+differential.
+
+The multiplying DAC is a fully differential flip-around stage with
+Cs = Cf = 0.5 pF per side and bottom-plate sampling. Its amplifier is an
+improved recycling folded cascode (IRFC) OTA with a PMOS input pair and
+switched-capacitor common-mode feedback, built after Li Yilei et al.,
+"Analysis and implementation of an improved recycling folded cascode
+amplifier", Journal of Semiconductors 33(2), 2012, section 2. The input pair is
+split p:(1-p) and the NMOS mirrors (1+p):α(1-p):γ(1-p), and a constant-gate DC
+path with its own cascodes keeps the AC and DC currents apart. The comparator
+thresholds come from a res_high_po ladder, and static CMOS logic decodes the
+latched comparator code to the reference switches and to the code outputs dp
+and dn. The OTA with its CMFB (ota_core) is the drawn core, and every
+characteristic below that depends on it is simulated on its extracted layout.
+The blocks, phases and testbenches are described in the README, and the
+failures met during bring-up in the liftresidue design notes.
+
+The IRFC split of the stage is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Note
+   * - p
+     - 0.25
+     - M1a:M1b = 1:3
+   * - α = γ
+     - 0.5
+     - M3a:M3b:M3c = 10:3:3 in current
+   * - Transconductance gain p + (1+p)/α
+     - 2.75
+     -
+   * - Noise optimum α = p/(1-p)
+     - 0.33
+     - Not taken, because its gain of 4.0 lies past the 3.5 that keeps the
+       mirror pole clear of the crossover
+   * - Stability bound (1+p)/(3.5-p)
+     - 0.385
+     - Met with margin, which the stage needs because its load is only about
+       50 mirror gate capacitances
+   * - Half-tail current Ib
+     - 53.3 uA
+     - The OTA draws 4·Ib = 213 uA
+   * - Input pair
+     - pfet_01v8_lvt
+     - The standard PMOS leaves the tail no headroom at 1.7 V, ss_cold
+   * - Mirror length
+     - 0.3 um
+     - Keeps the mirror pole at least four times the loop crossover
+
+2 Pins
+======
+
+The stage is the subcircuit stage in spice/stage.sp. Its pins are listed in
+the following table in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 24 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vinp, vinn
+     - input
+     - 0.5 to 1.3 V each
+     - Differential input, tracked in p1 and held at the fall of p1d
+   * - vrefp, vrefn
+     - input
+     - 1.3 V, 0.5 V
+     - DAC reference, switched onto the Cs bottom plates in p2. These pins
+       carry no DC current.
+   * - vrefp_ladder, vrefn_ladder
+     - input
+     - 1.3 V, 0.5 V
+     - Feed of the comparator ladder, about 34 uA at typical
+   * - vcmi
+     - input
+     - 0.4 V
+     - OTA input common mode, applied to the Cs and Cf top plates in p1
+   * - ibias
+     - input
+     - 20 uA
+     - Bias current into the reference diode of the bias block
+   * - phi1, phi2
+     - input
+     - 0 or vdd
+     - Non-overlapping sampling (phi1) and amplify (phi2) phases
+   * - voutp, voutn
+     - output
+     - 0.5 to 1.3 V each
+     - Residue, shorted together in p1 and valid at the fall of phi2
+   * - dp, dn
+     - output
+     - 0 or vdd
+     - Code D, static CMOS, valid about 1 ns after the fall of phi1 until the
+       next decision
+   * - vdd
+     - supply
+     - 1.8 V
+     -
+   * - vss
+     - ground
+     - 0 V
+     -
+
+The code on dp and dn is given in the following table. The pair dp = dn = 1
+cannot occur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - D
+     - dp
+     - dn
+   * - Vin above +Vref/4
+     - +1
+     - 1
+     - 0
+   * - Vin between -Vref/4 and +Vref/4
+     - 0
+     - 0
+     - 0
+   * - Vin below -Vref/4
+     - -1
+     - 0
+     - 1
+
+3 Operating conditions
+======================
+
+The stage is specified over the conditions in the following table. Every
+testbench drives each input, reference and phase pin through 50 ohms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Differential input vinp - vinn
+     - -0.8
+     -
+     - +0.8
+     - V
+   * - Input common mode
+     -
+     - 0.9
+     -
+     - V
+   * - Reference vrefp - vrefn, on 0.9 V common mode
+     -
+     - 0.8
+     -
+     - V
+   * - OTA input common mode vcmi
+     -
+     - 0.4
+     -
+     - V
+   * - Clock frequency of phi1 and phi2
+     -
+     - 10
+     -
+     - MHz
+   * - High time of each phase
+     -
+     - tclk/2 - 1
+     -
+     - ns
+   * - Phase edges
+     -
+     - 200
+     -
+     - ps
+   * - Bias current into ibias
+     -
+     - 20
+     -
+     - uA
+   * - Load per side (next stage, bottom-plate sampling)
+     -
+     - 0.5
+     -
+     - pF
+   * - Source impedance of every input
+     -
+     - 50
+     -
+     - ohm
+
+The output common mode is set to 0.9 V by the ladder's middle tap (vcmo), so
+it follows the reference's common mode. The corners of sign-off are listed
+in the following table. Slow corners take the poly resistors and MIM
+capacitors high, fast corners low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res and cap
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.7
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.9
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.9
+     - 85
+     - low
+   * - ss_cold_rclow (one row only)
+     - ss
+     - 1.7
+     - -40
+     - low
+
+4 Electrical characteristics
+============================
+
+The residue error is the largest distance of the held residue from
+2·Vin - D·Vref after one constant offset is removed, over a full-scale ramp of
+73 samples. The residue is read across the next stage's capacitors at the fall
+of phi2, D is read from the stage's own dp and dn, and Vref is the nominal
+0.8 V. A sample counts as bad when it lies more than Vref/64 (12.5 mV) from
+that line after the offset, or outside ±Vref. The noise figure is an estimate,
+because ngspice has no periodic noise analysis. It adds the sampled kT/C of p1
+to the .noise result of the amplify phase in quadrature. Offsets are not
+trimmed.
+
+The source column says "extracted core" where the testbench places the C-only
+Magic extraction of the drawn core and schematics of every other block, with
+junction areas and estimated wire loads. It says "schematic" where the
+testbench holds no part of the core. signoff labels every stage row "met on the
+schematic", because the blocks around the core are still schematics.
+
+4.1 Rows of the specification
+-----------------------------
+
+The rows of the specification are listed in the following table. Every figure
+comes from the clean-clone run of .ci/run on commit 8d7c63c, which ran
+signoff/liftresidue.toml, signoff/ota_core.toml and
+signoff/crossing_ss_cold.toml in 21.3 minutes on 8 cores. The worst column
+gives the worst of the five corners of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 10 14 16 12
+
+   * - Row
+     - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+   * - function_tt
+     - Residue error at typical
+     - ≤ 2 mV
+     - 0.337 mV
+     - tt only
+     - extracted core
+   * - function
+     - Bad samples on the ramp
+     - 0
+     - 0
+     - 0 at every corner
+     - extracted core
+   * - residue_error
+     - Residue error after one offset
+     - ≤ 2 mV
+     - 0.337 mV
+     - 0.550 mV (ff_hot)
+     - extracted core
+   * - dc_gain
+     - OTA open-loop DC gain
+     - ≥ 66 dB
+     - 76.4 dB
+     - 72.7 dB (ff_hot)
+     - extracted core
+   * - phase_margin
+     - Differential phase margin at the stage's feedback factor and load
+     - ≥ 60°
+     - 81.4°
+     - 73.5° (ss_cold)
+     - extracted core
+   * - cm_phase_margin
+     - CM loop phase margin, lower of p1 and p2
+     - ≥ 45°
+     - 74.1°
+     - 73.7° (ff_cold)
+     - extracted core
+   * - comparator_threshold
+     - Comparator threshold error from ±200 mV, 30 fixed-seed mismatch
+       samples
+     - ≤ 50 mV
+     - 20.8 mV (worst sample)
+     - tt only
+     - schematic
+   * - noise
+     - Input-referred noise, differential, .noise and kT/C estimate
+     - ≤ 250 uVrms
+     - 203 uVrms
+     - tt only
+     - extracted core
+   * - supply_current
+     - Mean supply current over the clocked ramp
+     - ≤ 1.2 mA
+     - 0.427 mA
+     - tt only
+     - extracted core
+   * - startup
+     - Output CM error 20 periods after the supply rises from 0 V
+     - ≤ 20 mV
+     - 0.71 mV
+     - 1.85 mV (ff_hot)
+     - extracted core
+   * - model_agreement
+     - Model residue against transistor residue
+     - ≤ 0.75 mV
+     - 0.057 mV
+     - 0.102 mV (ff_hot)
+     - model against extracted core
+   * - logic_bench
+     - Failures of the self-checking and reset benches of the code logic
+     - 0
+     - 0
+     - no corners
+     - RTL in Icarus
+   * - flow_violations
+     - Routing DRC and antenna violations in the stock flow
+     - 0
+     - 0
+     - no corners
+     - routed logic
+   * - flow_slack_slow
+     - Worst slack at the slow corner, 5 % derate
+     - ≥ 0 ns
+     - 0.388 ns (hold)
+     - no corners
+     - routed logic
+   * - flow_slack_fast
+     - Worst slack at the fast corner, 5 % derate
+     - ≥ 0 ns
+     - 0.145 ns (hold)
+     - no corners
+     - routed logic
+
+The last five rows come from ``signoff run signoff/liftresidue.toml`` on the
+commit that added the model and the code logic (SIGNOFF PASS, 19.8 minutes on
+8 cores), and not from the clean-clone run. That run gave every other row of
+this configuration the same figure as the clean-clone run. model_agreement is
+printed by the model testbench, which takes every model parameter from block
+simulations at the corner, runs the transistor ramp and the behavioural model
+on the same inputs, and gives the largest distance between the two residues
+after one constant offset. The model is evaluated at the transistors' D for
+each sample, because near a threshold a 0.1 mV difference flips D and moves
+the residue by Vref, which the redundancy corrects. logic_bench counts the
+failures of two Icarus testbenches of the code logic (stage_code), one driven
+by the model's codes and one that asserts reset. The flow rows come from the
+kit's stock OpenROAD flow on sky130hd at a 50 ns clock, timed at the library's
+slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5%
+derate, one corner loaded at a time. Both corners are timed on one parasitic
+extraction, because the platform has one set of extraction rules.
+
+4.2 Own rows
+------------
+
+The project holds the rows of the following table beside those of the
+specification. Their figures come from the same clean-clone run, except
+decode_rules and model_codes, which come from the run that gave the model and
+logic rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 10 14 16 12
+
+   * - Row
+     - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+   * - residue_mismatch
+     - Residue error, 5 fixed-seed mismatch samples of capacitors, switches
+       and comparators
+     - ≤ 2 mV
+     - 0.419 mV (worst sample)
+     - tt only
+     - extracted core
+   * - ramp_start
+     - Output CM at the first ramp sample against the same input at the end
+     - ≤ 1 mV
+     - 0.045 mV
+     - 0.535 mV (ff_hot)
+     - extracted core
+   * - ramp_start (crossing_ss_cold)
+     - The same at ss_cold_rclow
+     - ≤ 1 mV
+     -
+     - 0.782 mV (ss_cold_rclow)
+     - extracted core
+   * - dc_gain (ota_core)
+     - DC gain of the extracted core with the bias block
+     - ≥ 66 dB
+     - 76.4 dB
+     - 72.7 dB (ff_hot)
+     - extracted core
+   * - phase_rules
+     - Non-overlap gaps, p1d and p2 lags and edge rates of the local phases
+     - 0 failures
+     - 0
+     - 0 at every corner
+     - schematic
+   * - decode_rules
+     - Decoder truth table, one select at a time, select after the decision,
+       and the code that stage_code registers from dp and dn
+     - 0 failures
+     - 0
+     - 0 at every corner
+     - schematic, code logic in d_cosim
+   * - model_codes
+     - Codes of the model against the stage's own, for samples more than
+       2 mV from either threshold
+     - 0
+     - 0 of 69
+     - 0 at every corner
+     - model against extracted core
+
+4.3 Stretch rows
+----------------
+
+The stretch rows below are printed and gate nothing. Their figures come from
+the same clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 10 14 16 12
+
+   * - Row
+     - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+   * - dc_gain_stretch
+     - OTA open-loop DC gain
+     - ≥ 72 dB
+     - 76.4 dB
+     - 72.7 dB (ff_hot)
+     - extracted core
+   * - residue_20msps
+     - Residue error at 20 MS/s (tclk = 50 ns)
+     - ≤ 2 mV
+     - 0.584 mV
+     - 1.19 mV (ss_hot)
+     - extracted core
+
+4.4 Further figures
+-------------------
+
+The testbenches print the figures below beside their rows. No row holds them,
+and they come from the same clean-clone run, with the same sources as the row
+that each testbench feeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 24 14
+
+   * - Figure
+     - Typical (tt)
+     - Range over corners
+     - Source
+   * - Differential loop crossover frequency in p2
+     - 64.4 MHz
+     - 52.4 (ss_hot) to 84.8 MHz (ff_cold)
+     - extracted core
+   * - Differential loop gain at 1 kHz
+     - 68.8 dB
+     - 64.9 (ff_hot) to 72.1 dB (ss_cold)
+     - extracted core
+   * - OTA gain at ±0.8 V differential output
+     - 72.4 dB
+     - 65.9 (ss_hot) to 75.4 dB (ss_cold)
+     - extracted core
+   * - Supply current over the clocked ramp
+     - 0.427 mA
+     - 0.391 (ss_cold) to 0.459 mA (ff_hot)
+     - extracted core
+   * - Output common mode over the ramp
+     - 900.9 mV
+     - 900.1 to 902.3 mV
+     - extracted core
+   * - Noise from sampled kT/C
+     - 91.0 uVrms
+     - tt only
+     - extracted core
+   * - Noise from the amplify phase
+     - 181.6 uVrms
+     - tt only
+     - extracted core
+   * - Comparator thresholds, 30 mismatch samples
+     - +179.2 to +205.5 mV, -211.7 to -184.9 mV
+     - tt only
+     - schematic
+   * - Comparator decision time, 30 mismatch samples
+     - at most 0.54 ns
+     - tt only
+     - schematic
+   * - Lag of p1d after p1
+     - 0.383 ns
+     - 0.366 to 0.427 ns
+     - schematic
+
+5 Drawn core
+============
+
+The drawn core is ota_core, the IRFC OTA with its CMFB. layout/ota_core.py
+draws it with klayout.db, with the input pair units and the split mirrors
+interdigitated in common centroid. The GDS is built from the script before
+sign-off and never committed. The figures of the following table come from
+signoff/ota_core.toml in the clean-clone run of .ci/run on commit 8d7c63c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check or figure
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - No violation
+   * - LVS against the schematic
+     - 140 devices and 18 ports match
+   * - Area (ota_core.area_um2)
+     - 4414.9 um² (71.07 × 62.12 um)
+   * - Extracted wiring capacitance
+     - 531.9 fF, C only, no resistors
+
+Density and antenna rules were not run on the core.
+
+.. figure:: ota_core_layout.png
+   :width: 60 %
+
+   Layout of the drawn core, drawn by ``make layout-png``.
+
+6 Code logic
+============
+
+stage_code (rtl/stage_code.sv) registers dp and dn once a period on the rising
+edge of its clock, which is driven from phi1, so the pair is taken about
+50 ns after the comparators' latches set it. It encodes D in two's complement,
+flags the pair dp = dn = 1, and delays both by DELAY periods for the digital
+correction of the later stages. Its ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Period clock, rising once a period, from phi1
+   * - rst_n
+     - input
+     - Asynchronous reset, active low, clears every register
+   * - dp, dn
+     - input
+     - Code from the decoder
+   * - code[1:0]
+     - output
+     - D delayed by DELAY periods: 01 for +1, 00 for 0, 11 for -1, and 00 for
+       the impossible pair
+   * - impossible
+     - output
+     - High for dp = dn = 1, delayed with the code
+
+DELAY defaults to 4, because seven more 1.5-bit stages and a 2-bit flash each
+decide half a period after the stage before, so the flash decides four
+periods after this stage. Through the stock flow at a 50 ns clock the logic
+is 45 cells (14 flip-flops) and 519 um² of cells on a 50 × 50 um die, with no
+routing or antenna violation, and its worst slack is the hold slack at both
+corners (0.388 ns slow, 0.145 ns fast), with setup slack above 22 ns. These
+figures come from the flow testbench in ``signoff run
+signoff/liftresidue.toml`` on the commit that added the logic.
+
+7 Typical characteristics
+=========================
+
+7.1 Residue against input
+-------------------------
+
+The plot below shows the held residue over the ramp at typical and its error
+after the constant offset, for each code. It is drawn by
+scripts/plot_residue.py from the ramp at tt of the clean-clone run of .ci/run
+on commit 8d7c63c (extracted core).
+
+.. figure:: residue_tt.png
+   :width: 90 %
+
+   Residue and residue error against input at tt.
+
+7.2 Loop gain
+-------------
+
+The plot below shows the magnitude and phase of the differential loop gain in
+p2 and of the common-mode loop in p2 and in p1, at typical. Each loop is broken
+at the pins of the extracted core and measured by double injection. The
+phase is referred to its value a decade below the last unity crossing,
+because the testbench's own DC paths turn it below about 10 kHz. The plot is
+drawn by scripts/plot_loop.py from the loop testbench at tt (``make plots``,
+extracted core), whose margins equal those of the clean-clone run.
+
+.. figure:: loop_gain.png
+   :width: 70 %
+
+   Loop gain of the differential and common-mode loops at tt.
+
+7.3 Transfer and DNL from the model
+-----------------------------------
+
+The behavioural model (model/stage_model.sv) carries the open-loop gain
+against output level, the settling time constant, the slew limit, the
+capacitor ratio with the feedback factor that it sets, and both comparator
+thresholds. The model testbench takes each of them from block simulations of
+the extracted core and the schematic blocks at the same corner. Its
+parameters at each corner are listed in the following table, from the model
+testbench in ``signoff run signoff/liftresidue.toml`` on the commit that added
+the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0 V / ±0.8 V (dB)
+     - Feedback factor
+     - Time constant (ns)
+     - Slew (V/us)
+     - Thresholds (mV)
+   * - tt
+     - 76.45 / 72.39
+     - 0.451
+     - 1.81
+     - 105.0
+     - ±195.46
+   * - ss_cold
+     - 79.73 / 75.47
+     - 0.461
+     - 1.79
+     - 103.3
+     - ±195.95
+   * - ss_hot
+     - 75.19 / 65.79
+     - 0.455
+     - 2.64
+     - 90.6
+     - ±197.61
+   * - ff_cold
+     - 78.00 / 75.43
+     - 0.448
+     - 1.30
+     - 124.8
+     - ±194.78
+   * - ff_hot
+     - 72.69 / 68.63
+     - 0.440
+     - 2.23
+     - 99.2
+     - ±195.07
+
+The capacitor ratio Cs/Cf is 1.000 at every corner, because the arrays are
+identical without mismatch. The plot below shows the stage transfer over a
+ramp of 16384 points at tt and at ff_hot, its error after one offset, and the
+DNL of a 10-bit converter (1 LSB = 1.6 V/1024) made of this stage followed by
+an ideal back end with ideal digital correction. It is drawn by ``make
+transfer`` from the model with the parameters of the runs above. The stage's
+contribution is -0.087 LSB at tt and -0.138 LSB at ff_hot, the worst corner,
+and falls at the two decision levels, where the finite-gain error of the
+residue jumps. The other corners give -0.058 (ss_cold), -0.099 (ss_hot) and
+-0.073 LSB (ff_cold).
+
+.. figure:: transfer.png
+   :width: 90 %
+
+   Stage transfer, residue error and DNL from the model at tt and ff_hot.
+
+8 Open items
+============
+
+The items below stand in signoff/pending, so no release is cut while they
+do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Item
+     - Status
+   * - Large-signal gain
+     - The OTA gain at ±0.8 V differential output is 65.9 dB at ss_hot
+       (clean-clone run, extracted core) and 63.9 dB at ff, 1.7 V, 85 C with
+       res and cap high (corner crossings, liftresidue design notes, section
+       4), against the 66 dB that the error budget assumes. No row holds it,
+       and the residue error there is 0.41 and 0.52 mV.
+   * - Ramp CPU time
+     - One ramp takes about 218 CPU-s on the extracted core against the
+       plan's 3 minutes (liftresidue design notes, section 5).
+   * - Output CM against output sign
+     - The extracted core's output common mode moves about 1.3 mV per volt of
+       differential output (901.4 mV at -0.7 V, 899.9 mV at +0.7 V, ramp at
+       tt, extracted core), which the schematic does not show. A wiring
+       imbalance between outp, outn and the CMFB sense capacitors is the
+       likely cause, and no run has isolated it yet (liftresidue design
+       notes, section 1.10).
+
+Four planted faults are run by sign-off. The IRFC mirror fault, patched into
+the schematic and the layout script, moves function_tt to 580.4 mV on the
+extracted core, and the crossed input pair unit fails LVS (both in the
+clean-clone run). A Cf unit dropped from the capacitor array moves the
+model's capacitor ratio to 1.111 and function_tt to 65.9 mV (ramp at tt on a
+patched copy, extracted core), and dp and dn crossed at the code register
+give 1036 failures in the logic testbenches (patched copy). The findings of the design review and their covering runs are
+kept in the liftresidue design review.

@@ -58,7 +58,10 @@ the OTA core simulates its C-only extraction by Magic, and every other block is
 a schematic with junction areas and estimated wire loads, so the source column
 says "extracted core" for those rows. signoff labels every stage row "met on
 the schematic" because the blocks around the core are still schematics. The
-behavioural model does not exist yet, so no figure comes from it.
+model, code logic and flow rows come from `signoff run
+signoff/liftresidue.toml` on the commit that added them (SIGNOFF PASS, 19.8
+minutes on 8 cores), which gave every other row the same figure as the
+clean-clone run, and their source column says so.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
@@ -77,7 +80,12 @@ behavioural model does not exist yet, so no figure comes from it.
 | The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.78 mV | extracted core |
 | Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic |
 | Decode rules (own row) | 0 failures | 0 | 0 | schematic |
-| Model against transistors | ≤ 0.75 mV | not built | | |
+| Model against transistors | ≤ 0.75 mV | 0.057 mV | 0.102 mV (ff_hot) | model against extracted core |
+| Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core |
+| Code logic testbenches | 0 failures | 0 | no corners | RTL in Icarus |
+| Routing violations of the code logic | 0 | 0 | no corners | stock flow, sky130hd |
+| Worst slack, slow corner with 5% derate | ≥ 0 ns | | 0.388 ns (hold) | stock flow, sky130hd |
+| Worst slack, fast corner with 5% derate | ≥ 0 ns | | 0.145 ns (hold) | stock flow, sky130hd |
 | DC gain, stretch | ≥ 72 dB | 76.4 dB | 72.7 dB (ff_hot) | extracted core |
 | Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.58 mV | 1.19 mV (ss_hot) | extracted core |
 
@@ -90,22 +98,34 @@ that run, with the extracted core, is plotted below by scripts/plot_residue.py
 
 ![Residue error against input at typical](doc/residue_tt.png)
 
+The behavioural model puts the stage's contribution to the converter's DNL
+at -0.087 LSB at typical and -0.138 LSB at ff_hot (`make transfer`, 16384
+points, model with the parameters of the model testbench at those corners).
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
+every row with its source and run, the transfer, DNL and loop gain plots and
+the open items.
+
 ## 3 Getting started
 
 The sign-off command `signoff` is a tool that this project needs, and it must be
-installed with ngspice 45, KLayout's Python module, Magic, Netgen and the
+installed with ngspice 45 (with d_cosim), KLayout's Python module, Magic,
+Netgen, Icarus Verilog, Yosys, OpenROAD-flow-scripts in $FLOW_HOME and the
 sky130A kit under $PDK_ROOT. Only a verdict of SIGNOFF PASS is signed off. Run
 these two commands from the repository root:
 
 ```
 make setup ramp   # Python packages, the drawn core, then the ramp at typical and build/residue_tt.png
-make test         # residue script tests, replica fingers, bench copies and generated netlist checks
+make test         # residue and model script tests, replica fingers, bench copies and generated netlist checks
 ```
 
 `make layout` writes the drawn core to build/layout/ota_core.gds (the GDS is
 never committed), and `make layout-png` redraws doc/ota_core_layout.png from it.
-`make signoff` runs every configuration in signoff/, `make bench BENCH=loop`
-runs one testbench at one corner, and `make crossings` runs every block's
+`make rtl` compiles stage_code for the decode testbench's d_cosim, `make
+logic` and `make flow` run the code logic's testbenches and its stock flow,
+`make transfer` runs the model over a fine ramp and redraws doc/transfer.png,
+and `make plots` redraws doc/loop_gain.png. `make signoff` runs every
+configuration in signoff/, `make bench BENCH=loop` runs one testbench at one
+corner, and `make crossings` runs every block's
 shortest testbench at the five corner crossings, outside CI. Open items are
 listed in signoff/pending, which `make pending` prints.
 
@@ -190,7 +210,10 @@ rows that they feed are listed in the following table.
 | noise | .noise in p2 and kT/C of p1, an estimate | noise |
 | startup | whole stage from a supply at 0 V | startup |
 | phases | clkgen at its switch loads | phase_rules |
-| decode | decoder over every comparator code | decode_rules |
+| decode | decoder over every comparator code, its dp and dn registered by stage_code in d_cosim on Icarus | decode_rules |
+| model | command: block runs (OTA open loop, capacitor array, step, thresholds), the transistor ramp and the model in Icarus on the same inputs | model_agreement, model_codes |
+| logic | command: Icarus testbenches of stage_code, around the model and for reset | logic_bench |
+| flow | command: stock OpenROAD flow on sky130hd at a 50 ns clock, timed at its slow and fast corners | flow_violations, flow_slack_slow, flow_slack_fast |
 | caps | Cs/Cf ratio of one array, 30 mismatch samples by hand | none |
 | cm_step | whole stage, CM current kick during p1 | none, a recorded run |
 
@@ -199,22 +222,25 @@ phases held, and copy the stage's own switches and arrays, which
 tests/test_bench_copies.py compares device by device with spice/stage.sp. No
 testbench that feeds a row probes a device inside the drawn core.
 
-Two planted faults come with their parts. tests/faults/irfc_mirror_gates_swapped.patch
+Four planted faults come with their parts. tests/faults/irfc_mirror_gates_swapped.patch
 ties each output mirror to the wrong diode in both the schematic and the layout
 script and must fail function_tt on the extracted core.
 tests/faults/pair_unit_gate_crossed.patch wires one M1b unit's gates to inn in
-the layout alone and must fail LVS. The design review's findings and their
+the layout alone and must fail LVS.
+tests/faults/cap_array_cf_unit_lost.patch drops one Cf unit, which moves the
+model's capacitor ratio to 1.11, and must fail function_tt.
+tests/faults/stage_code_dp_dn_swapped.patch crosses dp and dn at the code
+register and must fail logic_bench. The design review's findings and their
 covering runs are in doc/design_review.rst, and the failures met during
 bring-up and layout are in doc/design_notes.rst.
 
 ## 6 Sign-off status
 
-`signoff run signoff/ota_core.toml` and `signoff run
-signoff/crossing_ss_cold.toml` end SIGNOFF PASS, and `signoff run
-signoff/liftresidue.toml` ends SIGNOFF OPEN. Every row of the specification
-that runs on transistors is met at every corner with the extracted core, and
-both planted faults are caught. The model, the code logic and its flow are not
-built yet. The crossings (doc/design_notes.rst, section 4) found the first
+`signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
+signoff/ota_core.toml and signoff/crossing_ss_cold.toml. Every row of the
+specification is met at every corner with the extracted core, the model
+agrees with the transistors within 0.102 mV, and all four planted faults are
+caught. The crossings (doc/design_notes.rst, section 4) found the first
 ramp sample's common mode over its own row's limit at ss, 1.7 V, -40 C with
 res and cap low, which two more warm-up periods mended and
 signoff/crossing_ss_cold.toml now holds, and the large-signal OTA gain 2.1 dB
