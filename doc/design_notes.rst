@@ -200,7 +200,10 @@ signoff/liftresidue.toml ota --corner tt`, schematic).
 
 No failure of the stage itself was met while the behavioural model was
 built, but three effects of the transistor step runs set how the model
-testbench measures. Each is listed with what was done.
+testbench measures. Each is listed with what was done. The figures come from
+the model testbench's own step and OTA runs (extracted core) while it was
+written, and the first two effects stopped its first run at ss_cold with too
+few points in the settling tail.
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +232,9 @@ testbench measures. Each is listed with what was done.
 
 The difference that remains between the model and the transistors grows with
 the input, from -0.04 mV per volt (ss_hot) to -0.12 mV per volt (ff_cold),
-about 1e-4 of the input term, from a least-squares fit to the model
-testbench's samples. It follows the input rather than the residue, and its
+about 1e-4 of the input term, from a least-squares fit to the samples that
+the model testbench wrote at each corner (run I of the design review, model
+against extracted core). It follows the input rather than the residue, and its
 cause is not known. It stays well inside the model_agreement limit.
 
 2 Attempts at missed limits

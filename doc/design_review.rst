@@ -65,8 +65,9 @@ core. The runs are named in section 2.
      - Gain is budgeted at ±0.8 V output, at least 66 dB, and the top devices
        are wide for headroom.
      - The ota bench prints lsg_gain_db beside dc_gain_db at every corner, and
-       the ramp reaches ±0.8 V at ss_cold. The model's gain against output
-       level waits for the model.
+       the ramp reaches ±0.8 V at ss_cold. The model takes its gain against
+       output level from an open-loop sweep of the extracted core at each
+       corner, and model_agreement is held at every corner (run H).
      - Run. The first sizes gave 63.5 dB at ss_hot and 65.1 dB at ff_hot.
        After the cascode change (design notes, section 2.2) the lowest is
        66.6 dB, at ss_hot, and 74.2 dB at typical. The residue error at
@@ -243,7 +244,9 @@ extracted come from the stage with the C-only extraction of the drawn core.
        its build step remakes the layout.
      - The faults check (run A).
      - Closed. The faulted copy gave 580.4 mV for function_tt on the
-       extracted core.
+       extracted core. The model fault (a Cf unit lost) is planted in
+       cap_array, which stays a schematic, and is caught by function_tt
+       (65.9 mV at tt on a patched copy, extracted core, and run H).
    * - N-2
      - serious
      - Single wide devices simulate other currents than the fingered layout
