@@ -43,18 +43,20 @@ bench: layout
 netlists:
 	mkdir -p build/generated
 	cp benches/ramp.sp build/generated/ramp.sp
-	$(PYTHON) scripts/gen_cap_array.py build/generated/cap_array.sp
+	$(PYTHON) scripts/gen_mdac.py build/generated/mdac.sp
 	$(PYTHON) scripts/gen_ramp.py build/generated/ramp.sp
-	cmp spice/cap_array.sp build/generated/cap_array.sp
+	cmp spice/mdac.sp build/generated/mdac.sp
 	cmp benches/ramp.sp build/generated/ramp.sp
 
-# drawn OTA core, built into build/ and never committed
+# drawn OTA core and multiplying DAC, built into build/ and never committed
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/ota_core.py build/layout/ota_core.gds
+	$(PYTHON) layout/mdac.py build/layout/mdac.gds
 
 layout-png: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/mdac.gds doc/mdac_layout.png 600
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -18,6 +18,8 @@ vrefp    vrefp_src  0  1.3
 vrefn    vrefn_src  0  0.5
 rrefp    vrefp_src  vrefp_ladder  50
 rrefn    vrefn_src  vrefn_ladder  50
+rdacp    vrefp_src  vrefp  50
+rdacn    vrefn_src  vrefn  50
 
 xladder  vrefp_ladder vrefn_ladder tap_hi vcmo tap_lo 0 ladder
 
@@ -35,17 +37,22 @@ rinn     vinn_src   vinn  50
 vcmi     vcmi_src   0  {vcmi}
 rcmi     vcmi_src   vcmi  50
 
-* Only the p1 switches of the capacitor arrays are placed, because the p2
-* side settles long before the comparators evaluate.
-xbot_sp  vinp  bot_sp  p1d  p1db  vdd 0 tgate wn=12 wp=24
-xbot_fp  vinp  bot_fp  p1d  p1db  vdd 0 tgate wn=12 wp=24
-xtop_p   top_p vcmi    p1   p1b   vdd 0 tgate wn=4  wp=8
-xarray_p top_p bot_sp  bot_fp  cap_array
+* The stage's mdac samples the input beside the comparators. Its selects are
+* held off, because the reference side settles long before the comparators
+* evaluate, and its outputs sit at the output common mode.
+vout     vout_src   0  {vcm}
+rout     vout_src   vout  50
+vsel_lo  sel_lo     0  0
+vsel_hi  sel_hi     0  {vdd}
+rsel_p   sel_lo     sel_p   50
+rsel_pb  sel_hi     sel_pb  50
+rsel_n   sel_lo     sel_n   50
+rsel_nb  sel_hi     sel_nb  50
+rsel_z   sel_lo     sel_z   50
+rsel_zb  sel_hi     sel_zb  50
 
-xbot_sn  vinn  bot_sn  p1d  p1db  vdd 0 tgate wn=12 wp=24
-xbot_fn  vinn  bot_fn  p1d  p1db  vdd 0 tgate wn=12 wp=24
-xtop_n   top_n vcmi    p1   p1b   vdd 0 tgate wn=4  wp=8
-xarray_n top_n bot_sn  bot_fn  cap_array
+xmdac    vinp vinn vrefp vrefn vcmi top_p top_n vout vout p1 p1b p1d p1db p2 p2b
++ sel_p sel_pb sel_n sel_nb sel_z sel_zb vdd 0 mdac
 
 * ------------------------------------------------------------------------------
 * Phases

@@ -37,21 +37,20 @@ rlp  lp_src lp 50
 rln  ln_src ln 50
 
 * ------------------------------------------------------------------------------
-* Reference switches
+* Multiplying DAC
 * ------------------------------------------------------------------------------
+
+* The stage's mdac samples 0 V in p1d and takes the selected reference in p2.
 
 vrefp refp_src 0 1.3
 vrefn refn_src 0 0.5
 rrefp refp_src refp 50
 rrefn refn_src refn 50
-cbot_p bot_p 0 0.5p
-cbot_n bot_n 0 0.5p
+vcmi  vcmi 0 0.4
+vmid  vmid 0 0.9
 
-xdac_pp bot_p refp sel_p selb_p vdd 0 tgate wn=4 wp=8
-xdac_pn bot_n refn sel_p selb_p vdd 0 tgate wn=4 wp=8
-xdac_np bot_p refn sel_n selb_n vdd 0 tgate wn=4 wp=8
-xdac_nn bot_n refp sel_n selb_n vdd 0 tgate wn=4 wp=8
-xdac_z  bot_p bot_n sel_z selb_z vdd 0 tgate wn=4 wp=8
+xmdac   vmid vmid refp refn vcmi vcmi vcmi vmid vmid p1 p1b p1d p1db p2 p2b
++ sel_p selb_p sel_n selb_n sel_z selb_z vdd 0 mdac
 
 * code register inputs
 cdp dp 0 3f
@@ -76,27 +75,14 @@ abridge_out [code1_d code0_d flag_d] [code1 code0 flag] code_out
 .model stage_code d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stage_code.vvp"]
 
 * ------------------------------------------------------------------------------
-* Phase loads
+* Other phase loads
 * ------------------------------------------------------------------------------
 
-vcmi  vcmi 0 0.4
-vmid  vmid 0 0.9
-
-xtop_p   vcmi vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-xtop_n   vcmi vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-xshort   vmid vmid p1 p1b vdd 0 tgate wn=4 wp=8
 xcm1_1   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 xcm1_2   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 xcm1_3   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 xcm1_4   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 
-xbot_sp  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-xbot_fp  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-xbot_sn  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-xbot_fn  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-
-xcf_p    vmid vmid p2 p2b vdd 0 tgate wn=4 wp=8
-xcf_n    vmid vmid p2 p2b vdd 0 tgate wn=4 wp=8
 xcm2_1   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_2   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_3   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84

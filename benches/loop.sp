@@ -13,10 +13,11 @@ loop differential and common-mode loop gain of the stage
 * Every switch is held at the DC level of one phase, so the SC CMFB is the
 * continuous-time network of that switch state: the refresh capacitors across
 * the sense capacitors in p2, parked at vcmo and vcmb in p1. The reference
-* selects hold D = +1. The stage's switches, capacitor arrays and wire loads
-* are copies of spice/stage.sp, which tests/test_bench_copies.py compares
-* device by device. The next stage is the product's own, with phi1 and phi2
-* held so that its clkgen keeps its switches in the same phase.
+* selects hold D = +1. The capacitor arrays and their switches are the stage's
+* own mdac, and the stage's wire loads are copies of spice/stage.sp, which
+* tests/test_bench_copies.py compares. The next stage is the product's own,
+* with phi1 and phi2 held so that its clkgen keeps its switches in the same
+* phase.
 
 .include "$ROOT/benches/next_stage.sp"
 
@@ -53,62 +54,42 @@ xbias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
 * p1on = 0 holds the amplify phase p2 with sel_p (D = +1), and p1on = 1 the
 * sampling phase p1 with every select low. p1d is held with p1.
 
-vphi1  phi1_src  0  {p1on*vdd}
-vphi2  phi2_src  0  {(1-p1on)*vdd}
-rphi1  phi1_src  phi1   50
-rphi2  phi2_src  phi2   50
+vphi1   phi1_src   0  {p1on*vdd}
+vphi2   phi2_src   0  {(1-p1on)*vdd}
+rphi1   phi1_src   phi1    50
+rphi2   phi2_src   phi2    50
 
-vp1    p1_src    0  {p1on*vdd}
-vp1b   p1b_src   0  {(1-p1on)*vdd}
-vp2    p2_src    0  {(1-p1on)*vdd}
-vp2b   p2b_src   0  {p1on*vdd}
-vselp  selp_src  0  {(1-p1on)*vdd}
-vselpb selpb_src 0  {p1on*vdd}
-vseln  seln_src  0  0
-vselnb selnb_src 0  {vdd}
-vselz  selz_src  0  0
-vselzb selzb_src 0  {vdd}
-rp1    p1_src    p1     50
-rp1b   p1b_src   p1b    50
-rp2    p2_src    p2     50
-rp2b   p2b_src   p2b    50
-rselp  selp_src  selp   50
-rselpb selpb_src selpb  50
-rseln  seln_src  seln   50
-rselnb selnb_src selnb  50
-rselz  selz_src  selz   50
-rselzb selzb_src selzb  50
+vp1     p1_src     0  {p1on*vdd}
+vp1b    p1b_src    0  {(1-p1on)*vdd}
+vp1d    p1d_src    0  {p1on*vdd}
+vp1db   p1db_src   0  {(1-p1on)*vdd}
+vp2     p2_src     0  {(1-p1on)*vdd}
+vp2b    p2b_src    0  {p1on*vdd}
+vsel_p  sel_p_src  0  {(1-p1on)*vdd}
+vsel_pb sel_pb_src 0  {p1on*vdd}
+vsel_n  sel_n_src  0  0
+vsel_nb sel_nb_src 0  {vdd}
+vsel_z  sel_z_src  0  0
+vsel_zb sel_zb_src 0  {vdd}
+rp1     p1_src     p1      50
+rp1b    p1b_src    p1b     50
+rp1d    p1d_src    p1d     50
+rp1db   p1db_src   p1db    50
+rp2     p2_src     p2      50
+rp2b    p2b_src    p2b     50
+rsel_p  sel_p_src  sel_p   50
+rsel_pb sel_pb_src sel_pb  50
+rsel_n  sel_n_src  sel_n   50
+rsel_nb sel_nb_src sel_nb  50
+rsel_z  sel_z_src  sel_z   50
+rsel_zb sel_zb_src sel_zb  50
 
 * ------------------------------------------------------------------------------
-* Capacitor arrays and switches
+* Multiplying DAC
 * ------------------------------------------------------------------------------
 
-xcap_p top_p bs_p bf_p cap_array
-xcap_n top_n bs_n bf_n cap_array
-
-* top plates to vcmi
-xtop_p top_p vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-xtop_n top_n vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-
-* bottom plates to the input
-xins_p bs_p vinp p1 p1b vdd 0 tgate wn=12 wp=24
-xinf_p bf_p vinp p1 p1b vdd 0 tgate wn=12 wp=24
-xins_n bs_n vinn p1 p1b vdd 0 tgate wn=12 wp=24
-xinf_n bf_n vinn p1 p1b vdd 0 tgate wn=12 wp=24
-
-* feedback capacitors to the outputs
-xfb_p  bf_p outp p2 p2b vdd 0 tgate wn=4 wp=8
-xfb_n  bf_n outn p2 p2b vdd 0 tgate wn=4 wp=8
-
-* reference selects
-xrefp_p bs_p vrefp selp selpb vdd 0 tgate wn=4 wp=8
-xrefp_n bs_n vrefn selp selpb vdd 0 tgate wn=4 wp=8
-xrefn_p bs_p vrefn seln selnb vdd 0 tgate wn=4 wp=8
-xrefn_n bs_n vrefp seln selnb vdd 0 tgate wn=4 wp=8
-xrefz   bs_p bs_n  selz selzb vdd 0 tgate wn=4 wp=8
-
-* output short
-xshort outp outn p1 p1b vdd 0 tgate wn=4 wp=8
+xmdac vinp vinn vrefp vrefn vcmi top_p top_n outp outn p1 p1b p1d p1db p2 p2b
++ sel_p sel_pb sel_n sel_nb sel_z sel_zb vdd 0 mdac
 
 * stage wire loads
 cw_vinp  vinp  0 20f

@@ -13,11 +13,12 @@ noise input-referred noise estimate of the stage
 * because they would put their own kT/C on nodes that the clocked circuit
 * resets every period. They shape the transfer only below about 200 Hz.
 *
-* The stage's switches, capacitor arrays and wire loads are copies of
-* spice/stage.sp, which tests/test_bench_copies.py compares device by device.
-* The next stage is the product's own, with phi1 and phi2 held so that its
-* clkgen keeps its switches closed. No noise is read from inside ota_core,
-* whose extracted netlist is flat and renumbered.
+* The capacitor arrays and their switches are the stage's own mdac, and the
+* stage's wire loads are copies of spice/stage.sp, which
+* tests/test_bench_copies.py compares. The next stage is the product's own,
+* with phi1 and phi2 held so that its clkgen keeps its switches closed. No
+* noise is read from inside mdac or ota_core, whose extracted netlists are
+* flat and renumbered.
 
 .include "$ROOT/benches/next_stage.sp"
 
@@ -50,62 +51,42 @@ xbias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
 * Phases and reference selects, held in p2 with sel_p
 * ------------------------------------------------------------------------------
 
-vphi1  phi1_src  0  0
-vphi2  phi2_src  0  {vdd}
-rphi1  phi1_src  phi1   50
-rphi2  phi2_src  phi2   50
+vphi1   phi1_src   0  0
+vphi2   phi2_src   0  {vdd}
+rphi1   phi1_src   phi1    50
+rphi2   phi2_src   phi2    50
 
-vp1    p1_src    0  0
-vp1b   p1b_src   0  {vdd}
-vp2    p2_src    0  {vdd}
-vp2b   p2b_src   0  0
-vselp  selp_src  0  {vdd}
-vselpb selpb_src 0  0
-vseln  seln_src  0  0
-vselnb selnb_src 0  {vdd}
-vselz  selz_src  0  0
-vselzb selzb_src 0  {vdd}
-rp1    p1_src    p1     50
-rp1b   p1b_src   p1b    50
-rp2    p2_src    p2     50
-rp2b   p2b_src   p2b    50
-rselp  selp_src  selp   50
-rselpb selpb_src selpb  50
-rseln  seln_src  seln   50
-rselnb selnb_src selnb  50
-rselz  selz_src  selz   50
-rselzb selzb_src selzb  50
+vp1     p1_src     0  0
+vp1b    p1b_src    0  {vdd}
+vp1d    p1d_src    0  0
+vp1db   p1db_src   0  {vdd}
+vp2     p2_src     0  {vdd}
+vp2b    p2b_src    0  0
+vsel_p  sel_p_src  0  {vdd}
+vsel_pb sel_pb_src 0  0
+vsel_n  sel_n_src  0  0
+vsel_nb sel_nb_src 0  {vdd}
+vsel_z  sel_z_src  0  0
+vsel_zb sel_zb_src 0  {vdd}
+rp1     p1_src     p1      50
+rp1b    p1b_src    p1b     50
+rp1d    p1d_src    p1d     50
+rp1db   p1db_src   p1db    50
+rp2     p2_src     p2      50
+rp2b    p2b_src    p2b     50
+rsel_p  sel_p_src  sel_p   50
+rsel_pb sel_pb_src sel_pb  50
+rsel_n  sel_n_src  sel_n   50
+rsel_nb sel_nb_src sel_nb  50
+rsel_z  sel_z_src  sel_z   50
+rsel_zb sel_zb_src sel_zb  50
 
 * ------------------------------------------------------------------------------
-* Capacitor arrays and switches
+* Multiplying DAC
 * ------------------------------------------------------------------------------
 
-xcap_p top_p bs_p bf_p cap_array
-xcap_n top_n bs_n bf_n cap_array
-
-* top plates to vcmi
-xtop_p top_p vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-xtop_n top_n vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-
-* bottom plates to the input
-xins_p bs_p vinp p1 p1b vdd 0 tgate wn=12 wp=24
-xinf_p bf_p vinp p1 p1b vdd 0 tgate wn=12 wp=24
-xins_n bs_n vinn p1 p1b vdd 0 tgate wn=12 wp=24
-xinf_n bf_n vinn p1 p1b vdd 0 tgate wn=12 wp=24
-
-* feedback capacitors to the outputs
-xfb_p  bf_p outp p2 p2b vdd 0 tgate wn=4 wp=8
-xfb_n  bf_n outn p2 p2b vdd 0 tgate wn=4 wp=8
-
-* reference selects
-xrefp_p bs_p vrefp selp selpb vdd 0 tgate wn=4 wp=8
-xrefp_n bs_n vrefn selp selpb vdd 0 tgate wn=4 wp=8
-xrefn_p bs_p vrefn seln selnb vdd 0 tgate wn=4 wp=8
-xrefn_n bs_n vrefp seln selnb vdd 0 tgate wn=4 wp=8
-xrefz   bs_p bs_n  selz selzb vdd 0 tgate wn=4 wp=8
-
-* output short
-xshort outp outn p1 p1b vdd 0 tgate wn=4 wp=8
+xmdac vinp vinn vrefp vrefn vcmi top_p top_n outp outn p1 p1b p1d p1db p2 p2b
++ sel_p sel_pb sel_n sel_nb sel_z sel_zb vdd 0 mdac
 
 * stage wire loads
 cw_vinp  vinp  0 20f
@@ -162,9 +143,11 @@ noise v(outp,outn) vrefp dec 20 1k 10g 1
 let amp    = onoise_total/2
 let total  = sqrt(amp^2 + $ktc^2)
 let poly   = sqrt(onoise_total_r.xbias.xrp.rbody^2 + onoise_total_r.xbias.xrn.rbody^2)/2
-let fb_n   = "onoise_total.m.xfb_p.xn.msky130_fd_pr__nfet_01v8_lvt"
-let fb_p   = "onoise_total.m.xfb_p.xp.msky130_fd_pr__pfet_01v8_lvt"
-let switch = sqrt(fb_n^2 + fb_p^2)/2
+* The stage's own switches are inside mdac and cannot be read by name, so the
+* next stage's bottom-plate switch shows that the LVT switch models make noise.
+let load_n = "onoise_total.m.xnext.xnbp.xn.msky130_fd_pr__nfet_01v8_lvt"
+let load_p = "onoise_total.m.xnext.xnbp.xp.msky130_fd_pr__pfet_01v8_lvt"
+let switch = sqrt(load_n^2 + load_p^2)/2
 
 let ktc_uv    = $ktc*1e6
 let amp_uv    = amp*1e6
@@ -174,7 +157,7 @@ let switch_uv = switch*1e6
 echo "ktc_uvrms = $&ktc_uv"
 echo "amp_uvrms = $&amp_uv"
 echo "poly_res_uvrms = $&poly_uv"
-echo "fb_switch_uvrms = $&switch_uv"
+echo "load_switch_uvrms = $&switch_uv"
 
 * A silent poly resistor or switch would make the estimate low, so none is given.
 if poly gt 0 and switch gt 0 and amp gt 0

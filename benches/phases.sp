@@ -26,24 +26,18 @@ rphi2 src2 phi2 50
 vcmi  vcmi 0 0.4
 vmid  vmid 0 0.9
 
-* p1: top plates, OTA output short, CMFB sense side
-xtop_p   vcmi vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-xtop_n   vcmi vcmi p1 p1b vdd 0 tgate wn=4 wp=8
-xshort   vmid vmid p1 p1b vdd 0 tgate wn=4 wp=8
+* The stage's mdac, its signal pins held so that no charge flows through its
+* switches, with the top plates at vcmi as in the stage.
+xmdac    vmid vmid vmid vmid vcmi vcmi vcmi vmid vmid p1 p1b p1d p1db p2 p2b
++ sel_p sel_pb sel_n sel_nb sel_z sel_zb vdd 0 mdac
+
+* p1: CMFB sense side
 xcm1_1   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 xcm1_2   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 xcm1_3   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 xcm1_4   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84
 
-* p1d: Cs and Cf bottom plates of both sides
-xbot_sp  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-xbot_fp  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-xbot_sn  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-xbot_fn  vmid vmid p1d p1db vdd 0 tgate wn=12 wp=24
-
-* p2: Cf to output, CMFB refresh side, decoder enable
-xcf_p    vmid vmid p2 p2b vdd 0 tgate wn=4 wp=8
-xcf_n    vmid vmid p2 p2b vdd 0 tgate wn=4 wp=8
+* p2: CMFB refresh side, decoder enable
 xcm2_1   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_2   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_3   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84

@@ -2,10 +2,12 @@ ramp: whole stage over a full-scale ramp
 * ------------------------------------------------------------------------------
 * ramp.sp    Residue, code and supply current over a stepped ramp
 * ------------------------------------------------------------------------------
-* Each period holds one input level. Eight warm-up periods at 0 V are followed by
-* 64 levels across full scale, one level 0.05 mV either side of each comparator
-* threshold, four alternating between +0.7 V and -0.7 V, and the first level once
-* more, against which the output common mode of the first sample is judged.
+* Each period holds one input level. A warm-up of at least twarm at the first
+* level, in whole periods, is followed by 64 levels across full scale, one level
+* 0.05 mV either side of each comparator threshold, four alternating between
+* +0.7 V and -0.7 V, and the first level once more, against which the output
+* common mode of the first sample is judged. The warm-up is given as a time and
+* rounded up to whole periods, so that a shorter tclk gets more of them.
 * benches/residue.py reads ramp.par and ramp.dat and prints the residue figures.
 
 .include "$ROOT/spice/stage.sp"
@@ -50,172 +52,159 @@ rphi2 phi2_s phi2 50
 * ------------------------------------------------------------------------------
 
 * begin generated input (scripts/gen_ramp.py)
-.param periods=81 warmup=8 samples=73
+.param twarm=800n
+.param warmup={ceil(twarm/tclk-1e-3)} samples=73 periods={warmup+samples}
 vinp_src vinp_s 0 pwl(
-+ 0 0.9000000
-+ {tstart+0.75*tclk} 0.9000000 {tstart+0.75*tclk+200p} 0.9000000
-+ {tstart+1.75*tclk} 0.9000000 {tstart+1.75*tclk+200p} 0.9000000
-+ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 0.9000000
-+ {tstart+3.75*tclk} 0.9000000 {tstart+3.75*tclk+200p} 0.9000000
-+ {tstart+4.75*tclk} 0.9000000 {tstart+4.75*tclk+200p} 0.9000000
-+ {tstart+5.75*tclk} 0.9000000 {tstart+5.75*tclk+200p} 0.9000000
-+ {tstart+6.75*tclk} 0.9000000 {tstart+6.75*tclk+200p} 0.9000000
-+ {tstart+7.75*tclk} 0.9000000 {tstart+7.75*tclk+200p} 0.5005000
-+ {tstart+8.75*tclk} 0.5005000 {tstart+8.75*tclk+200p} 0.5131825
-+ {tstart+9.75*tclk} 0.5131825 {tstart+9.75*tclk+200p} 0.5258651
-+ {tstart+10.75*tclk} 0.5258651 {tstart+10.75*tclk+200p} 0.5385476
-+ {tstart+11.75*tclk} 0.5385476 {tstart+11.75*tclk+200p} 0.5512302
-+ {tstart+12.75*tclk} 0.5512302 {tstart+12.75*tclk+200p} 0.5639127
-+ {tstart+13.75*tclk} 0.5639127 {tstart+13.75*tclk+200p} 0.5765952
-+ {tstart+14.75*tclk} 0.5765952 {tstart+14.75*tclk+200p} 0.5892778
-+ {tstart+15.75*tclk} 0.5892778 {tstart+15.75*tclk+200p} 0.6019603
-+ {tstart+16.75*tclk} 0.6019603 {tstart+16.75*tclk+200p} 0.6146429
-+ {tstart+17.75*tclk} 0.6146429 {tstart+17.75*tclk+200p} 0.6273254
-+ {tstart+18.75*tclk} 0.6273254 {tstart+18.75*tclk+200p} 0.6400079
-+ {tstart+19.75*tclk} 0.6400079 {tstart+19.75*tclk+200p} 0.6526905
-+ {tstart+20.75*tclk} 0.6526905 {tstart+20.75*tclk+200p} 0.6653730
-+ {tstart+21.75*tclk} 0.6653730 {tstart+21.75*tclk+200p} 0.6780556
-+ {tstart+22.75*tclk} 0.6780556 {tstart+22.75*tclk+200p} 0.6907381
-+ {tstart+23.75*tclk} 0.6907381 {tstart+23.75*tclk+200p} 0.7034206
-+ {tstart+24.75*tclk} 0.7034206 {tstart+24.75*tclk+200p} 0.7161032
-+ {tstart+25.75*tclk} 0.7161032 {tstart+25.75*tclk+200p} 0.7287857
-+ {tstart+26.75*tclk} 0.7287857 {tstart+26.75*tclk+200p} 0.7414683
-+ {tstart+27.75*tclk} 0.7414683 {tstart+27.75*tclk+200p} 0.7541508
-+ {tstart+28.75*tclk} 0.7541508 {tstart+28.75*tclk+200p} 0.7668333
-+ {tstart+29.75*tclk} 0.7668333 {tstart+29.75*tclk+200p} 0.7795159
-+ {tstart+30.75*tclk} 0.7795159 {tstart+30.75*tclk+200p} 0.7921984
-+ {tstart+31.75*tclk} 0.7921984 {tstart+31.75*tclk+200p} 0.8022450
-+ {tstart+32.75*tclk} 0.8022450 {tstart+32.75*tclk+200p} 0.8022950
-+ {tstart+33.75*tclk} 0.8022950 {tstart+33.75*tclk+200p} 0.8048810
-+ {tstart+34.75*tclk} 0.8048810 {tstart+34.75*tclk+200p} 0.8175635
-+ {tstart+35.75*tclk} 0.8175635 {tstart+35.75*tclk+200p} 0.8302460
-+ {tstart+36.75*tclk} 0.8302460 {tstart+36.75*tclk+200p} 0.8429286
-+ {tstart+37.75*tclk} 0.8429286 {tstart+37.75*tclk+200p} 0.8556111
-+ {tstart+38.75*tclk} 0.8556111 {tstart+38.75*tclk+200p} 0.8682937
-+ {tstart+39.75*tclk} 0.8682937 {tstart+39.75*tclk+200p} 0.8809762
-+ {tstart+40.75*tclk} 0.8809762 {tstart+40.75*tclk+200p} 0.8936587
-+ {tstart+41.75*tclk} 0.8936587 {tstart+41.75*tclk+200p} 0.9063413
-+ {tstart+42.75*tclk} 0.9063413 {tstart+42.75*tclk+200p} 0.9190238
-+ {tstart+43.75*tclk} 0.9190238 {tstart+43.75*tclk+200p} 0.9317063
-+ {tstart+44.75*tclk} 0.9317063 {tstart+44.75*tclk+200p} 0.9443889
-+ {tstart+45.75*tclk} 0.9443889 {tstart+45.75*tclk+200p} 0.9570714
-+ {tstart+46.75*tclk} 0.9570714 {tstart+46.75*tclk+200p} 0.9697540
-+ {tstart+47.75*tclk} 0.9697540 {tstart+47.75*tclk+200p} 0.9824365
-+ {tstart+48.75*tclk} 0.9824365 {tstart+48.75*tclk+200p} 0.9951190
-+ {tstart+49.75*tclk} 0.9951190 {tstart+49.75*tclk+200p} 0.9977050
-+ {tstart+50.75*tclk} 0.9977050 {tstart+50.75*tclk+200p} 0.9977550
-+ {tstart+51.75*tclk} 0.9977550 {tstart+51.75*tclk+200p} 1.0078016
-+ {tstart+52.75*tclk} 1.0078016 {tstart+52.75*tclk+200p} 1.0204841
-+ {tstart+53.75*tclk} 1.0204841 {tstart+53.75*tclk+200p} 1.0331667
-+ {tstart+54.75*tclk} 1.0331667 {tstart+54.75*tclk+200p} 1.0458492
-+ {tstart+55.75*tclk} 1.0458492 {tstart+55.75*tclk+200p} 1.0585317
-+ {tstart+56.75*tclk} 1.0585317 {tstart+56.75*tclk+200p} 1.0712143
-+ {tstart+57.75*tclk} 1.0712143 {tstart+57.75*tclk+200p} 1.0838968
-+ {tstart+58.75*tclk} 1.0838968 {tstart+58.75*tclk+200p} 1.0965794
-+ {tstart+59.75*tclk} 1.0965794 {tstart+59.75*tclk+200p} 1.1092619
-+ {tstart+60.75*tclk} 1.1092619 {tstart+60.75*tclk+200p} 1.1219444
-+ {tstart+61.75*tclk} 1.1219444 {tstart+61.75*tclk+200p} 1.1346270
-+ {tstart+62.75*tclk} 1.1346270 {tstart+62.75*tclk+200p} 1.1473095
-+ {tstart+63.75*tclk} 1.1473095 {tstart+63.75*tclk+200p} 1.1599921
-+ {tstart+64.75*tclk} 1.1599921 {tstart+64.75*tclk+200p} 1.1726746
-+ {tstart+65.75*tclk} 1.1726746 {tstart+65.75*tclk+200p} 1.1853571
-+ {tstart+66.75*tclk} 1.1853571 {tstart+66.75*tclk+200p} 1.1980397
-+ {tstart+67.75*tclk} 1.1980397 {tstart+67.75*tclk+200p} 1.2107222
-+ {tstart+68.75*tclk} 1.2107222 {tstart+68.75*tclk+200p} 1.2234048
-+ {tstart+69.75*tclk} 1.2234048 {tstart+69.75*tclk+200p} 1.2360873
-+ {tstart+70.75*tclk} 1.2360873 {tstart+70.75*tclk+200p} 1.2487698
-+ {tstart+71.75*tclk} 1.2487698 {tstart+71.75*tclk+200p} 1.2614524
-+ {tstart+72.75*tclk} 1.2614524 {tstart+72.75*tclk+200p} 1.2741349
-+ {tstart+73.75*tclk} 1.2741349 {tstart+73.75*tclk+200p} 1.2868175
-+ {tstart+74.75*tclk} 1.2868175 {tstart+74.75*tclk+200p} 1.2995000
-+ {tstart+75.75*tclk} 1.2995000 {tstart+75.75*tclk+200p} 1.2500000
-+ {tstart+76.75*tclk} 1.2500000 {tstart+76.75*tclk+200p} 0.5500000
-+ {tstart+77.75*tclk} 0.5500000 {tstart+77.75*tclk+200p} 1.2500000
-+ {tstart+78.75*tclk} 1.2500000 {tstart+78.75*tclk+200p} 0.5500000
-+ {tstart+79.75*tclk} 0.5500000 {tstart+79.75*tclk+200p} 0.5005000
++ 0 0.5005000
++ {tstart+(warmup-0.25)*tclk} 0.5005000 {tstart+(warmup-0.25)*tclk+200p} 0.5005000
++ {tstart+(warmup+0.75)*tclk} 0.5005000 {tstart+(warmup+0.75)*tclk+200p} 0.5131825
++ {tstart+(warmup+1.75)*tclk} 0.5131825 {tstart+(warmup+1.75)*tclk+200p} 0.5258651
++ {tstart+(warmup+2.75)*tclk} 0.5258651 {tstart+(warmup+2.75)*tclk+200p} 0.5385476
++ {tstart+(warmup+3.75)*tclk} 0.5385476 {tstart+(warmup+3.75)*tclk+200p} 0.5512302
++ {tstart+(warmup+4.75)*tclk} 0.5512302 {tstart+(warmup+4.75)*tclk+200p} 0.5639127
++ {tstart+(warmup+5.75)*tclk} 0.5639127 {tstart+(warmup+5.75)*tclk+200p} 0.5765952
++ {tstart+(warmup+6.75)*tclk} 0.5765952 {tstart+(warmup+6.75)*tclk+200p} 0.5892778
++ {tstart+(warmup+7.75)*tclk} 0.5892778 {tstart+(warmup+7.75)*tclk+200p} 0.6019603
++ {tstart+(warmup+8.75)*tclk} 0.6019603 {tstart+(warmup+8.75)*tclk+200p} 0.6146429
++ {tstart+(warmup+9.75)*tclk} 0.6146429 {tstart+(warmup+9.75)*tclk+200p} 0.6273254
++ {tstart+(warmup+10.75)*tclk} 0.6273254 {tstart+(warmup+10.75)*tclk+200p} 0.6400079
++ {tstart+(warmup+11.75)*tclk} 0.6400079 {tstart+(warmup+11.75)*tclk+200p} 0.6526905
++ {tstart+(warmup+12.75)*tclk} 0.6526905 {tstart+(warmup+12.75)*tclk+200p} 0.6653730
++ {tstart+(warmup+13.75)*tclk} 0.6653730 {tstart+(warmup+13.75)*tclk+200p} 0.6780556
++ {tstart+(warmup+14.75)*tclk} 0.6780556 {tstart+(warmup+14.75)*tclk+200p} 0.6907381
++ {tstart+(warmup+15.75)*tclk} 0.6907381 {tstart+(warmup+15.75)*tclk+200p} 0.7034206
++ {tstart+(warmup+16.75)*tclk} 0.7034206 {tstart+(warmup+16.75)*tclk+200p} 0.7161032
++ {tstart+(warmup+17.75)*tclk} 0.7161032 {tstart+(warmup+17.75)*tclk+200p} 0.7287857
++ {tstart+(warmup+18.75)*tclk} 0.7287857 {tstart+(warmup+18.75)*tclk+200p} 0.7414683
++ {tstart+(warmup+19.75)*tclk} 0.7414683 {tstart+(warmup+19.75)*tclk+200p} 0.7541508
++ {tstart+(warmup+20.75)*tclk} 0.7541508 {tstart+(warmup+20.75)*tclk+200p} 0.7668333
++ {tstart+(warmup+21.75)*tclk} 0.7668333 {tstart+(warmup+21.75)*tclk+200p} 0.7795159
++ {tstart+(warmup+22.75)*tclk} 0.7795159 {tstart+(warmup+22.75)*tclk+200p} 0.7921984
++ {tstart+(warmup+23.75)*tclk} 0.7921984 {tstart+(warmup+23.75)*tclk+200p} 0.8022450
++ {tstart+(warmup+24.75)*tclk} 0.8022450 {tstart+(warmup+24.75)*tclk+200p} 0.8022950
++ {tstart+(warmup+25.75)*tclk} 0.8022950 {tstart+(warmup+25.75)*tclk+200p} 0.8048810
++ {tstart+(warmup+26.75)*tclk} 0.8048810 {tstart+(warmup+26.75)*tclk+200p} 0.8175635
++ {tstart+(warmup+27.75)*tclk} 0.8175635 {tstart+(warmup+27.75)*tclk+200p} 0.8302460
++ {tstart+(warmup+28.75)*tclk} 0.8302460 {tstart+(warmup+28.75)*tclk+200p} 0.8429286
++ {tstart+(warmup+29.75)*tclk} 0.8429286 {tstart+(warmup+29.75)*tclk+200p} 0.8556111
++ {tstart+(warmup+30.75)*tclk} 0.8556111 {tstart+(warmup+30.75)*tclk+200p} 0.8682937
++ {tstart+(warmup+31.75)*tclk} 0.8682937 {tstart+(warmup+31.75)*tclk+200p} 0.8809762
++ {tstart+(warmup+32.75)*tclk} 0.8809762 {tstart+(warmup+32.75)*tclk+200p} 0.8936587
++ {tstart+(warmup+33.75)*tclk} 0.8936587 {tstart+(warmup+33.75)*tclk+200p} 0.9063413
++ {tstart+(warmup+34.75)*tclk} 0.9063413 {tstart+(warmup+34.75)*tclk+200p} 0.9190238
++ {tstart+(warmup+35.75)*tclk} 0.9190238 {tstart+(warmup+35.75)*tclk+200p} 0.9317063
++ {tstart+(warmup+36.75)*tclk} 0.9317063 {tstart+(warmup+36.75)*tclk+200p} 0.9443889
++ {tstart+(warmup+37.75)*tclk} 0.9443889 {tstart+(warmup+37.75)*tclk+200p} 0.9570714
++ {tstart+(warmup+38.75)*tclk} 0.9570714 {tstart+(warmup+38.75)*tclk+200p} 0.9697540
++ {tstart+(warmup+39.75)*tclk} 0.9697540 {tstart+(warmup+39.75)*tclk+200p} 0.9824365
++ {tstart+(warmup+40.75)*tclk} 0.9824365 {tstart+(warmup+40.75)*tclk+200p} 0.9951190
++ {tstart+(warmup+41.75)*tclk} 0.9951190 {tstart+(warmup+41.75)*tclk+200p} 0.9977050
++ {tstart+(warmup+42.75)*tclk} 0.9977050 {tstart+(warmup+42.75)*tclk+200p} 0.9977550
++ {tstart+(warmup+43.75)*tclk} 0.9977550 {tstart+(warmup+43.75)*tclk+200p} 1.0078016
++ {tstart+(warmup+44.75)*tclk} 1.0078016 {tstart+(warmup+44.75)*tclk+200p} 1.0204841
++ {tstart+(warmup+45.75)*tclk} 1.0204841 {tstart+(warmup+45.75)*tclk+200p} 1.0331667
++ {tstart+(warmup+46.75)*tclk} 1.0331667 {tstart+(warmup+46.75)*tclk+200p} 1.0458492
++ {tstart+(warmup+47.75)*tclk} 1.0458492 {tstart+(warmup+47.75)*tclk+200p} 1.0585317
++ {tstart+(warmup+48.75)*tclk} 1.0585317 {tstart+(warmup+48.75)*tclk+200p} 1.0712143
++ {tstart+(warmup+49.75)*tclk} 1.0712143 {tstart+(warmup+49.75)*tclk+200p} 1.0838968
++ {tstart+(warmup+50.75)*tclk} 1.0838968 {tstart+(warmup+50.75)*tclk+200p} 1.0965794
++ {tstart+(warmup+51.75)*tclk} 1.0965794 {tstart+(warmup+51.75)*tclk+200p} 1.1092619
++ {tstart+(warmup+52.75)*tclk} 1.1092619 {tstart+(warmup+52.75)*tclk+200p} 1.1219444
++ {tstart+(warmup+53.75)*tclk} 1.1219444 {tstart+(warmup+53.75)*tclk+200p} 1.1346270
++ {tstart+(warmup+54.75)*tclk} 1.1346270 {tstart+(warmup+54.75)*tclk+200p} 1.1473095
++ {tstart+(warmup+55.75)*tclk} 1.1473095 {tstart+(warmup+55.75)*tclk+200p} 1.1599921
++ {tstart+(warmup+56.75)*tclk} 1.1599921 {tstart+(warmup+56.75)*tclk+200p} 1.1726746
++ {tstart+(warmup+57.75)*tclk} 1.1726746 {tstart+(warmup+57.75)*tclk+200p} 1.1853571
++ {tstart+(warmup+58.75)*tclk} 1.1853571 {tstart+(warmup+58.75)*tclk+200p} 1.1980397
++ {tstart+(warmup+59.75)*tclk} 1.1980397 {tstart+(warmup+59.75)*tclk+200p} 1.2107222
++ {tstart+(warmup+60.75)*tclk} 1.2107222 {tstart+(warmup+60.75)*tclk+200p} 1.2234048
++ {tstart+(warmup+61.75)*tclk} 1.2234048 {tstart+(warmup+61.75)*tclk+200p} 1.2360873
++ {tstart+(warmup+62.75)*tclk} 1.2360873 {tstart+(warmup+62.75)*tclk+200p} 1.2487698
++ {tstart+(warmup+63.75)*tclk} 1.2487698 {tstart+(warmup+63.75)*tclk+200p} 1.2614524
++ {tstart+(warmup+64.75)*tclk} 1.2614524 {tstart+(warmup+64.75)*tclk+200p} 1.2741349
++ {tstart+(warmup+65.75)*tclk} 1.2741349 {tstart+(warmup+65.75)*tclk+200p} 1.2868175
++ {tstart+(warmup+66.75)*tclk} 1.2868175 {tstart+(warmup+66.75)*tclk+200p} 1.2995000
++ {tstart+(warmup+67.75)*tclk} 1.2995000 {tstart+(warmup+67.75)*tclk+200p} 1.2500000
++ {tstart+(warmup+68.75)*tclk} 1.2500000 {tstart+(warmup+68.75)*tclk+200p} 0.5500000
++ {tstart+(warmup+69.75)*tclk} 0.5500000 {tstart+(warmup+69.75)*tclk+200p} 1.2500000
++ {tstart+(warmup+70.75)*tclk} 1.2500000 {tstart+(warmup+70.75)*tclk+200p} 0.5500000
++ {tstart+(warmup+71.75)*tclk} 0.5500000 {tstart+(warmup+71.75)*tclk+200p} 0.5005000
 + )
 vinn_src vinn_s 0 pwl(
-+ 0 0.9000000
-+ {tstart+0.75*tclk} 0.9000000 {tstart+0.75*tclk+200p} 0.9000000
-+ {tstart+1.75*tclk} 0.9000000 {tstart+1.75*tclk+200p} 0.9000000
-+ {tstart+2.75*tclk} 0.9000000 {tstart+2.75*tclk+200p} 0.9000000
-+ {tstart+3.75*tclk} 0.9000000 {tstart+3.75*tclk+200p} 0.9000000
-+ {tstart+4.75*tclk} 0.9000000 {tstart+4.75*tclk+200p} 0.9000000
-+ {tstart+5.75*tclk} 0.9000000 {tstart+5.75*tclk+200p} 0.9000000
-+ {tstart+6.75*tclk} 0.9000000 {tstart+6.75*tclk+200p} 0.9000000
-+ {tstart+7.75*tclk} 0.9000000 {tstart+7.75*tclk+200p} 1.2995000
-+ {tstart+8.75*tclk} 1.2995000 {tstart+8.75*tclk+200p} 1.2868175
-+ {tstart+9.75*tclk} 1.2868175 {tstart+9.75*tclk+200p} 1.2741349
-+ {tstart+10.75*tclk} 1.2741349 {tstart+10.75*tclk+200p} 1.2614524
-+ {tstart+11.75*tclk} 1.2614524 {tstart+11.75*tclk+200p} 1.2487698
-+ {tstart+12.75*tclk} 1.2487698 {tstart+12.75*tclk+200p} 1.2360873
-+ {tstart+13.75*tclk} 1.2360873 {tstart+13.75*tclk+200p} 1.2234048
-+ {tstart+14.75*tclk} 1.2234048 {tstart+14.75*tclk+200p} 1.2107222
-+ {tstart+15.75*tclk} 1.2107222 {tstart+15.75*tclk+200p} 1.1980397
-+ {tstart+16.75*tclk} 1.1980397 {tstart+16.75*tclk+200p} 1.1853571
-+ {tstart+17.75*tclk} 1.1853571 {tstart+17.75*tclk+200p} 1.1726746
-+ {tstart+18.75*tclk} 1.1726746 {tstart+18.75*tclk+200p} 1.1599921
-+ {tstart+19.75*tclk} 1.1599921 {tstart+19.75*tclk+200p} 1.1473095
-+ {tstart+20.75*tclk} 1.1473095 {tstart+20.75*tclk+200p} 1.1346270
-+ {tstart+21.75*tclk} 1.1346270 {tstart+21.75*tclk+200p} 1.1219444
-+ {tstart+22.75*tclk} 1.1219444 {tstart+22.75*tclk+200p} 1.1092619
-+ {tstart+23.75*tclk} 1.1092619 {tstart+23.75*tclk+200p} 1.0965794
-+ {tstart+24.75*tclk} 1.0965794 {tstart+24.75*tclk+200p} 1.0838968
-+ {tstart+25.75*tclk} 1.0838968 {tstart+25.75*tclk+200p} 1.0712143
-+ {tstart+26.75*tclk} 1.0712143 {tstart+26.75*tclk+200p} 1.0585317
-+ {tstart+27.75*tclk} 1.0585317 {tstart+27.75*tclk+200p} 1.0458492
-+ {tstart+28.75*tclk} 1.0458492 {tstart+28.75*tclk+200p} 1.0331667
-+ {tstart+29.75*tclk} 1.0331667 {tstart+29.75*tclk+200p} 1.0204841
-+ {tstart+30.75*tclk} 1.0204841 {tstart+30.75*tclk+200p} 1.0078016
-+ {tstart+31.75*tclk} 1.0078016 {tstart+31.75*tclk+200p} 0.9977550
-+ {tstart+32.75*tclk} 0.9977550 {tstart+32.75*tclk+200p} 0.9977050
-+ {tstart+33.75*tclk} 0.9977050 {tstart+33.75*tclk+200p} 0.9951190
-+ {tstart+34.75*tclk} 0.9951190 {tstart+34.75*tclk+200p} 0.9824365
-+ {tstart+35.75*tclk} 0.9824365 {tstart+35.75*tclk+200p} 0.9697540
-+ {tstart+36.75*tclk} 0.9697540 {tstart+36.75*tclk+200p} 0.9570714
-+ {tstart+37.75*tclk} 0.9570714 {tstart+37.75*tclk+200p} 0.9443889
-+ {tstart+38.75*tclk} 0.9443889 {tstart+38.75*tclk+200p} 0.9317063
-+ {tstart+39.75*tclk} 0.9317063 {tstart+39.75*tclk+200p} 0.9190238
-+ {tstart+40.75*tclk} 0.9190238 {tstart+40.75*tclk+200p} 0.9063413
-+ {tstart+41.75*tclk} 0.9063413 {tstart+41.75*tclk+200p} 0.8936587
-+ {tstart+42.75*tclk} 0.8936587 {tstart+42.75*tclk+200p} 0.8809762
-+ {tstart+43.75*tclk} 0.8809762 {tstart+43.75*tclk+200p} 0.8682937
-+ {tstart+44.75*tclk} 0.8682937 {tstart+44.75*tclk+200p} 0.8556111
-+ {tstart+45.75*tclk} 0.8556111 {tstart+45.75*tclk+200p} 0.8429286
-+ {tstart+46.75*tclk} 0.8429286 {tstart+46.75*tclk+200p} 0.8302460
-+ {tstart+47.75*tclk} 0.8302460 {tstart+47.75*tclk+200p} 0.8175635
-+ {tstart+48.75*tclk} 0.8175635 {tstart+48.75*tclk+200p} 0.8048810
-+ {tstart+49.75*tclk} 0.8048810 {tstart+49.75*tclk+200p} 0.8022950
-+ {tstart+50.75*tclk} 0.8022950 {tstart+50.75*tclk+200p} 0.8022450
-+ {tstart+51.75*tclk} 0.8022450 {tstart+51.75*tclk+200p} 0.7921984
-+ {tstart+52.75*tclk} 0.7921984 {tstart+52.75*tclk+200p} 0.7795159
-+ {tstart+53.75*tclk} 0.7795159 {tstart+53.75*tclk+200p} 0.7668333
-+ {tstart+54.75*tclk} 0.7668333 {tstart+54.75*tclk+200p} 0.7541508
-+ {tstart+55.75*tclk} 0.7541508 {tstart+55.75*tclk+200p} 0.7414683
-+ {tstart+56.75*tclk} 0.7414683 {tstart+56.75*tclk+200p} 0.7287857
-+ {tstart+57.75*tclk} 0.7287857 {tstart+57.75*tclk+200p} 0.7161032
-+ {tstart+58.75*tclk} 0.7161032 {tstart+58.75*tclk+200p} 0.7034206
-+ {tstart+59.75*tclk} 0.7034206 {tstart+59.75*tclk+200p} 0.6907381
-+ {tstart+60.75*tclk} 0.6907381 {tstart+60.75*tclk+200p} 0.6780556
-+ {tstart+61.75*tclk} 0.6780556 {tstart+61.75*tclk+200p} 0.6653730
-+ {tstart+62.75*tclk} 0.6653730 {tstart+62.75*tclk+200p} 0.6526905
-+ {tstart+63.75*tclk} 0.6526905 {tstart+63.75*tclk+200p} 0.6400079
-+ {tstart+64.75*tclk} 0.6400079 {tstart+64.75*tclk+200p} 0.6273254
-+ {tstart+65.75*tclk} 0.6273254 {tstart+65.75*tclk+200p} 0.6146429
-+ {tstart+66.75*tclk} 0.6146429 {tstart+66.75*tclk+200p} 0.6019603
-+ {tstart+67.75*tclk} 0.6019603 {tstart+67.75*tclk+200p} 0.5892778
-+ {tstart+68.75*tclk} 0.5892778 {tstart+68.75*tclk+200p} 0.5765952
-+ {tstart+69.75*tclk} 0.5765952 {tstart+69.75*tclk+200p} 0.5639127
-+ {tstart+70.75*tclk} 0.5639127 {tstart+70.75*tclk+200p} 0.5512302
-+ {tstart+71.75*tclk} 0.5512302 {tstart+71.75*tclk+200p} 0.5385476
-+ {tstart+72.75*tclk} 0.5385476 {tstart+72.75*tclk+200p} 0.5258651
-+ {tstart+73.75*tclk} 0.5258651 {tstart+73.75*tclk+200p} 0.5131825
-+ {tstart+74.75*tclk} 0.5131825 {tstart+74.75*tclk+200p} 0.5005000
-+ {tstart+75.75*tclk} 0.5005000 {tstart+75.75*tclk+200p} 0.5500000
-+ {tstart+76.75*tclk} 0.5500000 {tstart+76.75*tclk+200p} 1.2500000
-+ {tstart+77.75*tclk} 1.2500000 {tstart+77.75*tclk+200p} 0.5500000
-+ {tstart+78.75*tclk} 0.5500000 {tstart+78.75*tclk+200p} 1.2500000
-+ {tstart+79.75*tclk} 1.2500000 {tstart+79.75*tclk+200p} 1.2995000
++ 0 1.2995000
++ {tstart+(warmup-0.25)*tclk} 1.2995000 {tstart+(warmup-0.25)*tclk+200p} 1.2995000
++ {tstart+(warmup+0.75)*tclk} 1.2995000 {tstart+(warmup+0.75)*tclk+200p} 1.2868175
++ {tstart+(warmup+1.75)*tclk} 1.2868175 {tstart+(warmup+1.75)*tclk+200p} 1.2741349
++ {tstart+(warmup+2.75)*tclk} 1.2741349 {tstart+(warmup+2.75)*tclk+200p} 1.2614524
++ {tstart+(warmup+3.75)*tclk} 1.2614524 {tstart+(warmup+3.75)*tclk+200p} 1.2487698
++ {tstart+(warmup+4.75)*tclk} 1.2487698 {tstart+(warmup+4.75)*tclk+200p} 1.2360873
++ {tstart+(warmup+5.75)*tclk} 1.2360873 {tstart+(warmup+5.75)*tclk+200p} 1.2234048
++ {tstart+(warmup+6.75)*tclk} 1.2234048 {tstart+(warmup+6.75)*tclk+200p} 1.2107222
++ {tstart+(warmup+7.75)*tclk} 1.2107222 {tstart+(warmup+7.75)*tclk+200p} 1.1980397
++ {tstart+(warmup+8.75)*tclk} 1.1980397 {tstart+(warmup+8.75)*tclk+200p} 1.1853571
++ {tstart+(warmup+9.75)*tclk} 1.1853571 {tstart+(warmup+9.75)*tclk+200p} 1.1726746
++ {tstart+(warmup+10.75)*tclk} 1.1726746 {tstart+(warmup+10.75)*tclk+200p} 1.1599921
++ {tstart+(warmup+11.75)*tclk} 1.1599921 {tstart+(warmup+11.75)*tclk+200p} 1.1473095
++ {tstart+(warmup+12.75)*tclk} 1.1473095 {tstart+(warmup+12.75)*tclk+200p} 1.1346270
++ {tstart+(warmup+13.75)*tclk} 1.1346270 {tstart+(warmup+13.75)*tclk+200p} 1.1219444
++ {tstart+(warmup+14.75)*tclk} 1.1219444 {tstart+(warmup+14.75)*tclk+200p} 1.1092619
++ {tstart+(warmup+15.75)*tclk} 1.1092619 {tstart+(warmup+15.75)*tclk+200p} 1.0965794
++ {tstart+(warmup+16.75)*tclk} 1.0965794 {tstart+(warmup+16.75)*tclk+200p} 1.0838968
++ {tstart+(warmup+17.75)*tclk} 1.0838968 {tstart+(warmup+17.75)*tclk+200p} 1.0712143
++ {tstart+(warmup+18.75)*tclk} 1.0712143 {tstart+(warmup+18.75)*tclk+200p} 1.0585317
++ {tstart+(warmup+19.75)*tclk} 1.0585317 {tstart+(warmup+19.75)*tclk+200p} 1.0458492
++ {tstart+(warmup+20.75)*tclk} 1.0458492 {tstart+(warmup+20.75)*tclk+200p} 1.0331667
++ {tstart+(warmup+21.75)*tclk} 1.0331667 {tstart+(warmup+21.75)*tclk+200p} 1.0204841
++ {tstart+(warmup+22.75)*tclk} 1.0204841 {tstart+(warmup+22.75)*tclk+200p} 1.0078016
++ {tstart+(warmup+23.75)*tclk} 1.0078016 {tstart+(warmup+23.75)*tclk+200p} 0.9977550
++ {tstart+(warmup+24.75)*tclk} 0.9977550 {tstart+(warmup+24.75)*tclk+200p} 0.9977050
++ {tstart+(warmup+25.75)*tclk} 0.9977050 {tstart+(warmup+25.75)*tclk+200p} 0.9951190
++ {tstart+(warmup+26.75)*tclk} 0.9951190 {tstart+(warmup+26.75)*tclk+200p} 0.9824365
++ {tstart+(warmup+27.75)*tclk} 0.9824365 {tstart+(warmup+27.75)*tclk+200p} 0.9697540
++ {tstart+(warmup+28.75)*tclk} 0.9697540 {tstart+(warmup+28.75)*tclk+200p} 0.9570714
++ {tstart+(warmup+29.75)*tclk} 0.9570714 {tstart+(warmup+29.75)*tclk+200p} 0.9443889
++ {tstart+(warmup+30.75)*tclk} 0.9443889 {tstart+(warmup+30.75)*tclk+200p} 0.9317063
++ {tstart+(warmup+31.75)*tclk} 0.9317063 {tstart+(warmup+31.75)*tclk+200p} 0.9190238
++ {tstart+(warmup+32.75)*tclk} 0.9190238 {tstart+(warmup+32.75)*tclk+200p} 0.9063413
++ {tstart+(warmup+33.75)*tclk} 0.9063413 {tstart+(warmup+33.75)*tclk+200p} 0.8936587
++ {tstart+(warmup+34.75)*tclk} 0.8936587 {tstart+(warmup+34.75)*tclk+200p} 0.8809762
++ {tstart+(warmup+35.75)*tclk} 0.8809762 {tstart+(warmup+35.75)*tclk+200p} 0.8682937
++ {tstart+(warmup+36.75)*tclk} 0.8682937 {tstart+(warmup+36.75)*tclk+200p} 0.8556111
++ {tstart+(warmup+37.75)*tclk} 0.8556111 {tstart+(warmup+37.75)*tclk+200p} 0.8429286
++ {tstart+(warmup+38.75)*tclk} 0.8429286 {tstart+(warmup+38.75)*tclk+200p} 0.8302460
++ {tstart+(warmup+39.75)*tclk} 0.8302460 {tstart+(warmup+39.75)*tclk+200p} 0.8175635
++ {tstart+(warmup+40.75)*tclk} 0.8175635 {tstart+(warmup+40.75)*tclk+200p} 0.8048810
++ {tstart+(warmup+41.75)*tclk} 0.8048810 {tstart+(warmup+41.75)*tclk+200p} 0.8022950
++ {tstart+(warmup+42.75)*tclk} 0.8022950 {tstart+(warmup+42.75)*tclk+200p} 0.8022450
++ {tstart+(warmup+43.75)*tclk} 0.8022450 {tstart+(warmup+43.75)*tclk+200p} 0.7921984
++ {tstart+(warmup+44.75)*tclk} 0.7921984 {tstart+(warmup+44.75)*tclk+200p} 0.7795159
++ {tstart+(warmup+45.75)*tclk} 0.7795159 {tstart+(warmup+45.75)*tclk+200p} 0.7668333
++ {tstart+(warmup+46.75)*tclk} 0.7668333 {tstart+(warmup+46.75)*tclk+200p} 0.7541508
++ {tstart+(warmup+47.75)*tclk} 0.7541508 {tstart+(warmup+47.75)*tclk+200p} 0.7414683
++ {tstart+(warmup+48.75)*tclk} 0.7414683 {tstart+(warmup+48.75)*tclk+200p} 0.7287857
++ {tstart+(warmup+49.75)*tclk} 0.7287857 {tstart+(warmup+49.75)*tclk+200p} 0.7161032
++ {tstart+(warmup+50.75)*tclk} 0.7161032 {tstart+(warmup+50.75)*tclk+200p} 0.7034206
++ {tstart+(warmup+51.75)*tclk} 0.7034206 {tstart+(warmup+51.75)*tclk+200p} 0.6907381
++ {tstart+(warmup+52.75)*tclk} 0.6907381 {tstart+(warmup+52.75)*tclk+200p} 0.6780556
++ {tstart+(warmup+53.75)*tclk} 0.6780556 {tstart+(warmup+53.75)*tclk+200p} 0.6653730
++ {tstart+(warmup+54.75)*tclk} 0.6653730 {tstart+(warmup+54.75)*tclk+200p} 0.6526905
++ {tstart+(warmup+55.75)*tclk} 0.6526905 {tstart+(warmup+55.75)*tclk+200p} 0.6400079
++ {tstart+(warmup+56.75)*tclk} 0.6400079 {tstart+(warmup+56.75)*tclk+200p} 0.6273254
++ {tstart+(warmup+57.75)*tclk} 0.6273254 {tstart+(warmup+57.75)*tclk+200p} 0.6146429
++ {tstart+(warmup+58.75)*tclk} 0.6146429 {tstart+(warmup+58.75)*tclk+200p} 0.6019603
++ {tstart+(warmup+59.75)*tclk} 0.6019603 {tstart+(warmup+59.75)*tclk+200p} 0.5892778
++ {tstart+(warmup+60.75)*tclk} 0.5892778 {tstart+(warmup+60.75)*tclk+200p} 0.5765952
++ {tstart+(warmup+61.75)*tclk} 0.5765952 {tstart+(warmup+61.75)*tclk+200p} 0.5639127
++ {tstart+(warmup+62.75)*tclk} 0.5639127 {tstart+(warmup+62.75)*tclk+200p} 0.5512302
++ {tstart+(warmup+63.75)*tclk} 0.5512302 {tstart+(warmup+63.75)*tclk+200p} 0.5385476
++ {tstart+(warmup+64.75)*tclk} 0.5385476 {tstart+(warmup+64.75)*tclk+200p} 0.5258651
++ {tstart+(warmup+65.75)*tclk} 0.5258651 {tstart+(warmup+65.75)*tclk+200p} 0.5131825
++ {tstart+(warmup+66.75)*tclk} 0.5131825 {tstart+(warmup+66.75)*tclk+200p} 0.5005000
++ {tstart+(warmup+67.75)*tclk} 0.5005000 {tstart+(warmup+67.75)*tclk+200p} 0.5500000
++ {tstart+(warmup+68.75)*tclk} 0.5500000 {tstart+(warmup+68.75)*tclk+200p} 1.2500000
++ {tstart+(warmup+69.75)*tclk} 1.2500000 {tstart+(warmup+69.75)*tclk+200p} 0.5500000
++ {tstart+(warmup+70.75)*tclk} 0.5500000 {tstart+(warmup+70.75)*tclk+200p} 1.2500000
++ {tstart+(warmup+71.75)*tclk} 1.2500000 {tstart+(warmup+71.75)*tclk+200p} 1.2995000
 + )
 * end generated input
 rinp vinp_s vinp 50

@@ -14,6 +14,7 @@ AVERAGE_WINDOW = 1e-9      # vota averaged over the end of p2
 MIN_HOLD = 2e-9            # data past the phi2 fall that clears the load's bottom-plate switches
 PERIOD_TOLERANCE = 0.05    # phi1 falls one tclk apart, within this fraction
 REPEAT_TOLERANCE = 1e-6    # input of the sample that repeats the first one, in V
+MIN_WARMUP = 0.8e-6        # warm-up before the first sample, s, at any tclk
 
 
 class InputError(Exception):
@@ -57,6 +58,11 @@ def read_parameters(path):
     for name in ("tclk", "vdd", "vref"):
         if values[name] <= 0:
             raise InputError(f"{path}: {name} must be positive")
+
+    # A short warm-up leaves the output common mode moving at the first sample.
+    if values["warmup"] * values["tclk"] < MIN_WARMUP * (1 - 1e-6):
+        raise InputError(f"{path}: a warm-up of {values['warmup']} periods of "
+                         f"{values['tclk'] * 1e9:g} ns is shorter than {MIN_WARMUP * 1e6:g} us")
     return values
 
 

@@ -237,6 +237,85 @@ the model testbench wrote at each corner (run I of the design review, model
 against extracted core). It follows the input rather than the residue, and its
 cause is not known. It stays well inside the model_agreement limit.
 
+1.13 DC-path sink in triode
+---------------------------
+
+The operating-point testbench (benches/op.sp, schematic) showed M3c and M4c,
+the constant-gate sinks of the DC path, 13 to 77 mV inside triode at four of
+the five corners. Their cascodes M11b and M12b shared vbnc with M9 and M11a
+and were standard devices, so c3c sat near 0.17 V against a saturation
+voltage near 0.19 V, and the DC path followed vbnc rather than vbdc alone.
+M11b and M12b are now nfet_01v8_lvt, two fingers of 4.5/0.5 um each, which
+lifts c3c to 0.28 to 0.34 V and leaves M3c 92 mV or more above saturation.
+M3c keeps its long gate for noise. The bias replica and the full-scale CMFB
+copy follow finger by finger (`signoff run signoff/core_op.toml`).
+
+1.14 Split realised at p = 0.32
+-------------------------------
+
+M1a drained into x1 (about 0.2 V) and M1b into d3 (about 0.75 V), so the
+output conductance of the short pair moved current from M1b to M1a. An M1b
+finger carried 0.67 to 0.76 of an M1a finger, the realised split was
+p = 0.31 to 0.33, and the transconductance gain reached 3.52 at two corners,
+past the 3.5 that the choice keeps clear of. A longer pair would have cost
+feedback factor and 20 MS/s settling, so M13 and M14, two fingers each of
+pfet_01v8_lvt 8/0.5 um with the gate on vss, now cascode M1a and M2a. Their
+sources sit one LVT Vsg above ground, near d3 at every corner, and they need
+no bias net and turn off with the tail. The realised split is p = 0.241 to
+0.275 and α = 0.474 to 0.481 (op testbench at the five corners, schematic).
+
+1.15 Output PMOS headroom after the split repair
+------------------------------------------------
+
+With the split restored the output branches rose from 35 to 48 uA, and M5 and
+M6 fell to 29 mV above saturation at ff_hot, where the low resistor corner also
+shrinks the shift under the PMOS cascode gate. M5 and M6 went from 8 to 10
+fingers, M7 and M8 from 8 to 12, and the PMOS shift resistor from 25 to 24 um
+(0.23 V at tt), which gives M5 at least 64 mV. The lower output resistance at
+the higher current costs gain at the hot corners: dc_gain_db at ff_hot fell
+from 72.7 to 71.9 dB and the large-signal gain at ss_hot from 65.9 to 65.4 dB
+(`signoff run signoff/ota_core.toml`, extracted core).
+
+1.16 Output common mode with the output sign, again
+---------------------------------------------------
+
+The CMFB switch row put the cmfb node beside the outp switch, and the
+extraction gave C(cmfb, outp) = 5.38 fF against C(cmfb, outn) = 5.00 fF. The
+redrawn row is a mirror image with the cmfb track between the outn and outp
+tracks, which gives 5.66 and 5.59 fF. The output common mode still moves with
+the differential output, now by +0.9 mV per volt at tt where it moved by
+-1.25 mV per volt before (ramp at tt, extracted core). A core with the
+balanced row and the old output stage already showed -1.18 mV per volt, and
+the sign changed with the output stage, so the sense coupling was not the
+cause. The inner pairs are less even than the outputs (y1/y2 33.9/33.0 fF,
+s1/s2 12.3/11.5 fF, x1/x2 26.3/25.7 fF), which is the next place to look.
+
+1.17 Operating point from the transient fallback
+------------------------------------------------
+
+With gmin and source stepping disabled, a failed operating point of the op
+testbench fell back to a short transient, which gave a plausible but wrong
+table (M3a 83 mV inside triode) with only a note in the log. The testbench now
+prints its figure only when the servo's average sits within 20 mV of the
+output common mode, which a true DC solution meets to within 4.1 mV. A forced
+failure left a 3990 mV error and the row unmeasured.
+
+1.18 First 20 MS/s sample after a warm-up at 0 V
+------------------------------------------------
+
+The ramp now warms up for 0.8 us at any clock period, 16 periods at 20 MS/s.
+With the warm-up at 0 V the output common mode had settled to within 0.01 mV a
+period at its end, yet the first 20 MS/s sample still read 1.56 mV from the
+repeat of the same input at the end (ss_hot, extracted core, `signoff sim
+signoff/liftresidue.toml ramp --corner ss_hot --at tclk=5e-8`). The common
+mode at the end of p2 depends on the size of the residues before it, because a
+full-scale step kicks it during slewing and the refresh settles the sense
+capacitors against that average. A warm-up of zero residues followed by a
+full-scale sample is the largest change of that history in the ramp. The
+warm-up now holds the first level, which gave 0.69 mV at the same corner, and
+the alternating samples at the end keep the history effect in the residue
+figures.
+
 2 Attempts at missed limits
 ===========================
 

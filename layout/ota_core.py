@@ -19,14 +19,16 @@ DEVICES = {
     # name      model       w      l    fingers  d       g            s
     "m0":     ("pfet",     5000,  500,  8,  "tail",  "vtail",     "vdd"),
     "m0b":    ("pfet",     5000,  500,  8,  "tail",  "vtail",     "vdd"),
-    "m1a":    ("pfet_lvt", 8000,  500,  2,  "x1",    "inp",       "tail"),
+    "m1a":    ("pfet_lvt", 8000,  500,  2,  "s1",    "inp",       "tail"),
     "m1b_1":  ("pfet_lvt", 8000,  500,  2,  "d4",    "inp",       "tail"),
     "m1b_2":  ("pfet_lvt", 8000,  500,  2,  "d4",    "inp",       "tail"),
     "m1b_3":  ("pfet_lvt", 8000,  500,  2,  "d4",    "inp",       "tail"),
-    "m2a":    ("pfet_lvt", 8000,  500,  2,  "x2",    "inn",       "tail"),
+    "m2a":    ("pfet_lvt", 8000,  500,  2,  "s2",    "inn",       "tail"),
     "m2b_1":  ("pfet_lvt", 8000,  500,  2,  "d3",    "inn",       "tail"),
     "m2b_2":  ("pfet_lvt", 8000,  500,  2,  "d3",    "inn",       "tail"),
     "m2b_3":  ("pfet_lvt", 8000,  500,  2,  "d3",    "inn",       "tail"),
+    "m13":    ("pfet_lvt", 8000,  500,  2,  "x1",    "vss",       "s1"),
+    "m14":    ("pfet_lvt", 8000,  500,  2,  "x2",    "vss",       "s2"),
     "m3b":    ("nfet",     1500,  300,  3,  "c3b",   "d3",        "vss"),
     "m3a":    ("nfet",     1500,  300, 10,  "x1",    "d3",        "vss"),
     "m4b":    ("nfet",     1500,  300,  3,  "c4b",   "d4",        "vss"),
@@ -35,14 +37,14 @@ DEVICES = {
     "m12a":   ("nfet",     3000, 1000,  3,  "d4",    "vbnc",      "c4b"),
     "m3c":    ("nfet",     4000, 2000,  2,  "c3c",   "vbdc",      "vss"),
     "m4c":    ("nfet",     4000, 2000,  2,  "c4c",   "vbdc",      "vss"),
-    "m11b":   ("nfet",     4500,  500,  1,  "d3",    "vbnc",      "c3c"),
-    "m12b":   ("nfet",     4500,  500,  1,  "d4",    "vbnc",      "c4c"),
+    "m11b":   ("nfet_lvt", 4500,  500,  2,  "d3",    "vbnc",      "c3c"),
+    "m12b":   ("nfet_lvt", 4500,  500,  2,  "d4",    "vbnc",      "c4c"),
     "m9":     ("nfet",     3000, 1000,  8,  "outn",  "vbnc",      "x1"),
     "m10":    ("nfet",     3000, 1000,  8,  "outp",  "vbnc",      "x2"),
-    "m7":     ("pfet",    10000, 1000,  8,  "outn",  "vbpc",      "y1"),
-    "m8":     ("pfet",    10000, 1000,  8,  "outp",  "vbpc",      "y2"),
-    "m5":     ("pfet",     5000,  500,  8,  "y1",    "cmfb_gate", "vdd"),
-    "m6":     ("pfet",     5000,  500,  8,  "y2",    "cmfb_gate", "vdd"),
+    "m7":     ("pfet",    10000, 1000, 12,  "outn",  "vbpc",      "y1"),
+    "m8":     ("pfet",    10000, 1000, 12,  "outp",  "vbpc",      "y2"),
+    "m5":     ("pfet",     5000,  500, 10,  "y1",    "cmfb_gate", "vdd"),
+    "m6":     ("pfet",     5000,  500, 10,  "y2",    "cmfb_gate", "vdd"),
     "s1n":    ("nfet_lvt",  420,  150,  1,  "rpo",   "p1",        "vcmo"),
     "s1p":    ("pfet_lvt",  840,  350,  1,  "rpo",   "p1b",       "vcmo"),
     "s2n":    ("nfet_lvt",  420,  150,  1,  "rpg",   "p1",        "vcmb"),
@@ -472,10 +474,13 @@ def units(*names):
 
 
 def build():
-    # CMFB switches, NMOS below PMOS on one node grid
-    switch_n = units("s7n", "s3n", "s1n", "s5n", "s8n", "s4n", "s2n", "s6n")
+    # CMFB switches, NMOS below PMOS on one node grid. The row and its tracks are
+    # mirror images, with cmfb in the middle and its track between the outn and
+    # outp tracks, because 0.4 fF more from cmfb to one output moved the output
+    # common mode by about 1 mV per volt of differential output.
+    switch_n = units("s7n", "s3n", "s4n", "s8n", "s6n", "s2n", "s1n", "s5n")
     switch_p = [e[:-1] + "p" for e in switch_n]
-    sw = band(1000, ["p2b", "p1b", "cmfb", "vcmo", "vcmb", "vdd", "outn", "outp",
+    sw = band(1000, ["p2b", "p1b", "vcmo", "vcmb", "vdd", "outn", "cmfb", "outp",
                      "rno", "rpo", "rng", "rpg", "vss", "p1", "p2"],
               [(switch_n, 0, 1500, {"top_net": "p1", "bottom_net": "p2", "pitch": 640}),
                (switch_p, 0, 4400, {"top_net": "p1b", "bottom_net": "p2b", "pitch": 640,
@@ -499,7 +504,7 @@ def build():
     n3 = band(n_bottom, ["vbdc", "d3", "d4", "c3c", "c4c", "vss", "vbnc"],
               [(units("~m11b"), -9000, None, {"top_net": "vbnc"}),
                (units("m3c", "m4c"), 0, None, {"top_net": "vbdc"}),
-               (units("m12b"), 9000, None, {"top_net": "vbnc"})])
+               (units("~m12b"), 9000, None, {"top_net": "vbnc"})])
     n2 = band(n3[1] + 500, ["d3", "c3b", "x1", "vss", "x2", "c4b", "d4"],
               [(mirror_row, 0, None, {"top_net": "d3", "bottom_net": "d4"})])
     n1 = band(n2[1] + 500, ["vbnc", "outn", "outp", "x1", "x2", "d3", "d4", "c3b", "c4b",
@@ -514,8 +519,12 @@ def build():
     # PMOS region, with ties between the bands
     pair_row = ["dummy"] + units("m1b_1", "m2b_1", "m2b_2", "m1a", "m2a", "m1b_2",
                                  "m1b_3", "m2b_3") + ["dummy"]
+    # split cascodes under the pair, gates on vss
+    cascode_row = ["dummy"] + units("m13", "m14") + ["dummy"]
     p_bottom = n_top + 1200 + 2000
-    p3 = band(p_bottom, ["inp", "d4", "x1", "vdd", "tail", "x2", "d3", "inn"],
+    p4 = band(p_bottom, ["vss", "x1", "s1", "vdd", "s2", "x2"],
+              [(cascode_row, 0, None, {"top_net": "vss"})])
+    p3 = band(p4[1] + 2000, ["inp", "d4", "s1", "vdd", "tail", "s2", "d3", "inn"],
               [(pair_row, 0, None, {"top_net": "inp", "bottom_net": "inn"})])
     p1 = band(p3[1] + 2000, ["cmfb_gate", "y1", "vdd", "tail", "y2", "vtail"],
               [(units("m5", "m0", "m0b", "m6"), 0, None,
@@ -523,22 +532,23 @@ def build():
     p2 = band(p1[1] + 2000, ["vbpc", "y1", "outn", "outp", "y2"],
               [(units("m7", "m8"), 0, None, {"top_net": "vbpc"})])
     p_top = p2[1]
-    p_boxes = p1[2] + p2[2] + p3[2]
+    p_boxes = p1[2] + p2[2] + p3[2] + p4[2]
     px0 = min(b[0] for b in p_boxes) - 2500
     px1 = max(b[2] for b in p_boxes) + 2500
     ring(px0, p_bottom - 1200, px1, p_top + 1200, "vdd")
-    for y in (p3[1] + 1000, p1[1] + 1000):
+    for y in (p4[1] + 1000, p3[1] + 1000, p1[1] + 1000):
         tap_bar(px0, px1, y, "vdd")
 
     # trunks inside the core
-    mirror = {"y1": "y2", "x1": "x2", "d3": "d4", "c3b": "c4b", "outn": "outp"}
+    mirror = {"y1": "y2", "x1": "x2", "d3": "d4", "c3b": "c4b", "outn": "outp",
+              "s1": "s2"}
     for net, x in (("tail", 3000), ("y1", 8000), ("x1", 6000), ("d3", 4000),
-                   ("c3b", 10000), ("outn", 12000), ("vbnc", 13000)):
+                   ("s1", 5000), ("c3b", 10000), ("outn", 12000), ("vbnc", 13000)):
         extra = [STRAP_Y] if net == "outn" else []
         trunk(net, -x, extra=extra)
         trunk(mirror.get(net, net), x, extra=extra)
     trunk("vdd", 0, window=(sw[0], p_bottom))
-    trunk("vss", -1000, window=(sw[0], n_top))
+    trunk("vss", -1000, window=(sw[0], p4[1]))     # up to the cascode gates
 
     # capacitor columns, outn side on the left
     edge = nx1 + 2000

@@ -7,7 +7,13 @@ import sys
 
 VCM = 0.9
 EDGE = "200p"
-WARMUP = [0.0] * 8          # the CMFB keeps 60 to 85% of its start error a period
+# The CMFB keeps 60 to 85% of its start error a period. The warm-up is 0.8 us
+# at any tclk, which the deck rounds up to whole periods, eight at 10 MS/s and
+# sixteen at 20 MS/s. It holds the first level, because the output common mode
+# at the end of p2 depends on the size of the residues before it: after a
+# warm-up at 0 V the first full-scale sample at 20 MS/s sat 1.56 mV off at
+# ss_hot with the common mode settled.
+WARMUP_TIME = "800n"
 FULL_SCALE = 0.799          # ideal residue stays 2 mV inside Vref at the ends
 STEPS = 64
 ALTERNATING = [0.7, -0.7, 0.7, -0.7]
@@ -28,17 +34,25 @@ END = "* end generated input"
 def levels():
     ramp = [-FULL_SCALE + 2 * FULL_SCALE * k / (STEPS - 1) for k in range(STEPS)]
     # the first level once more, as the settled reference of the first sample
-    return WARMUP + sorted(ramp + NEAR_THRESHOLD) + ALTERNATING + ramp[:1]
+    return sorted(ramp + NEAR_THRESHOLD) + ALTERNATING + ramp[:1]
+
+
+def period(k):
+    """Start of the input step into sample k, counted from the end of the warm-up."""
+    offset = k - 0.25
+    sign = "-" if offset < 0 else "+"
+    return f"tstart+(warmup{sign}{abs(offset):g})*tclk"
 
 
 def source(name, node, sign):
-    # Sample n is held from 0.75 tclk into period n-1 to 0.75 tclk into period n.
-    values = [VCM + sign * level / 2 for level in levels()]
+    # Sample k is held from 0.75 tclk into the period before it to 0.75 tclk
+    # into its own, and the warm-up holds the first value.
+    values = [VCM + sign * level / 2 for level in levels()[:1] + levels()]
     points = [f"0 {values[0]:.7f}"]
-    for n in range(1, len(values)):
-        start = f"{{tstart+{n - 1}.75*tclk}}"
-        stop = f"{{tstart+{n - 1}.75*tclk+{EDGE}}}"
-        points.append(f"{start} {values[n - 1]:.7f} {stop} {values[n]:.7f}")
+    for k in range(1, len(values)):
+        start = f"{{{period(k - 1)}}}"
+        stop = f"{{{period(k - 1)}+{EDGE}}}"
+        points.append(f"{start} {values[k - 1]:.7f} {stop} {values[k]:.7f}")
     lines = [f"{name} {node} 0 pwl("]
     lines += [f"+ {point}" for point in points]
     lines.append("+ )")
@@ -46,10 +60,12 @@ def source(name, node, sign):
 
 
 def block():
-    count = len(levels())
+    # The margin below one keeps a warm-up of exactly whole periods from
+    # rounding up by one on the division.
     lines = [
         BEGIN,
-        f".param periods={count} warmup={len(WARMUP)} samples={count - len(WARMUP)}",
+        f".param twarm={WARMUP_TIME}",
+        f".param warmup={{ceil(twarm/tclk-1e-3)}} samples={len(levels())} periods={{warmup+samples}}",
     ]
     lines += source("vinp_src", "vinp_s", +1)
     lines += source("vinn_src", "vinn_s", -1)

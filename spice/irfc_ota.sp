@@ -1,14 +1,21 @@
 * ------------------------------------------------------------------------------
 * irfc_ota.sp    Improved recycling folded cascode OTA
 * ------------------------------------------------------------------------------
-* Split choice: p = 0.25, alpha = gamma = 0.5. Transconductance gain
-* p + (1+p)/alpha = 2.75. The noise optimum alpha = p/(1-p) = 0.33 would give
-* 4.0, past the 3.5 that keeps about 70 degrees of margin, so it is not taken.
-* The stability bound (1+p)/(3.5-p) = 0.385 is met with margin, which the mirror
-* pole needs because the load is only about 50 mirror gate capacitances.
-* Half-tail current Ib = 53.3 uA, so the DC path carries exactly the 20 uA of
-* its bias replica. Currents: M1a 13.3, M1b 40, M3a 66.7, M3b 20, M3c 20,
-* output branches 53.3 uA each. Total 4 Ib = 213 uA.
+* Split choice p = 0.25, alpha = gamma = 0.5 (M1a:M1b = 1:3, M3a:M3b:M3c =
+* 10:3:3). The split is one of current, so M13 and M14 hold the M1a drains
+* near d3 and d4 and both halves of the pair see the same drain voltage. As
+* realised at tt (op testbench, schematic): p = 0.257, alpha = 0.480, a
+* transconductance gain p + (1+p)/alpha of 2.88. The noise optimum
+* alpha = p/(1-p) = 0.35 would give 3.9, past the 3.5 that keeps about 70
+* degrees of margin, so it is not taken. The stability bound (1+p)/(3.5-p) = 0.388 is
+* met with margin, which the mirror pole needs because the load is only about
+* 50 mirror gate capacitances. Over the five corners p is 0.241 to 0.275 and
+* alpha 0.474 to 0.481, against bounds of 0.381 to 0.395.
+*
+* Currents at tt, uA:
+*   tail   102.6          M1a  13.2    M1b  38.1
+*   M3a     61.1          M3b  18.3    M3c  19.8
+*   M5, M7, M9 each side 47.9         tail and outputs 198.4 in all
 *
 * Every device is written one instance per finger, at the finger width that
 * layout/ota_core.py draws, because the kit's models are binned by width and
@@ -21,7 +28,7 @@
 * ------------------------------------------------------------------------------
 * Tail, 16 fingers of 5 um
 * ------------------------------------------------------------------------------
-* two halves of 8 fingers, 80:15 of the bias replica, 106.7 uA
+* two halves of 8 fingers, 80:15 of the bias replica, 102.6 uA at tt
 
 xm0_1   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm0_2   tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -44,10 +51,11 @@ xm0b_8  tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=
 * Input pair, split 1:3, units of two 8 um fingers
 * ------------------------------------------------------------------------------
 * LVT for headroom at ss_cold, wide for a gm/Id near 14. M1a carries the p
-* share, M1b the (1-p) share in three units.
+* share, M1b the (1-p) share in three units. An M1b finger carries 0.96 of an
+* M1a finger at tt, 0.88 to 1.05 over the corners.
 
-xm1a_1  x1   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1a_2  x1   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1a_1  s1   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1a_2  s1   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1b_1  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1b_2  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1b_3  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -55,14 +63,23 @@ xm1b_4  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32
 xm1b_5  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1b_6  d4   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xm2a_1  x2   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2a_2  x2   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a_1  s2   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a_2  s2   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b_1  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b_2  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b_3  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b_4  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b_5  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b_6  d3   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Split cascodes, gates on vss. Their sources sit one LVT Vsg with body effect
+* above ground (s1 at 0.70 V at tt, 0.56 to 0.86 V over the corners), near d3
+* (0.75 V, 0.70 to 0.80 V). They need no bias net and turn off with the tail.
+xm13_1  x1   vss  s1   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm13_2  x1   vss  s1   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xm14_1  x2   vss  s2   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm14_2  x2   vss  s2   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Mirror group 3
@@ -83,8 +100,11 @@ xm11a_3 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.
 xm3c_1  c3c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3c_2  c3c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DC path cascode, only keeps M3c saturated
-xm11b_1 d3   vbnc c3c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* DC path cascode, only keeps M3c saturated. It is LVT and two fingers wide,
+* which lifts c3c to about 0.31 V. A standard device on vbnc left c3c near
+* 0.17 V, inside M3c's saturation voltage.
+xm11b_1 d3   vbnc c3c  vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm11b_2 d3   vbnc c3c  vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 xm3a_1  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm3a_2  x1   d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -112,7 +132,8 @@ xm12a_3 d4   vbnc c4b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.
 xm4c_1  c4c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c_2  c4c  vbdc vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xm12b_1 d4   vbnc c4c  vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm12b_1 d4   vbnc c4c  vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm12b_2 d4   vbnc c4c  vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 xm4a_1  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm4a_2  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -150,7 +171,7 @@ xm10_7  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.
 xm10_8  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ------------------------------------------------------------------------------
-* PMOS output cascodes, 8 fingers of 10 um
+* PMOS output cascodes, 12 fingers of 10 um
 * ------------------------------------------------------------------------------
 * L = 1 um for output resistance when hot, wide for top headroom at ss_cold
 
@@ -162,6 +183,10 @@ xm7_5   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 xm7_6   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm7_7   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm7_8   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_9   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_10   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_11   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7_12   outn vbpc y1   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 xm8_1   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8_2   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -171,9 +196,13 @@ xm8_5   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 xm8_6   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8_7   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8_8   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_9   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_10   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_11   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_12   outp vbpc y2   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
-* PMOS sources, 8 fingers of 5 um, gates driven by the CMFB
+* PMOS sources, 10 fingers of 5 um, gates driven by the CMFB
 * ------------------------------------------------------------------------------
 
 xm5_1   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -184,6 +213,8 @@ xm5_5   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45
 xm5_6   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm5_7   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm5_8   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_9   y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5_10  y1   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xm6_1   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm6_2   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -193,6 +224,8 @@ xm6_5   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45
 xm6_6   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm6_7   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm6_8   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_9   y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6_10  y2   cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
 * Output band limit

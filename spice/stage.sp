@@ -24,41 +24,14 @@ xcomp_lo vinp vinn tap_lo tap_hi ck lp ln vdd vss comparator
 xdecoder hp hn lp ln p2 sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd vss decoder
 
 * ------------------------------------------------------------------------------
-* Capacitor arrays and OTA
+* Multiplying DAC and OTA
 * ------------------------------------------------------------------------------
 
-xcap_p top_p bot_sp bot_fp cap_array
-xcap_n top_n bot_sn bot_fn cap_array
+xmdac  vinp vinn vrefp vrefn vcmi top_p top_n voutp voutn p1 p1b p1d p1db p2 p2b
++ sel_p sel_pb sel_n sel_nb sel_z sel_zb vdd vss mdac
 * The core's two common-mode loop pins are joined here into one cmfb net.
 xcore  top_n top_p voutp voutn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc
 + cmfb cmfb vdd vss ota_core
-
-* ------------------------------------------------------------------------------
-* Sampling switches (p1, p1d)
-* ------------------------------------------------------------------------------
-* The bottom-plate switches carry 0.5 pF each and open on p1d, after the top plates.
-
-xs_sp  bot_sp vinp p1d p1db vdd vss tgate wn=12 wp=24
-xs_fp  bot_fp vinp p1d p1db vdd vss tgate wn=12 wp=24
-xs_sn  bot_sn vinn p1d p1db vdd vss tgate wn=12 wp=24
-xs_fn  bot_fn vinn p1d p1db vdd vss tgate wn=12 wp=24
-xs_tp  top_p  vcmi p1  p1b  vdd vss tgate wn=4  wp=8
-xs_tn  top_n  vcmi p1  p1b  vdd vss tgate wn=4  wp=8
-xs_sh  voutp  voutn p1 p1b  vdd vss tgate wn=4  wp=8
-
-* ------------------------------------------------------------------------------
-* Amplify switches (p2)
-* ------------------------------------------------------------------------------
-
-xa_fp  bot_fp voutp p2 p2b vdd vss tgate wn=4 wp=8
-xa_fn  bot_fn voutn p2 p2b vdd vss tgate wn=4 wp=8
-
-* reference DAC
-xd_pp  bot_sp vrefp sel_p sel_pb vdd vss tgate wn=4 wp=8
-xd_pn  bot_sn vrefn sel_p sel_pb vdd vss tgate wn=4 wp=8
-xd_np  bot_sp vrefn sel_n sel_nb vdd vss tgate wn=4 wp=8
-xd_nn  bot_sn vrefp sel_n sel_nb vdd vss tgate wn=4 wp=8
-xd_z   bot_sp bot_sn sel_z sel_zb vdd vss tgate wn=4 wp=8
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -10,51 +10,30 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "sky130_fd_pr__"
-COPY_CELLS = ("tgate", "cap_array")
+COPY_CELLS = ("tgate", "mdac")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # ------------------------------------------------------------------------------
 # Copies and their originals
 # ------------------------------------------------------------------------------
 # Each bench device maps to the devices of the stage (by hierarchical path in
-# spice/stage.sp) that it stands for.
+# spice/stage.sp) that it stands for. A bench that places mdac maps its
+# instance to the stage's, and the two are compared finger by finger.
 
-SWITCH_NETWORK = {
-    "xcap_p": ["xcap_p"], "xcap_n": ["xcap_n"],
-    "xtop_p": ["xs_tp"], "xtop_n": ["xs_tn"],
-    "xins_p": ["xs_sp"], "xinf_p": ["xs_fp"], "xins_n": ["xs_sn"], "xinf_n": ["xs_fn"],
-    "xfb_p": ["xa_fp"], "xfb_n": ["xa_fn"],
-    "xrefp_p": ["xd_pp"], "xrefp_n": ["xd_pn"], "xrefn_p": ["xd_np"], "xrefn_n": ["xd_nn"],
-    "xrefz": ["xd_z"],
-    "xshort": ["xs_sh"],
-    "cw_vinp": ["cw_vinp"], "cw_vinn": ["cw_vinn"], "cw_vrefp": ["cw_vrefp"],
-    "cw_vrefn": ["cw_vrefn"], "cw_top_p": ["cw_top_p"], "cw_top_n": ["cw_top_n"],
-    "cw_voutp": ["cw_voutp"], "cw_voutn": ["cw_voutn"],
-}
+MDAC = {"xmdac": ["xmdac"]}
+
+WIRE_LOADS = {name: [name] for name in ("cw_vinp", "cw_vinn", "cw_vrefp", "cw_vrefn",
+                                        "cw_top_p", "cw_top_n", "cw_voutp", "cw_voutn")}
 
 # the diode that a bench's clkgen bias mirrors
 REFERENCE = {"xref": ["xbias.xn0"]}
 
-SAMPLING_NETWORK = {
-    "xbot_sp": ["xs_sp"], "xbot_fp": ["xs_fp"], "xbot_sn": ["xs_sn"], "xbot_fn": ["xs_fn"],
-    "xtop_p": ["xs_tp"], "xtop_n": ["xs_tn"],
-    "xarray_p": ["xcap_p"], "xarray_n": ["xcap_n"],
-}
-
-# switch gates on p1, p1d, p2 and ck; the CMFB switches are transistor pairs
+# switch gates on p1, p2 and ck outside mdac; the CMFB switches are transistor pairs
 PHASE_LOADS = {
-    "xtop_p": ["xs_tp"], "xtop_n": ["xs_tn"], "xshort": ["xs_sh"],
-    "xbot_sp": ["xs_sp"], "xbot_fp": ["xs_fp"], "xbot_sn": ["xs_sn"], "xbot_fn": ["xs_fn"],
-    "xcf_p": ["xa_fp"], "xcf_n": ["xa_fn"],
     **{f"xcm1_{n}": [f"xcore.xcm.xs{n}n", f"xcore.xcm.xs{n}p"] for n in range(1, 5)},
     **{f"xcm2_{n}": [f"xcore.xcm.xs{n + 4}n", f"xcore.xcm.xs{n + 4}p"] for n in range(1, 5)},
     "xck_t1": ["xcomp_hi.xtail_sig"], "xck_t2": ["xcomp_hi.xtail_ref"],
     "xck_t3": ["xcomp_lo.xtail_sig"], "xck_t4": ["xcomp_lo.xtail_ref"],
-}
-
-SELECT_LOADS = {
-    "xdac_pp": ["xd_pp"], "xdac_pn": ["xd_pn"], "xdac_np": ["xd_np"], "xdac_nn": ["xd_nn"],
-    "xdac_z": ["xd_z"],
 }
 
 # The clock loads lump the eight precharge devices of the two comparators into
@@ -64,16 +43,18 @@ PRECHARGE = [f"{comparator}.xpre_{name}" for comparator in ("xcomp_hi", "xcomp_l
 CLOCK_LUMPS = [(["xck_p1", "xck_p2"], PRECHARGE)]
 
 COPIES = {
-    "loop.sp": SWITCH_NETWORK,
-    "noise.sp": SWITCH_NETWORK,
-    "comp.sp": {**SAMPLING_NETWORK, **REFERENCE},
-    "phases.sp": {**PHASE_LOADS, **REFERENCE},
-    "decode.sp": {**PHASE_LOADS, **SELECT_LOADS, **REFERENCE},
+    "loop.sp": {**MDAC, **WIRE_LOADS},
+    "noise.sp": {**MDAC, **WIRE_LOADS},
+    "comp.sp": {**MDAC, **REFERENCE},
+    "phases.sp": {**MDAC, **PHASE_LOADS, **REFERENCE},
+    "decode.sp": {**MDAC, **PHASE_LOADS, **REFERENCE},
 }
 LUMPS = {"phases.sp": CLOCK_LUMPS, "decode.sp": CLOCK_LUMPS}
 
 PHASE_NETS = {"p1", "p1b", "p1d", "p1db", "p2", "p2b", "ck"}
 SELECT_NETS = {"sel_p", "sel_pb", "sel_n", "sel_nb", "sel_z", "sel_zb"}
+MDAC_PHASES = ("p1", "p1b", "p1d", "p1db", "p2", "p2b")
+MDAC_SELECTS = ("sel_p", "sel_pb", "sel_n", "sel_nb", "sel_z", "sel_zb")
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -245,7 +226,7 @@ def uncovered(bench, wanted, replaced=None):
 
 
 def switch_network(stage_body, stage):
-    # every tgate, capacitor array and wire load placed at the stage's top level
+    # every tgate, capacitor array, mdac and wire load placed at the stage's top level
     return {words[0] for words in stage_body
             if words[0].startswith("cw_") or words[0].startswith("x") and cell_of(words) in COPY_CELLS}
 
@@ -256,6 +237,46 @@ def gated_by(nets):
                 if cell.startswith(KIT) and "fet" in cell and nodes[1] in nets
                 and not name.startswith(("xclkgen.", "xdecoder."))}
     return wanted
+
+
+def positional(words):
+    return [word for word in words[1:] if "=" not in word][:-1]
+
+
+def miswired(bench, replaced=None):
+    """mdac phase and select pins that are not on the net of their own name or
+    on the decoder output of that name."""
+    top = netlists(bench, replaced)[0]
+    cells = library(replaced)
+    placed = [words for words in top if words[0].startswith("x") and cell_of(words) == "mdac"]
+    if len(placed) != 1:
+        return [f"{len(placed)} mdac instances"]
+    pins = dict(zip(cells["mdac"]["ports"], positional(placed[0])))
+    decoded = {}
+    for words in top:
+        if words[0].startswith("x") and cell_of(words) == "decoder":
+            for port, net in zip(cells["decoder"]["ports"], positional(words)):
+                decoded.setdefault(port, set()).add(net)
+
+    found = [pin for pin in MDAC_PHASES if pins.get(pin) != pin]
+    found += [pin for pin in MDAC_SELECTS
+              if pins.get(pin) != pin and pins.get(pin) not in decoded.get(pin, set())]
+    found += [pin for pin, net in (("vdd", "vdd"), ("vss", "0")) if pins.get(pin) != net]
+    return found
+
+
+def network_sizes(replaced=None):
+    """Fingers, total width and units of the stage's switch network, by model."""
+    _, _, stage_body, stage = netlists("loop.sp", replaced)
+    count, width = Counter(), Counter()
+    for path in switch_network(stage_body, stage):
+        for name, cell, nodes, values in under(stage, path):
+            if cell.endswith("cap_mim_m3_1") and set(nodes) == {"vss"}:
+                continue
+            count[cell] += 1
+            if "w" in values and "fet" in cell:
+                width[cell, rounded(values["l"])] += values["w"]
+    return count, {key: rounded(value) for key, value in width.items()}
 
 
 def read(folder, name):
@@ -273,47 +294,109 @@ def test_copies_repeat_the_stage_devices(bench):
 
 
 @pytest.mark.parametrize("bench", sorted(COPIES))
+def test_mdac_is_wired_as_in_the_stage(bench):
+    assert miswired(bench) == []
+
+
+@pytest.mark.parametrize("bench", sorted(COPIES))
 def test_every_copy_is_listed(bench):
     assert unlisted(bench) == []
 
 
 @pytest.mark.parametrize("bench", ["loop.sp", "noise.sp"])
-def test_the_whole_switch_network_is_copied(bench):
+def test_the_whole_switch_network_is_placed(bench):
     assert uncovered(bench, switch_network) == []
 
 
 @pytest.mark.parametrize("bench", ["phases.sp", "decode.sp"])
-def test_every_phase_load_is_copied(bench):
+def test_every_phase_load_is_placed(bench):
     assert uncovered(bench, gated_by(PHASE_NETS)) == []
 
 
-def test_every_select_load_is_copied():
+def test_every_select_load_is_placed():
     assert uncovered("decode.sp", gated_by(SELECT_NETS)) == []
 
 
 def test_the_network_has_its_full_count():
-    # 9 switches and 5 DAC switches of two devices, 2 arrays of 20 units
-    _, _, stage_body, stage = netlists("loop.sp")
-    count = Counter(device[1] for path in switch_network(stage_body, stage)
-                    for device in under(stage, path))
-    assert count == {"sky130_fd_pr__nfet_01v8_lvt": 14, "sky130_fd_pr__pfet_01v8_lvt": 14,
+    # 4 sampling switches of 6 + 6 fingers, 10 others of 2 + 2, 40 units, 8 wire loads
+    count, width = network_sizes()
+    assert count == {"sky130_fd_pr__nfet_01v8_lvt": 44, "sky130_fd_pr__pfet_01v8_lvt": 44,
                      "sky130_fd_pr__cap_mim_m3_1": 40, "c": 8}
+    assert width == {("sky130_fd_pr__nfet_01v8_lvt", 0.15): 4 * 12 + 10 * 4,
+                     ("sky130_fd_pr__pfet_01v8_lvt", 0.35): 4 * 24 + 10 * 8}
+
+
+# ------------------------------------------------------------------------------
+# Slips that must be caught
+# ------------------------------------------------------------------------------
+
+def test_a_resized_mdac_finger_reaches_every_bench():
+    mdac = read("spice", "mdac.sp")
+    resized = re.sub(r"^(xs_tp_n_1 .* w=)2(\s)", r"\g<1>3\2", mdac, flags=re.M)
+    assert resized != mdac
+    for bench in sorted(COPIES):
+        assert mismatches(bench, {"mdac.sp": resized}) == [], bench
+    assert network_sizes({"mdac.sp": resized})[1][("sky130_fd_pr__nfet_01v8_lvt", 0.15)] == 89
+
+
+def test_a_missing_mdac_finger_is_caught():
+    mdac = read("spice", "mdac.sp")
+    missing = "\n".join(line for line in mdac.splitlines() if not line.startswith("xd_z_p_2 "))
+    assert missing != mdac
+    count, width = network_sizes({"mdac.sp": missing})
+    assert count["sky130_fd_pr__pfet_01v8_lvt"] == 43
+    assert width[("sky130_fd_pr__pfet_01v8_lvt", 0.35)] == 172
+
+
+def test_a_bench_without_mdac_is_caught():
+    phases = read("benches", "phases.sp")
+    missing = re.sub(r"^xmdac .*\n(\+.*\n)*", "", phases, flags=re.M)
+    assert missing != phases
+    assert mismatches("phases.sp", {"phases.sp": missing}) == [("xmdac", "xmdac")]
+    assert miswired("phases.sp", {"phases.sp": missing}) == ["0 mdac instances"]
+
+
+def test_swapped_mdac_phases_are_caught():
+    loop = read("benches", "loop.sp")
+    swapped = loop.replace("top_p top_n outp outn p1 p1b p1d p1db p2 p2b",
+                           "top_p top_n outp outn p1d p1db p1 p1b p2 p2b")
+    assert swapped != loop
+    assert miswired("loop.sp", {"loop.sp": swapped}) == ["p1", "p1b", "p1d", "p1db"]
+
+
+def test_swapped_mdac_selects_are_caught():
+    decode = read("benches", "decode.sp")
+    swapped = decode.replace("+ sel_p selb_p sel_n selb_n", "+ sel_n selb_n sel_p selb_p")
+    assert swapped != decode
+    assert miswired("decode.sp", {"decode.sp": swapped}) == ["sel_p", "sel_pb", "sel_n", "sel_nb"]
+
+
+def test_a_finger_beside_mdac_is_caught():
+    phases = read("benches", "phases.sp")
+    added = phases.replace("* p1: CMFB sense side",
+                           "xspare vmid p1d vmid 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+                           "* p1: CMFB sense side", 1)
+    assert added != phases
+    assert unlisted("phases.sp", {"phases.sp": added}) == ["xspare"]
+
+
+def test_a_second_mdac_is_caught():
+    noise = read("benches", "noise.sp")
+    added = noise.replace("* stage wire loads", "xmdac2 vinp vinn vrefp vrefn vcmi top_p top_n outp outn "
+                          "p1 p1b p1d p1db p2 p2b sel_p sel_pb sel_n sel_nb sel_z sel_zb vdd 0 mdac\n"
+                          "* stage wire loads", 1)
+    assert added != noise
+    assert unlisted("noise.sp", {"noise.sp": added}) == ["xmdac2"]
+    assert miswired("noise.sp", {"noise.sp": added}) == ["2 mdac instances"]
 
 
 def test_a_resized_copy_is_caught():
-    loop = read("benches", "loop.sp")
-    resized = loop.replace("xins_p bs_p vinp p1 p1b vdd 0 tgate wn=12 wp=24",
-                           "xins_p bs_p vinp p1 p1b vdd 0 tgate wn=12 wp=16")
-    assert resized != loop
-    assert mismatches("loop.sp", {"loop.sp": resized}) == [("xins_p", "xs_sp")]
-
-
-def test_a_resized_original_is_caught():
-    stage = read("spice", "stage.sp")
-    resized = re.sub(r"(xs_tp .* wn=)4(\s)", r"\g<1>6\2", stage)
-    assert resized != stage
-    for bench in sorted(COPIES):
-        assert mismatches(bench, {"stage.sp": resized}) == [("xtop_p", "xs_tp")], bench
+    phases = read("benches", "phases.sp")
+    resized = phases.replace("xcm1_2   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=0.84",
+                             "xcm1_2   vmid vmid p1 p1b vdd 0 tgate wn=0.42 wp=1.26")
+    assert resized != phases
+    assert mismatches("phases.sp", {"phases.sp": resized}) == [
+        ("xcm1_2", "xcore.xcm.xs2n xcore.xcm.xs2p")]
 
 
 def test_a_resized_cmfb_switch_is_caught():
@@ -342,10 +425,11 @@ def test_a_changed_wire_load_is_caught():
 
 
 def test_a_missing_copy_is_caught():
-    noise = read("benches", "noise.sp")
-    missing = "\n".join(line for line in noise.splitlines() if not line.startswith("xrefz "))
-    assert missing != noise
-    assert mismatches("noise.sp", {"noise.sp": missing}) == [("xrefz", "xd_z")]
+    decode = read("benches", "decode.sp")
+    missing = "\n".join(line for line in decode.splitlines() if not line.startswith("xcm2_4 "))
+    assert missing != decode
+    assert mismatches("decode.sp", {"decode.sp": missing}) == [
+        ("xcm2_4", "xcore.xcm.xs8n xcore.xcm.xs8p")]
 
 
 def test_a_switch_added_to_the_stage_is_caught():
@@ -358,16 +442,8 @@ def test_a_switch_added_to_the_stage_is_caught():
         "xs_new.xn", "xs_new.xp"]
 
 
-def test_an_unlisted_copy_is_caught():
-    comp = read("benches", "comp.sp")
-    added = comp.replace("xarray_n top_n", "xspare   vinn  bot_sn  p1d  p1db  vdd 0 tgate wn=12 wp=24\n"
-                         "xarray_n top_n", 1)
-    assert added != comp
-    assert unlisted("comp.sp", {"comp.sp": added}) == ["xspare"]
-
-
 def test_an_unknown_original_fails():
     stage = read("spice", "stage.sp")
-    renamed = stage.replace("xd_z ", "xd_zero ", 1)
+    renamed = stage.replace("xmdac ", "xdac ", 1)
     assert renamed != stage
-    assert mismatches("loop.sp", {"stage.sp": renamed}) == [("xrefz", "xd_z")]
+    assert mismatches("loop.sp", {"stage.sp": renamed}) == [("xmdac", "xmdac")]

@@ -107,6 +107,58 @@ def test_feedback_impossible_values_fail(values):
         parameters.feedback(**values)
 
 
+# Amplify phase with sel_p: each pin of mdac and the rail that holds it
+AMPLIFY_STATE = {"p1": "off", "p1b": "on", "p1d": "off", "p1db": "on", "p2": "on", "p2b": "off",
+                 "sel_p": "on", "sel_pb": "off", "sel_n": "off", "sel_nb": "on",
+                 "sel_z": "off", "sel_zb": "on"}
+
+
+def held_pins(deck):
+    """Rail of each mdac phase and select pin in a capacitor deck."""
+    lines = [line.split() for line in deck.splitlines() if line and not line.startswith("*")]
+    joined = []
+    for words in lines:
+        if words[0] == "+" and joined:
+            joined[-1] += words[1:]
+        else:
+            joined.append(words)
+    placed = [words for words in joined if words[0].lower().startswith("x") and words[-1] == "mdac"]
+    assert len(placed) == 1, "expected one mdac"
+    nets = placed[0][10:22]
+    rails = {words[2]: words[1] for words in joined
+             if words[0].lower().startswith("r") and words[1] in ("on", "off")}
+    return dict(zip(AMPLIFY_STATE, (rails.get(net) for net in nets)))
+
+
+@pytest.mark.parametrize("deck", ["model/caps_ac.sp", "benches/caps.sp"])
+def test_capacitor_decks_hold_mdac_in_the_amplify_phase(deck):
+    text = (ROOT / deck).read_text()
+    assert "cap_array" not in text
+    assert held_pins(text) == AMPLIFY_STATE
+
+
+def test_swapped_phase_in_a_capacitor_deck_is_caught():
+    text = (ROOT / "model" / "caps_ac.sp").read_text()
+    swapped = text.replace("rp1d    off  p1d", "rp1d    on   p1d")
+    assert swapped != text
+    assert held_pins(swapped)["p1d"] == "on"
+
+
+def test_network_from_the_capacitor_log():
+    text = (CASES / "caps_ac.log").read_text()
+    caps = parameters.read_figures(text, ("cs_ff", "cf_ff", "ctop_ff"), "caps_ac")
+    network = parameters.feedback(caps["cs_ff"], caps["cf_ff"], caps["ctop_ff"], cin=100.0)
+    # 1135.9 fF on the top plate less 558.96 and 558.971 fF of Cs and Cf
+    assert network["cap_ratio"] == pytest.approx(558.96 / 558.971)
+    assert network["cap_parasitic"] == pytest.approx((1135.9 - 558.96 - 558.971 + 100.0) / 558.971)
+
+
+def test_capacitor_log_without_the_top_plate_fails():
+    text = (CASES / "caps_ac.log").read_text().replace("ctop_ff = 1135.9", "ctop_ff =")
+    with pytest.raises(MeasurementError, match="ctop_ff"):
+        parameters.read_figures(text, ("cs_ff", "cf_ff", "ctop_ff"), "caps_ac")
+
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------

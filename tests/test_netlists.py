@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # bias device group and the OTA group whose fingers it must repeat
 REPLICAS = {
-    "xr0": "xm0", "xr1a": "xm1a", "xr1b": "xm1b", "xr3b": "xm3b", "xr11a": "xm11a",
-    "xr3c": "xm3c", "xr11b": "xm11b", "xr3a": "xm3a", "xr9": "xm9", "xr7": "xm7",
-    "xr5": "xm5", "xn6": "xm3c", "xn7": "xm11b",
+    "xr0": "xm0", "xr1a": "xm1a", "xr1b": "xm1b", "xr13": "xm13", "xr3b": "xm3b",
+    "xr11a": "xm11a", "xr3c": "xm3c", "xr11b": "xm11b", "xr3a": "xm3a", "xr9": "xm9",
+    "xr7": "xm7", "xr5": "xm5", "xn6": "xm3c", "xn7": "xm11b",
 }
 
 # devices that use the finger of a core group without copying its count

@@ -5,6 +5,7 @@
 import bisect
 import csv
 import os
+import re
 import struct
 import subprocess
 import sys
@@ -15,6 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "residue.py"
 PLOT = ROOT / "scripts" / "plot_residue.py"
+DECK = ROOT / "benches" / "ramp.sp"
 
 TCLK_NS = 100.0
 VDD = 1.8
@@ -50,7 +52,16 @@ KICK = 7e-3                # bottom-plate injection after the phi2 fall, never r
 
 # a full-scale ramp whose first input comes back at the end, as in the testbench
 RAMP = [round(-0.8 + 0.05 * i, 10) for i in range(33)] + [-0.8]
-WARMUP = [stage(0.0, error=0.3, vdac=0.7, cm=1.0), stage(0.5, error=-0.3, vdac=0.9, cm=0.8)]
+
+
+def warm_up(count):
+    """Periods before the first sample, far off the line, with a drifting common mode."""
+    return [stage(0.5 * (k % 2), error=0.3 * (-1) ** k, vdac=0.7 + 0.2 * (k % 2), cm=1.0 - 0.2 * k / count)
+            for k in range(count)]
+
+
+# 0.8 us at 100 ns, as the testbench warms up at 10 MS/s
+WARMUP = warm_up(8)
 
 
 def waveforms(samples, vin_at_phi1_rise=False, skip_phi2=None):
@@ -122,20 +133,23 @@ def value_at(curve, t):
 
 
 def write_case(folder, samples, warmup=WARMUP, expected=None, drop_column=None,
-               parameters=None, **options):
+               parameters=None, tclk_ns=TCLK_NS, **options):
+    # Another period scales the whole time axis, edges and settling included.
     every = list(warmup) + list(samples)
     points, end = waveforms(every, **options)
     times = sorted({t for curve in points.values() for t, _ in curve} | {end})
     columns = [name for name in COLUMNS if name != drop_column]
+    scale = tclk_ns / TCLK_NS
 
     with open(folder / "ramp.dat", "w") as file:
         file.write(" " + "".join(f"{name:<16}" for name in columns) + "\n")
         for t in times:
-            row = [t * 1e-9 if name == "time" else value_at(points[name], t) for name in columns]
+            row = [t * scale * 1e-9 if name == "time" else value_at(points[name], t)
+                   for name in columns]
             file.write(" " + "".join(f"{value: .8e} " for value in row) + "\n")
 
     if parameters is None:
-        parameters = {"tclk": TCLK_NS * 1e-9, "vdd": VDD, "vref": VREF, "warmup": len(warmup),
+        parameters = {"tclk": tclk_ns * 1e-9, "vdd": VDD, "vref": VREF, "warmup": len(warmup),
                       "samples": len(samples) if expected is None else expected}
     with open(folder / "ramp.par", "w") as file:
         for name, value in parameters.items():
@@ -188,6 +202,42 @@ def known_ramp():
 
 def test_gain_error_known_answer(tmp_path):
     write_case(tmp_path, known_ramp())
+    check(figures(tmp_path), KNOWN)
+
+
+def ngspice_warmup(folder, tclk):
+    """Warm-up periods that the testbench's own parameters give at this tclk."""
+    text = DECK.read_text()
+    control = text.index(".control")
+    parameters = [line for line in text[:control].splitlines() if line.lower().startswith(".param")]
+    assert any("twarm" in line for line in parameters), "the testbench has no warm-up time"
+    # signoff sets tclk after the deck's own value, which ngspice lets win
+    deck = ["warm-up of the ramp testbench", *parameters,
+            "vwarm warm 0 {warmup}", "vcount count 0 {periods}", "vsamples samples 0 {samples}",
+            "rwarm warm 0 1k", "rcount count 0 1k", "rsamples samples 0 1k",
+            ".control", "set num_threads=1", "op", "print v(warm) v(count) v(samples)", ".endc",
+            f".param tclk={tclk}", ".end"]
+    result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n",
+                            capture_output=True, text=True, cwd=folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"v\((\w+)\) = (\S+)", result.stdout))
+    assert set(found) == {"warm", "count", "samples"}, result.stdout
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.mark.parametrize("tclk, warmup", [("100n", 8), ("5e-8", 16)], ids=["10msps", "20msps"])
+def test_testbench_warms_up_for_a_time(tmp_path, tclk, warmup):
+    values = ngspice_warmup(tmp_path, tclk)
+    assert values["warm"] == warmup
+    assert values["count"] == warmup + values["samples"]
+
+
+@pytest.mark.parametrize("tclk_ns, tclk", [(100.0, "100n"), (50.0, "5e-8")], ids=["10msps", "20msps"])
+def test_known_answer_after_the_testbench_warmup(tmp_path, tclk_ns, tclk):
+    # The warm-up periods lie far off the line, so a sample read from them
+    # would show in every figure.
+    count = int(ngspice_warmup(tmp_path, tclk)["warm"])
+    write_case(tmp_path, known_ramp(), warmup=warm_up(count), tclk_ns=tclk_ns)
     check(figures(tmp_path), KNOWN)
 
 
@@ -318,7 +368,7 @@ def test_extremes_in_both_orders(tmp_path, reverse):
     samples = ordered_samples()
     if reverse:
         samples.reverse()
-    write_case(tmp_path, samples, warmup=WARMUP[:1])
+    write_case(tmp_path, samples, warmup=warm_up(9)[::-1])
     check(figures(tmp_path), ORDERED, tolerance=1e-4)
 
 
@@ -393,8 +443,27 @@ def test_garbled_value(tmp_path):
 
 def test_missing_parameter(tmp_path):
     write_case(tmp_path, known_ramp(),
-               parameters={"tclk": 1e-7, "vdd": VDD, "warmup": 2, "samples": 33})
+               parameters={"tclk": 1e-7, "vdd": VDD, "warmup": 8, "samples": 34})
     assert "vref" in fails(tmp_path)
+
+
+def test_missing_warmup(tmp_path):
+    write_case(tmp_path, known_ramp(),
+               parameters={"tclk": 1e-7, "vdd": VDD, "vref": VREF, "samples": 34})
+    assert "warmup" in fails(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["8.5", "eight", "nan", "-8"])
+def test_garbled_warmup(tmp_path, text):
+    write_case(tmp_path, known_ramp(),
+               parameters={"tclk": 1e-7, "vdd": VDD, "vref": VREF, "warmup": text, "samples": 34})
+    fails(tmp_path)
+
+
+def test_warmup_shorter_than_its_time(tmp_path):
+    # eight periods at 50 ns, as a count of periods would give at 20 MS/s
+    write_case(tmp_path, known_ramp(), tclk_ns=50.0)
+    assert "shorter than 0.8 us" in fails(tmp_path)
 
 
 def test_too_few_samples(tmp_path):

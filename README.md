@@ -22,7 +22,8 @@ The stage is a flip-around multiplying DAC with bottom-plate sampling.
               |                            |
               |                            | sel_p, sel_n, sel_z
               |                            v
-              +--> sampling switches --> cap_array p, n <-- vrefp, vrefn
+              +--> mdac: sampling switches, Cs and Cf arrays, reference
+                   and feedback switches <-- vrefp, vrefn, p1, p1d, p2
                                            |
                                            | top plates
                                            v
