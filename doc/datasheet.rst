@@ -27,41 +27,87 @@ characteristic below that depends on it is simulated on its extracted layout.
 The blocks, phases and testbenches are described in the README, and the
 failures met during bring-up in the liftresidue design notes.
 
-The IRFC split of the stage is listed in the following table.
+The IRFC split of the stage is listed in the following table. The split is
+one of current, so the cascodes M13 and M14, with their gates on vss, hold the
+M1a drains at the voltage of the M1b drains. The realised figures come from
+the op testbench on the schematic (`signoff run signoff/core_op.toml`), at tt
+with the range over the five corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 18 22 26
 
    * - Quantity
-     - Value
+     - Chosen
+     - Realised at tt
      - Note
    * - p
      - 0.25
+     - 0.257 (0.241 to 0.275)
      - M1a:M1b = 1:3
    * - α = γ
      - 0.5
+     - 0.480 (0.474 to 0.481)
      - M3a:M3b:M3c = 10:3:3 in current
    * - Transconductance gain p + (1+p)/α
      - 2.75
+     - 2.88 (2.82 to 2.97)
      -
    * - Noise optimum α = p/(1-p)
      - 0.33
-     - Not taken, because its gain of 4.0 lies past the 3.5 that keeps the
-       mirror pole clear of the crossover
+     - 0.35 (0.32 to 0.38)
+     - Not taken, because its gain lies past the 3.5 that keeps the mirror
+       pole clear of the crossover
    * - Stability bound (1+p)/(3.5-p)
      - 0.385
+     - 0.388 (0.381 to 0.395)
      - Met with margin, which the stage needs because its load is only about
        50 mirror gate capacitances
-   * - Half-tail current Ib
-     - 53.3 uA
-     - The OTA draws 4·Ib = 213 uA
    * - Input pair
      - pfet_01v8_lvt
+     -
      - The standard PMOS leaves the tail no headroom at 1.7 V, ss_cold
    * - Mirror length
      - 0.3 um
+     -
      - Keeps the mirror pole at least four times the loop crossover
+
+The core's currents as the same run prints them at tt are listed below. Every
+device of the core and the bias block other than a switch keeps at least
+63 mV above its saturation voltage at every corner (core_margin, from 83.7 mV
+at tt to 63.1 mV at ff_hot, the thinnest device being M1b there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Device group
+     - Current at tt
+     - Range over corners
+   * - Tail M0, both halves
+     - 102.6 uA
+     - 95.7 to 108.1 uA
+   * - M1a, each side
+     - 13.2 uA
+     - 11.6 to 14.9 uA
+   * - M1b, each side
+     - 38.1 uA
+     - 36.3 to 39.2 uA
+   * - M3a, each side
+     - 61.1 uA
+     - 58.2 to 62.1 uA
+   * - M3b, each side
+     - 18.3 uA
+     - 17.4 to 18.6 uA
+   * - M3c, DC path, each side
+     - 19.8 uA
+     - 18.9 to 20.6 uA
+   * - Output branch, each side
+     - 47.9 uA
+     - 46.6 to 47.9 uA
+   * - ota_core from vdd
+     - 198.4 uA
+     -
 
 2 Pins
 ======

@@ -316,6 +316,58 @@ warm-up now holds the first level, which gave 0.69 mV at the same corner, and
 the alternating samples at the end keep the history effect in the residue
 figures.
 
+1.19 Contact enclosure in the switch row of mdac
+------------------------------------------------
+
+The first layout of mdac failed met1.4 and met1.5 in both DRC decks. The met1
+strip of each switch node started at the diffusion edge, so the lowest contact
+of every NMOS node had no met1 around it. The strips now start 150 nm below the
+diffusion.
+
+1.20 Phase lines of mdac side by side
+-------------------------------------
+
+The first extracted mdac raised the residue error at tt from 0.34 to 0.45 mV
+and the D-segment spread from 0.09 to 0.23 mV. p1 and p1b ran side by side up
+the array with 30.8 fF of coupling between them, switching in antiphase, and
+62 and 75 fF of wiring in all. The extra load slowed p1 and ck by about 0.1 ns,
+so the p1d lag fell to 0.299 ns against its 0.3 ns rule (phases at tt), and ck
+rose only 0.11 ns before p1d fell. The bottom-plate switches then opened while
+the comparators regenerated, which moved the upper threshold between 191 and
+196 mV with the simulator's step and voided the comp run and the model
+testbench. Removing the track-to-track couplings from the extracted netlist
+gave back 0.35 mV, while removing every bottom-plate coupling did not help. A
+phase and its complement now never run side by side: p1 goes up the west side
+and p1b up the east, p1 to p1b is 0.25 fF and p1 carries 35 fF. The residue
+error is 0.371 mV at tt with the earlier core, and the p1d lag is 0.343 to
+0.398 ns over the corners (`signoff sim signoff/liftresidue.toml phases`,
+extracted mdac).
+
+1.21 Switch resistance in the ratio bench
+-----------------------------------------
+
+The first ratio testbench of mdac read each capacitor as |I|/(ω|V|), which
+folds the reference switch's on-resistance into it and gave +0.0055% at
+ss_cold. It now takes C = 1/(ω|Im Z|), which gives -0.0012% there.
+
+1.22 Input kick in the model's step run
+---------------------------------------
+
+The first CI run with both blocks drawn missed model_agreement at two corners
+(9.29 mV at ff_cold, 2.30 mV at tt). The model's settling parameters had come
+out at 1.7 to 5.4 ns of time constant and up to 24.7 ns of start delay, where
+the previous core gave 1.3 to 2.6 ns, so the model's residue was still
+settling at the end of p2. The step run changes its input in the middle of
+p2, as the ramp does, and the extracted mdac couples each input to both bottom
+plates of its side by about 12 fF (vinp to bot_fp 11.8 fF, to bot_sp
+11.4 fF), mostly between the interleaved source and drain strips of the
+six-finger sampling switches. The input step kicked the differential output by
+5.8 mV 25 ns into p2 (ff_cold), and the kick decayed with the loop's own time
+constant, but it lay outside the narrow error band, so the band exits read it
+as a slow tail. The kick lands on nodes that the switches hold at low
+impedance, so it decays fully and no ramp row moved. The step run now changes
+its input 5 ns into p1 of each period.
+
 2 Attempts at missed limits
 ===========================
 

@@ -55,12 +55,16 @@ def replace_once(text, old, new, where):
 
 
 def step_input(levels):
+    # Each level starts 5% into the p1 of its own period. The ramp changes its
+    # input in the middle of p2, where the 12 fF from each input to the bottom
+    # plates of the extracted mdac kicks the output by several mV, and that
+    # kick would read as a slow settling tail.
     def source(name, node, sign):
         values = [VCM + sign * level / 2 for level in levels]
         lines = [f"{name} {node} 0 pwl(", f"+ 0 {values[0]:.7f}"]
         for n in range(1, len(values)):
-            lines.append(f"+ {{tstart+{n - 1}.75*tclk}} {values[n - 1]:.7f} "
-                         f"{{tstart+{n - 1}.75*tclk+{EDGE}}} {values[n]:.7f}")
+            lines.append(f"+ {{tstart+{n}.05*tclk}} {values[n - 1]:.7f} "
+                         f"{{tstart+{n}.05*tclk+{EDGE}}} {values[n]:.7f}")
         lines.append("+ )")
         return lines
 
