@@ -22,8 +22,10 @@ split p:(1-p) and the NMOS mirrors (1+p):α(1-p):γ(1-p), and a constant-gate DC
 path with its own cascodes keeps the AC and DC currents apart. The comparator
 thresholds come from a res_high_po ladder, and static CMOS logic decodes the
 latched comparator code to the reference switches and to the code outputs dp
-and dn. The OTA with its CMFB (ota_core) is the drawn core, and every
-characteristic below that depends on it is simulated on its extracted layout.
+and dn. Two blocks are drawn: the OTA with its CMFB (ota_core) and the
+multiplying DAC (mdac), which holds both capacitor arrays and the fourteen
+switches around them. Every characteristic below that depends on one of them
+is simulated on its extracted layout.
 The blocks, phases and testbenches are described in the README, and the
 failures met during bring-up in the liftresidue design notes.
 
@@ -322,20 +324,20 @@ because ngspice has no periodic noise analysis. It adds the sampled kT/C of p1
 to the .noise result of the amplify phase in quadrature. Offsets are not
 trimmed.
 
-The source column says "extracted core" where the testbench places the C-only
-Magic extraction of the drawn core and schematics of every other block, with
-junction areas and estimated wire loads. It says "schematic" where the
-testbench holds no part of the core. signoff labels every stage row "met on the
-schematic", because the blocks around the core are still schematics.
+The source column names the drawn blocks whose C-only Magic extractions the
+testbench places. Every other block is a schematic with junction areas and
+estimated wire loads, and "schematic" means that the testbench holds no drawn
+block. signoff labels every stage row "met on the schematic", because the
+blocks around the drawn ones are still schematics.
 
 4.1 Rows of the specification
 -----------------------------
 
 The rows of the specification are listed in the following table. Every figure
-comes from the clean-clone run of .ci/run on commit 8d7c63c, which ran
-signoff/liftresidue.toml, signoff/ota_core.toml and
-signoff/crossing_ss_cold.toml in 21.3 minutes on 8 cores. The worst column
-gives the worst of the five corners of section 3.
+comes from run K, the clean-clone run of .ci/run on the commit that moved the
+model's step input into p1, which ran every configuration in signoff/ in
+27.3 minutes on 8 cores. The worst column gives the worst of the five
+corners of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -350,70 +352,70 @@ gives the worst of the five corners of section 3.
    * - function_tt
      - Residue error at typical
      - ≤ 2 mV
-     - 0.337 mV
+     - 0.431 mV
      - tt only
-     - extracted core
+     - core and mdac
    * - function
      - Bad samples on the ramp
      - 0
      - 0
      - 0 at every corner
-     - extracted core
+     - core and mdac
    * - residue_error
      - Residue error after one offset
      - ≤ 2 mV
-     - 0.337 mV
-     - 0.550 mV (ff_hot)
-     - extracted core
+     - 0.431 mV
+     - 0.685 mV (ff_hot)
+     - core and mdac
    * - dc_gain
      - OTA open-loop DC gain
      - ≥ 66 dB
-     - 76.4 dB
-     - 72.7 dB (ff_hot)
-     - extracted core
+     - 75.5 dB
+     - 71.9 dB (ff_hot)
+     - core
    * - phase_margin
      - Differential phase margin at the stage's feedback factor and load
      - ≥ 60°
-     - 81.4°
-     - 73.5° (ss_cold)
-     - extracted core
+     - 81.9°
+     - 71.8° (ss_cold)
+     - core and mdac
    * - cm_phase_margin
      - CM loop phase margin, lower of p1 and p2
      - ≥ 45°
-     - 74.1°
-     - 73.7° (ff_cold)
-     - extracted core
+     - 72.7°
+     - 72.1° (ss_cold)
+     - core and mdac
    * - comparator_threshold
      - Comparator threshold error from ±200 mV, 30 fixed-seed mismatch
        samples
      - ≤ 50 mV
-     - 20.8 mV (worst sample)
+     - 24.9 mV (worst sample)
      - tt only
-     - schematic
+     - mdac
    * - noise
      - Input-referred noise, differential, .noise and kT/C estimate
      - ≤ 250 uVrms
-     - 203 uVrms
+     - 213 uVrms
      - tt only
-     - extracted core
+     - core and mdac
    * - supply_current
      - Mean supply current over the clocked ramp
      - ≤ 1.2 mA
-     - 0.427 mA
+     - 0.468 mA
      - tt only
-     - extracted core
+     - core and mdac
    * - startup
      - Output CM error 20 periods after the supply rises from 0 V
      - ≤ 20 mV
-     - 0.71 mV
-     - 1.85 mV (ff_hot)
-     - extracted core
+     - 1.17 mV
+     - 2.25 mV (ff_hot)
+     - core and mdac
    * - model_agreement
      - Model residue against transistor residue
      - ≤ 0.75 mV
-     - 0.057 mV
-     - 0.102 mV (ff_hot)
-     - model against extracted core
+     - 0.098 mV
+     - 0.173 mV (ff_hot)
+     - model against core and mdac
    * - logic_bench
      - Failures of the self-checking and reset benches of the code logic
      - 0
@@ -439,30 +441,25 @@ gives the worst of the five corners of section 3.
      - no corners
      - routed logic
 
-The last five rows come from ``signoff run signoff/liftresidue.toml`` on the
-commit that added the model and the code logic (SIGNOFF PASS, 19.8 minutes on
-8 cores), and not from the clean-clone run. That run gave every other row of
-this configuration the same figure as the clean-clone run. model_agreement is
-printed by the model testbench, which takes every model parameter from block
-simulations at the corner, runs the transistor ramp and the behavioural model
-on the same inputs, and gives the largest distance between the two residues
-after one constant offset. The model is evaluated at the transistors' D for
-each sample, because near a threshold a 0.1 mV difference flips D and moves
-the residue by Vref, which the redundancy corrects. logic_bench counts the
-failures of two Icarus testbenches of the code logic (stage_code), one driven
-by the model's codes and one that asserts reset. The flow rows come from the
-kit's stock OpenROAD flow on sky130hd at a 50 ns clock, timed at the library's
-slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5%
-derate, one corner loaded at a time. Both corners are timed on one parasitic
-extraction, because the platform has one set of extraction rules.
+model_agreement is printed by the model testbench, which takes every model
+parameter from block simulations at the corner, runs the transistor ramp and
+the behavioural model on the same inputs, and gives the largest distance
+between the two residues after one constant offset. The model is evaluated at
+the transistors' D for each sample, because near a threshold a 0.1 mV
+difference flips D and moves the residue by Vref, which the redundancy
+corrects. logic_bench counts the failures of two Icarus testbenches of the code
+logic (stage_code), one driven by the model's codes and one that asserts
+reset. The flow rows come from the kit's stock OpenROAD flow on sky130hd at a
+50 ns clock, timed at the library's slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C) corners with a 5% derate, one corner loaded at a time. Both
+corners are timed on one parasitic extraction, because the platform has one
+set of extraction rules.
 
 4.2 Own rows
 ------------
 
 The project holds the rows of the following table beside those of the
-specification. Their figures come from the same clean-clone run, except
-decode_rules and model_codes, which come from the run that gave the model and
-logic rows.
+specification. Their figures come from the same run K.
 
 .. list-table::
    :header-rows: 1
@@ -475,56 +472,81 @@ logic rows.
      - Worst
      - Source
    * - residue_mismatch
-     - Residue error, 5 fixed-seed mismatch samples of capacitors, switches
-       and comparators
+     - Residue error, 5 fixed-seed mismatch samples of capacitor units,
+       switches and comparators
      - ≤ 2 mV
-     - 0.419 mV (worst sample)
+     - 0.528 mV (worst sample)
      - tt only
-     - extracted core
+     - core and mdac
    * - ramp_start
      - Output CM at the first ramp sample against the same input at the end
      - ≤ 1 mV
-     - 0.045 mV
-     - 0.535 mV (ff_hot)
-     - extracted core
-   * - ramp_start (crossing_ss_cold)
-     - The same at ss_cold_rclow
+     - 0.407 mV
+     - 0.527 mV (ff_hot)
+     - core and mdac
+   * - ramp_start_20msps
+     - The same at 20 MS/s (tclk = 50 ns)
      - ≤ 1 mV
-     -
-     - 0.782 mV (ss_cold_rclow)
-     - extracted core
+     - 0.579 mV
+     - 0.688 mV (ss_hot)
+     - core and mdac
+   * - ramp_start (crossing_ss_cold)
+     - The same at ss_cold_rclow, 10 MS/s
+     - ≤ 1 mV
+     - 
+     - 0.636 mV (ss_cold_rclow)
+     - core and mdac
+   * - residue_20msps_budget
+     - Residue error at 20 MS/s against the budget of the 20 MS/s mode
+     - ≤ 1.0 mV
+     - 0.439 mV
+     - 0.783 mV (ff_hot)
+     - core and mdac
    * - dc_gain (ota_core)
      - DC gain of the extracted core with the bias block
      - ≥ 66 dB
-     - 76.4 dB
-     - 72.7 dB (ff_hot)
-     - extracted core
+     - 75.5 dB
+     - 71.9 dB (ff_hot)
+     - core
+   * - core_margin (core_op)
+     - Smallest Vds - Vdsat of any core or bias device but a switch
+     - ≥ 50 mV
+     - 83.7 mV
+     - 63.1 mV (ff_hot)
+     - schematic
+   * - ratio_error (mdac)
+     - Cs/Cf ratio error through mdac's own switches, larger side
+     - ≤ 0.02 %
+     - 0.0020 %
+     - 0.0023 % (ff_hot)
+     - mdac
    * - phase_rules
      - Non-overlap gaps, p1d and p2 lags and edge rates of the local phases
      - 0 failures
      - 0
      - 0 at every corner
-     - schematic
+     - mdac
    * - decode_rules
      - Decoder truth table, one select at a time, select after the decision,
        and the code that stage_code registers from dp and dn
      - 0 failures
      - 0
      - 0 at every corner
-     - schematic, code logic in d_cosim
+     - mdac, code logic in d_cosim
    * - model_codes
      - Codes of the model against the stage's own, for samples more than
        2 mV from either threshold
      - 0
      - 0 of 69
      - 0 at every corner
-     - model against extracted core
+     - model against core and mdac
 
 4.3 Stretch rows
 ----------------
 
 The stretch rows below are printed and gate nothing. Their figures come from
-the same clean-clone run.
+the same run K. The DC gain misses its stretch limit at ff_hot since the split
+repair raised the output branch current (design notes, section 1.15).
 
 .. list-table::
    :header-rows: 1
@@ -539,22 +561,23 @@ the same clean-clone run.
    * - dc_gain_stretch
      - OTA open-loop DC gain
      - ≥ 72 dB
-     - 76.4 dB
-     - 72.7 dB (ff_hot)
-     - extracted core
+     - 75.5 dB
+     - 71.9 dB (ff_hot), missed
+     - core
    * - residue_20msps
      - Residue error at 20 MS/s (tclk = 50 ns)
      - ≤ 2 mV
-     - 0.584 mV
-     - 1.19 mV (ss_hot)
-     - extracted core
+     - 0.439 mV
+     - 0.783 mV (ff_hot)
+     - core and mdac
 
 4.4 Further figures
 -------------------
 
 The testbenches print the figures below beside their rows. No row holds them,
-and they come from the same clean-clone run, with the same sources as the row
-that each testbench feeds.
+and they come from the same run K, each from the testbench that feeds the rows
+named in the README, with the blocks of its source column extracted. The
+incremental gain is the slope of the output against the input at ±0.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -565,76 +588,98 @@ that each testbench feeds.
      - Range over corners
      - Source
    * - Differential loop crossover frequency in p2
-     - 64.4 MHz
-     - 52.4 (ss_hot) to 84.8 MHz (ff_cold)
-     - extracted core
+     - 64.5 MHz
+     - 51.8 (ss_hot) to 85.9 MHz (ff_cold)
+     - core and mdac
    * - Differential loop gain at 1 kHz
-     - 68.8 dB
-     - 64.9 (ff_hot) to 72.1 dB (ss_cold)
-     - extracted core
-   * - OTA gain at ±0.8 V differential output
-     - 72.4 dB
-     - 65.9 (ss_hot) to 75.4 dB (ss_cold)
-     - extracted core
+     - 67.4 dB
+     - 63.9 (ff_hot) to 70.6 dB (ss_cold)
+     - core and mdac
+   * - OTA incremental gain at ±0.8 V differential output
+     - 71.3 dB
+     - 65.4 (ss_hot) to 74.1 dB (ss_cold)
+     - core
    * - Supply current over the clocked ramp
-     - 0.427 mA
-     - 0.391 (ss_cold) to 0.459 mA (ff_hot)
-     - extracted core
+     - 0.468 mA
+     - 0.445 (ss_cold) to 0.490 mA (ff_hot)
+     - core and mdac
    * - Output common mode over the ramp
-     - 900.9 mV
-     - 900.1 to 902.3 mV
-     - extracted core
+     - 901.2 mV
+     - 900.8 (ss_cold) to 902.5 mV (ff_hot)
+     - core and mdac
    * - Noise from sampled kT/C
      - 91.0 uVrms
      - tt only
-     - extracted core
+     - core and mdac
    * - Noise from the amplify phase
-     - 181.6 uVrms
+     - 192.5 uVrms
      - tt only
-     - extracted core
+     - core and mdac
    * - Comparator thresholds, 30 mismatch samples
-     - +179.2 to +205.5 mV, -211.7 to -184.9 mV
+     - +184.6 to +216.2 mV, -204.1 to -175.1 mV
      - tt only
-     - schematic
+     - mdac
    * - Comparator decision time, 30 mismatch samples
-     - at most 0.54 ns
+     - 0.509 to 0.542 ns
      - tt only
-     - schematic
+     - mdac
    * - Lag of p1d after p1
-     - 0.383 ns
-     - 0.366 to 0.427 ns
-     - schematic
+     - 0.355 ns
+     - 0.343 (ff_hot) to 0.398 ns (ss_cold)
+     - mdac
 
-5 Drawn core
-============
+5 Drawn blocks
+==============
 
-The drawn core is ota_core, the IRFC OTA with its CMFB. layout/ota_core.py
+Two blocks are drawn. ota_core is the IRFC OTA with its CMFB; layout/ota_core.py
 draws it with klayout.db, with the input pair units and the split mirrors
-interdigitated in common centroid. The GDS is built from the script before
-sign-off and never committed. The figures of the following table come from
-signoff/ota_core.toml in the clean-clone run of .ci/run on commit 8d7c63c.
+interdigitated in common centroid. mdac holds both capacitor arrays and the
+fourteen switches around them; layout/mdac.py draws its 40 units in one array
+of cap_mim_m3_1, each side's Cs and Cf interleaved in common centroid in two
+dimensions, the p and n halves mirror images, a ring of dummy units round
+them, and the switches below in a row drawn as mirror images. The GDS is built
+from the scripts before sign-off and never committed. The figures of the
+following table come from signoff/ota_core.toml and signoff/mdac.toml in
+run K.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 34 33 33
 
    * - Check or figure
-     - Result
+     - ota_core
+     - mdac
    * - DRC, the kit's KLayout deck and Magic's full rules
      - No violation
+     - No violation
    * - LVS against the schematic
-     - 140 devices and 18 ports match
-   * - Area (ota_core.area_um2)
-     - 4414.9 um² (71.07 × 62.12 um)
+     - Match, 158 devices and 18 ports
+     - Match, 158 devices and 23 ports
+   * - Area (area_um2)
+     - 5250.7 um², 71.07 × 73.88 um
+     - 8097.9 um², 92.30 × 87.73 um
    * - Extracted wiring capacitance
-     - 531.9 fF, C only, no resistors
+     - 673.3 fF
+     - 669.8 fF
+   * - Top-plate wiring capacitance beyond the 20 units, each side, tt
+     -
+     - 17.96 fF on each side, within 0.01 fF (17.55 to 18.39 fF over the corners, within 0.01 fF at each)
+   * - Cs/Cf ratio error through its own switches, larger side
+     -
+     - 0.0020 % at tt, 0.0023 % at ff_hot, the worst corner
 
-Density and antenna rules were not run on the core.
+The extraction is C only, with no resistors. Density and antenna rules were
+not run on either block.
 
 .. figure:: ota_core_layout.png
    :width: 60 %
 
    Layout of the drawn core, drawn by ``make layout-png``.
+
+.. figure:: mdac_layout.png
+   :width: 70 %
+
+   Layout of the multiplying DAC, drawn by ``make layout-png``.
 
 6 Code logic
 ============
@@ -686,8 +731,8 @@ signoff/liftresidue.toml`` on the commit that added the logic.
 
 The plot below shows the held residue over the ramp at typical and its error
 after the constant offset, for each code. It is drawn by
-scripts/plot_residue.py from the ramp at tt of the clean-clone run of .ci/run
-on commit 8d7c63c (extracted core).
+scripts/plot_residue.py from the samples of the ramp at tt in run K, with
+ota_core and mdac extracted.
 
 .. figure:: residue_tt.png
    :width: 90 %
@@ -702,8 +747,9 @@ p2 and of the common-mode loop in p2 and in p1, at typical. Each loop is broken
 at the pins of the extracted core and measured by double injection. The
 phase is referred to its value a decade below the last unity crossing,
 because the testbench's own DC paths turn it below about 10 kHz. The plot is
-drawn by scripts/plot_loop.py from the loop testbench at tt (``make plots``,
-extracted core), whose margins equal those of the clean-clone run.
+drawn by scripts/plot_loop.py from the loop testbench at tt in run K, with
+ota_core and mdac extracted (``make plots`` runs the same testbench again and
+redraws it).
 
 .. figure:: loop_gain.png
    :width: 70 %
@@ -716,11 +762,12 @@ extracted core), whose margins equal those of the clean-clone run.
 The behavioural model (model/stage_model.sv) carries the open-loop gain
 against output level, the settling time constant, the slew limit, the
 capacitor ratio with the feedback factor that it sets, and both comparator
-thresholds. The model testbench takes each of them from block simulations of
-the extracted core and the schematic blocks at the same corner. Its
-parameters at each corner are listed in the following table, from the model
-testbench in ``signoff run signoff/liftresidue.toml`` on the commit that added
-the model.
+thresholds. The model testbench takes each of them from block simulations at the same
+corner, of the extracted core and the extracted mdac with the schematic
+comparators. Its parameters at each corner in run K are listed in the
+following table. The gain at ±0.8 V is the incremental gain that the model's
+droop polynomial gives there, and the feedback factor is 1/(1 + Cs/Cf + Cp/Cf)
+with the top-plate parasitic Cp of the extracted mdac and the core's input.
 
 .. list-table::
    :header-rows: 1
@@ -732,46 +779,47 @@ the model.
      - Slew (V/us)
      - Thresholds (mV)
    * - tt
-     - 76.45 / 72.39
-     - 0.451
-     - 1.81
-     - 105.0
-     - ±195.46
+     - 75.51 / 71.34
+     - 0.449
+     - 2.07
+     - 94.9
+     - +196.63, -196.53
    * - ss_cold
-     - 79.73 / 75.47
-     - 0.461
-     - 1.79
-     - 103.3
-     - ±195.95
+     - 78.70 / 74.09
+     - 0.458
+     - 1.49
+     - 91.5
+     - +199.37, -199.27
    * - ss_hot
-     - 75.19 / 65.79
-     - 0.455
-     - 2.64
-     - 90.6
-     - ±197.61
+     - 74.70 / 65.28
+     - 0.453
+     - 2.70
+     - 84.1
+     - +195.95, -195.75
    * - ff_cold
-     - 78.00 / 75.43
-     - 0.448
-     - 1.30
-     - 124.8
-     - ±194.78
+     - 76.46 / 73.74
+     - 0.446
+     - 1.43
+     - 109.1
+     - +194.48, -194.97
    * - ff_hot
-     - 72.69 / 68.63
-     - 0.440
-     - 2.23
-     - 99.2
-     - ±195.07
+     - 71.92 / 67.72
+     - 0.438
+     - 2.31
+     - 92.4
+     - +195.75, -195.75
 
-The capacitor ratio Cs/Cf is 1.000 at every corner, because the arrays are
-identical without mismatch. The plot below shows the stage transfer over a
-ramp of 16384 points at tt and at ff_hot, its error after one offset, and the
-DNL of a 10-bit converter (1 LSB = 1.6 V/1024) made of this stage followed by
-an ideal back end with ideal digital correction. It is drawn by ``make
-transfer`` from the model with the parameters of the runs above. The stage's
-contribution is -0.087 LSB at tt and -0.138 LSB at ff_hot, the worst corner,
-and falls at the two decision levels, where the finite-gain error of the
-residue jumps. The other corners give -0.058 (ss_cold), -0.099 (ss_hot) and
--0.073 LSB (ff_cold).
+The capacitor ratio Cs/Cf that the model testbench measures on the extracted
+mdac is 0.99998 to 1.00012 over the corners, and the top-plate parasitic is
+0.181 to 0.282 of Cf. The plot below shows the stage transfer over a ramp of
+16384 points at tt and at ff_hot, its error after one offset, and the DNL of a
+10-bit converter (1 LSB = 1.6 V/1024) made of this stage followed by an ideal
+back end with ideal digital correction. It is drawn by model/transfer.py from
+the parameters of run K at those corners (``make transfer`` does the same from
+its own model runs). The stage's contribution is -0.103 LSB at tt and
+-0.158 LSB at ff_hot, the worst corner, and falls at the two decision levels,
+where the finite-gain error of the residue jumps. The other corners give
+-0.036 (ss_cold), -0.103 (ss_hot) and -0.094 LSB (ff_cold).
 
 .. figure:: transfer.png
    :width: 90 %
@@ -791,27 +839,47 @@ do.
    * - Item
      - Status
    * - Large-signal gain
-     - The OTA gain at ±0.8 V differential output is 65.9 dB at ss_hot
-       (clean-clone run, extracted core) and 63.9 dB at ff, 1.7 V, 85 C with
-       res and cap high (corner crossings, liftresidue design notes, section
-       4), against the 66 dB that the error budget assumes. No row holds it,
-       and the residue error there is 0.41 and 0.52 mV.
+     - The OTA's incremental gain at ±0.8 V differential output is 65.4 dB at
+       ss_hot (run K, extracted core) against the 66 dB that the error budget
+       assumes; it was 65.9 dB before the split repair raised the output
+       branch current. The crossing at ff, 1.7 V, 85 C with res and cap high
+       gave 63.9 dB on the previous core and has not been rerun (liftresidue
+       design notes, section 4). No row holds it, and residue_error holds
+       there.
+   * - DC gain, stretch
+     - 71.92 dB at ff_hot against the 72 dB of the stretch row (run K,
+       extracted core), since the split repair raised the output branches
+       from 35 to 48 uA. The row gates nothing. No attempt has been made on
+       the repaired core (liftresidue design notes, sections 1.15 and 2.2).
    * - Ramp CPU time
-     - One ramp takes about 218 CPU-s on the extracted core against the
-       plan's 3 minutes (liftresidue design notes, section 5).
+     - One ramp takes 239.6 CPU-s at tt on the extracted core and mdac
+       against the plan's 3 minutes, and the whole of run K took 152.6 CPU-min
+       and 27.3 minutes on 8 cores against the plan's 150 CPU-min and 30
+       minutes (liftresidue design notes, section 5).
    * - Output CM against output sign
-     - The extracted core's output common mode moves about 1.3 mV per volt of
-       differential output (901.4 mV at -0.7 V, 899.9 mV at +0.7 V, ramp at
-       tt, extracted core), which the schematic does not show. A wiring
-       imbalance between outp, outn and the CMFB sense capacitors is the
-       likely cause, and no run has isolated it yet (liftresidue design
-       notes, section 1.10).
+     - The output common mode moves +0.52 mV per volt of differential output
+       at tt and +0.36 to +0.68 mV per volt over the corners (run K,
+       extracted core and mdac, scripts/cm_slope.py), which the schematic
+       core did not show. The
+       CMFB sense coupling is balanced (5.66 against 5.59 fF) and the slope
+       changed sign with the output stage, so that coupling was not the
+       cause; the inner pairs y1/y2, s1/s2 and x1/x2 are the next suspects
+       (liftresidue design notes, section 1.16).
+   * - Power-down
+     - The pd pin, the standby current, the wake-up and their rows, model and
+       logic (liftresidue architecture, section 9.2) are not built yet.
+   * - Drawn sub-ADC
+     - The comparator and ladder layouts, their configurations and faults
+       (liftresidue architecture, section 9.3) are not built yet.
 
-Four planted faults are run by sign-off. The IRFC mirror fault, patched into
-the schematic and the layout script, moves function_tt to 580.4 mV on the
-extracted core, and the crossed input pair unit fails LVS (both in the
-clean-clone run). A Cf unit dropped from the capacitor array moves the
-model's capacitor ratio to 1.111 and function_tt to 65.9 mV (ramp at tt on a
-patched copy, extracted core), and dp and dn crossed at the code register
-give 1036 failures in the logic testbenches (patched copy). The findings of the design review and their covering runs are
+Five planted faults are run by sign-off in run K, and each is caught. The
+IRFC mirror fault, patched into the schematic and the layout script, moves
+function_tt to 788.7 mV on the extracted core. One Cf unit of the p side lost
+from the schematic and the layout of mdac moves the model's capacitor ratio
+to 1.11 and function_tt to 31.4 mV on the extracted mdac. dp and dn crossed at
+the code register give 1036 failures in the logic testbenches. The crossed
+input pair unit of ota_core fails LVS with one pfet_01v8_lvt more in the
+layout, and a Cf unit's via dropped onto the Cs bus of mdac fails LVS with a
+Cs unit of 275 um² and a Cf unit of 225 um² in the layout against 250 um² in
+the schematic. The findings of the design review and their covering runs are
 kept in the liftresidue design review.

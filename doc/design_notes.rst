@@ -290,6 +290,13 @@ the sign changed with the output stage, so the sense coupling was not the
 cause. The inner pairs are less even than the outputs (y1/y2 33.9/33.0 fF,
 s1/s2 12.3/11.5 fF, x1/x2 26.3/25.7 fF), which is the next place to look.
 
+With mdac extracted as well, a line fitted to the output common mode against
+the differential output at each fall of phi2 gives +0.52 mV per volt at tt
+(900.9 mV at -0.7 V, 901.6 mV at +0.7 V) and +0.36 (ss_cold) to +0.68 mV per
+volt (ff_cold) over the corners (scripts/cm_slope.py on the ramp of each
+corner in run K of the design review). The cause is still not isolated, so
+cm_sign stays open.
+
 1.17 Operating point from the transient fallback
 ------------------------------------------------
 
@@ -346,9 +353,9 @@ extracted mdac).
 1.21 Switch resistance in the ratio bench
 -----------------------------------------
 
-The first ratio testbench of mdac read each capacitor as |I|/(ω|V|), which
+The first ratio testbench of mdac read each capacitor as ``|I|/(ω|V|)``, which
 folds the reference switch's on-resistance into it and gave +0.0055% at
-ss_cold. It now takes C = 1/(ω|Im Z|), which gives -0.0012% there.
+ss_cold. It now takes ``C = 1/(ω|Im Z|)``, which gives -0.0012% there.
 
 1.22 Input kick in the model's step run
 ---------------------------------------
@@ -664,6 +671,13 @@ The step is set by the truncation error rather than by the ceiling, so the
 ceiling stays at one clock edge and the budget stays open. The whole CI run
 took 22.6 minutes on 8 cores and 107 CPU-min (run A of the design review),
 within the plan's 150 CPU-min.
+
+With mdac drawn and the warm-up of 0.8 us, the ramp deck of run K at tt takes
+239.6 CPU-s (`/usr/bin/time ngspice -b run.sp` on a copy of that deck with its
+.spiceinit, alone on the machine, giving the same 0.4311 mV and 0.4675 mA as
+run K). The whole of run K took 27.3 minutes and 152.6 CPU-min on 8 cores,
+within the 30 minutes of the plan and 2.6 CPU-min over its 150 CPU-min. No
+attempt at the ramp's time has been made since the earlier deck.
 
 The testbenches added with the model and the code logic were timed on one
 thread with `/usr/bin/time` around `signoff sim` at the corners given. The

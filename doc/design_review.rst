@@ -292,6 +292,112 @@ extracted come from the stage with the C-only extraction of the drawn core.
        No code differs at any corner, and model_agreement is 0.031 to
        0.102 mV (run H).
 
+1.2 Findings on the second landing and on the plan beyond the specification
+----------------------------------------------------------------------------
+
+The second landing, with its drawn core, was reviewed from a clean-clone run
+and from schematic operating points of the core (R4), and the plan for the
+drawn multiplying DAC, power-down, 20 MS/s and the drawn sub-ADC was read
+once more (PD, L, WAKE, LAD, CPU). Their findings are listed below with the run
+that covers each. Figures marked extracted come from the stage with the C-only
+extractions of ota_core and mdac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 24 24 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R4-1
+     - serious
+     - The pair's halves drained into nodes 0.5 V apart, so an M1b finger
+       carried 0.67 to 0.76 of an M1a finger and the split ran at p = 0.32,
+       with the core drawing 173 uA against the 213 uA stated.
+     - M13 and M14, LVT cascodes with their gates on vss, hold the M1a
+       drains near d3 and d4. Comments, datasheet and README give the
+       currents that the op testbench prints.
+     - core_margin of signoff/core_op.toml at every corner (run K), which
+       also prints the finger ratio, p, α and the bounds.
+     - Closed. The finger ratio is 0.88 to 1.05, p = 0.241 to 0.275, and
+       the core draws 198.4 uA at tt (schematic).
+   * - R4-2
+     - serious
+     - M3c ran 13 to 76 mV inside triode at four corners, because its
+       cascode M11b shared vbnc and put c3c at about 0.17 V.
+     - M11b and M12b are LVT and two fingers wide, which lifts c3c to 0.28
+       to 0.34 V. M5/M6 and M7/M8 gained fingers to keep their margin at the
+       higher branch current.
+     - core_margin at least 50 mV at every corner (run K).
+     - Closed. The smallest margin of any core or bias device other than a
+       switch is 63.1 mV (M1b at ff_hot), and M3c keeps 92 mV or more.
+   * - R4-3
+     - minor
+     - C(cmfb, outp) was 5.38 fF against C(cmfb, outn) 5.00 fF, and the
+       output common mode moved about 1.3 mV per volt of differential
+       output.
+     - The CMFB switch row is drawn as a mirror image with the cmfb track
+       between the outn and outp tracks.
+     - The extraction's coupling sums (5.66 against 5.59 fF) and the ramp at
+       tt on the extracted core.
+     - Open as cm_sign in signoff/pending. The coupling is balanced but the
+       common mode still moves +0.52 mV per volt at tt (+0.36 to +0.68 over
+       the corners, run K with mdac extracted too), so it was not the cause
+       (design notes, section 1.16).
+   * - R4-4
+     - serious
+     - Eight warm-up periods were 0.4 us at 20 MS/s, and the first sample
+       was taken 3.96 mV off.
+     - The ramp warms up for 0.8 us at any clock period, at its first
+       level, and own rows hold ramp_start and the residue error at
+       1.0 mV at 20 MS/s at every corner.
+     - ramp_start_20msps and residue_20msps_budget at every corner (run K).
+     - Closed. cm_first_err_mv is 0.53 to 0.69 mV at 20 MS/s and the
+       residue error 0.23 to 0.78 mV. A warm-up at 0 V left 1.56 mV at
+       ss_hot from the history of residue sizes (design notes, section
+       1.18).
+   * - R4-5
+     - minor
+     - The figure of merit quoted at review used the stated 213 uA, not the
+       current the core drew.
+     - The datasheet and README give the measured core current and quote no
+       figure of merit.
+     - The op testbench at tt (run K).
+     - Closed. 198.4 uA at tt (schematic).
+   * - L-1
+     - serious
+     - A longer input pair equalises the split but costs feedback factor and
+       20 MS/s settling.
+     - Not taken. The split is restored by the cascodes of R4-1.
+     - residue_20msps_budget at every corner (run K).
+     - Closed. The 20 MS/s residue error is at most 0.78 mV.
+   * - CPU-1
+     - minor
+     - Three more configurations would take CI past 30 minutes at the
+       landed wall time per CPU-min.
+     - The budget is 30 minutes on 8 cores.
+     - Run K, timed whole.
+     - Closed for the wall time: 27.3 minutes on 8 cores for five
+       configurations. The 152.6 CPU-min are 2.6 over the plan's 150 and
+       stay in signoff/pending under ramp_cpu.
+   * - PD-1, PD-2, WAKE-1
+     - serious
+     - Standby current at every corner, a standby figure taken from the
+       shared vdd source, and a wake-up from too fresh a charge.
+     - In the plan of the power-down mode.
+     - None yet.
+     - Waiting for the power-down mode (power_down in signoff/pending).
+   * - LAD-1
+     - minor
+     - A capacitance-only extraction gives the ladder's tap error by
+       construction.
+     - The ladder's configuration extracts resistance.
+     - None yet.
+     - Waiting for the drawn sub-ADC (sub_adc_layout in signoff/pending).
+
 2 Runs
 ======
 
@@ -303,6 +409,13 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
+   * - K: ``.ci/run`` on a clean clone of the commit that moved the model's
+       step input into p1, with its ``signoff run`` of every configuration
+       in signoff/ (extracted ota_core and mdac); an earlier clean-clone run
+       of the commit before it is named J
+     - Every figure of section 1.2 and of the README. Run J gave the same
+       figures except model_agreement, which it missed at tt (2.30 mV) and
+       ff_cold (9.29 mV).
    * - A: ``.ci/run`` on a clean clone of the commit that gave the ramp
        eight warm-up periods, with its ``signoff run`` of
        signoff/liftresidue.toml, signoff/ota_core.toml and

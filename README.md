@@ -38,7 +38,7 @@ The blocks are listed in the following table.
 | Block | File | Function |
 |---|---|---|
 | stage | spice/stage.sp | Top level, included by the testbenches |
-| ota_core | spice/ota_core.sp, layout/ota_core.py | IRFC OTA with its CMFB, the drawn core, 71.07 × 62.12 um |
+| ota_core | spice/ota_core.sp, layout/ota_core.py | IRFC OTA with its CMFB, the drawn core, 71.07 × 73.88 um |
 | irfc_ota | spice/irfc_ota.sp | IRFC OTA, p = 0.25, α = γ = 0.5, 0.45 pF output band limit, one instance per finger |
 | sc_cmfb | spice/sc_cmfb.sp | Switched-capacitor CMFB on MIM capacitors |
 | bias | spice/bias.sp | Cascode bias from 20 uA, CMFB level from a full-scale OTA half |
@@ -51,57 +51,60 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-The figures below come from the clean-clone run of .ci/run on the commit that
-gave the ramp eight warm-up periods (`signoff run` of signoff/liftresidue.toml,
-signoff/ota_core.toml and signoff/crossing_ss_cold.toml, 22.6 minutes on 8
-cores). Every testbench that places
-the OTA core simulates its C-only extraction by Magic, and every other block is
-a schematic with junction areas and estimated wire loads, so the source column
-says "extracted core" for those rows. signoff labels every stage row "met on
-the schematic" because the blocks around the core are still schematics. The
-model, code logic and flow rows come from `signoff run
-signoff/liftresidue.toml` on the commit that added them (SIGNOFF PASS, 19.8
-minutes on 8 cores), which gave every other row the same figure as the
-clean-clone run, and their source column says so.
+The figures below come from run K, the clean-clone run of .ci/run on the
+commit that moved the model's step input into p1 (`signoff run` of every
+configuration in signoff/, 27.3 minutes on 8 cores). ota_core and mdac are
+drawn, and every testbench that places one of them simulates its C-only
+extraction by Magic, while every other block is a schematic with junction
+areas and estimated wire loads. The source column names the extracted blocks
+of each row. signoff labels every stage row "met on the schematic" because the
+blocks around the drawn ones are still schematics.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| Residue error after one offset | ≤ 2 mV | 0.34 mV | 0.55 mV (ff_hot) | extracted core |
-| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.42 mV worst | tt only | extracted core |
-| Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core |
-| Open-loop DC gain, stage configuration | ≥ 66 dB | 76.4 dB | 72.7 dB (ff_hot) | extracted core |
-| Open-loop DC gain, ota_core configuration | ≥ 66 dB | 76.4 dB | 72.7 dB (ff_hot) | extracted core |
-| Phase margin | ≥ 60° | 81.4° | 73.5° (ss_cold) | extracted core |
-| CM loop phase margin, lower of p1 and p2 | ≥ 45° | 74.1° | 73.7° (ff_cold) | extracted core |
-| Comparator threshold error, 30 samples | ≤ 50 mV | 20.8 mV worst | tt only | schematic |
-| Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 203 uVrms | tt only | extracted core |
-| Supply current | ≤ 1.2 mA | 0.43 mA | tt only | extracted core |
-| Output CM error after power-up | ≤ 20 mV | 0.71 mV | 1.85 mV (ff_hot) | extracted core |
-| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.05 mV | 0.54 mV (ff_hot) | extracted core |
-| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.78 mV | extracted core |
-| Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic |
-| Decode rules (own row) | 0 failures | 0 | 0 | schematic |
-| Model against transistors | ≤ 0.75 mV | 0.057 mV | 0.102 mV (ff_hot) | model against extracted core |
-| Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core |
+| Residue error after one offset | ≤ 2 mV | 0.43 mV | 0.68 mV (ff_hot) | extracted core and mdac |
+| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.53 mV worst | tt only | extracted core and mdac |
+| Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core and mdac |
+| Open-loop DC gain, stage configuration | ≥ 66 dB | 75.5 dB | 71.9 dB (ff_hot) | extracted core |
+| Open-loop DC gain, ota_core configuration | ≥ 66 dB | 75.5 dB | 71.9 dB (ff_hot) | extracted core |
+| Phase margin | ≥ 60° | 81.9° | 71.8° (ss_cold) | extracted core and mdac |
+| CM loop phase margin, lower of p1 and p2 | ≥ 45° | 72.7° | 72.1° (ss_cold) | extracted core and mdac |
+| Comparator threshold error, 30 samples | ≤ 50 mV | 24.9 mV worst | tt only | schematic comparators, extracted mdac |
+| Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 213 uVrms | tt only | extracted core and mdac |
+| Supply current | ≤ 1.2 mA | 0.468 mA | tt only | extracted core and mdac |
+| Output CM error after power-up | ≤ 20 mV | 1.17 mV | 2.25 mV (ff_hot) | extracted core and mdac |
+| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.41 mV | 0.53 mV (ff_hot) | extracted core and mdac |
+| The same at 20 MS/s (own row) | ≤ 1 mV | 0.58 mV | 0.69 mV (ss_hot) | extracted core and mdac |
+| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.64 mV | extracted core and mdac |
+| Residue error at 20 MS/s (own row) | ≤ 1.0 mV | 0.44 mV | 0.78 mV (ff_hot) | extracted core and mdac |
+| Smallest margin above saturation, core and bias (own configuration) | ≥ 50 mV | 83.7 mV | 63.1 mV (ff_hot) | schematic |
+| Cs/Cf ratio error of mdac, larger side (own configuration) | ≤ 0.02% | 0.0020% | 0.0023% (ff_hot) | extracted mdac |
+| Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic clkgen, extracted mdac |
+| Decode rules (own row) | 0 failures | 0 | 0 | schematic decoder, extracted mdac |
+| Model against transistors | ≤ 0.75 mV | 0.098 mV | 0.173 mV (ff_hot) | model against extracted core and mdac |
+| Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core and mdac |
 | Code logic testbenches | 0 failures | 0 | no corners | RTL in Icarus |
 | Routing violations of the code logic | 0 | 0 | no corners | stock flow, sky130hd |
 | Worst slack, slow corner with 5% derate | ≥ 0 ns | | 0.388 ns (hold) | stock flow, sky130hd |
 | Worst slack, fast corner with 5% derate | ≥ 0 ns | | 0.145 ns (hold) | stock flow, sky130hd |
-| DC gain, stretch | ≥ 72 dB | 76.4 dB | 72.7 dB (ff_hot) | extracted core |
-| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.58 mV | 1.19 mV (ss_hot) | extracted core |
+| DC gain, stretch | ≥ 72 dB | 75.5 dB | 71.9 dB (ff_hot), missed | extracted core |
+| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.44 mV | 0.78 mV (ff_hot) | extracted core and mdac |
 
-The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules,
-matches its schematic in LVS, and measures 71.07 × 62.12 um
-(ota_core.area_um2 = 4414.9) with 531.9 fF of extracted wiring capacitance
-(`signoff run signoff/ota_core.toml`). The residue at typical over the ramp of
-that run, with the extracted core, is plotted below by scripts/plot_residue.py
-(`make ramp` draws the same plot into build/).
+The drawn blocks pass DRC in the kit's KLayout deck and in Magic's full rules
+and match their schematics in LVS in run K. ota_core measures 71.07 × 73.88 um
+(ota_core.area_um2 = 5250.7) with 673.3 fF of extracted wiring capacitance, and
+mdac 92.30 × 87.73 um (mdac.area_um2 = 8097.9) with 669.8 fF. The top plate of
+each side of mdac carries 17.96 fF beyond its 20 units at tt, the two sides
+within 0.01 fF. The residue at typical over the ramp of run K is plotted below
+by scripts/plot_residue.py (`make ramp` draws the same plot into build/).
 
 ![Residue error against input at typical](doc/residue_tt.png)
 
 The behavioural model puts the stage's contribution to the converter's DNL
-at -0.087 LSB at typical and -0.138 LSB at ff_hot (`make transfer`, 16384
-points, model with the parameters of the model testbench at those corners).
+at -0.103 LSB at typical and -0.158 LSB at ff_hot (model/transfer.py over
+16384 points, with the parameters that the model testbench of run K took from
+the extracted core and mdac at those corners; `make transfer` does the same
+from its own model runs).
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
 every row with its source and run, the transfer, DNL and loop gain plots and
 the open items.
@@ -230,7 +233,9 @@ joins them, so the loop testbench can break the loop at the core's pins.
 The testbenches are plain ngspice decks in benches/. They drive every input
 through 50 ohms with 200 ps clock edges and load the stage with a next stage
 that samples on its bottom plates (benches/next_stage.sp). The residue figures are computed by
-benches/residue.py, which has its own tests in tests/. The testbenches and the
+benches/residue.py, which has its own tests in tests/, and
+scripts/cm_slope.py fits the output common mode of one ramp against its
+differential output (cm_sign in signoff/pending). The testbenches and the
 rows that they feed are listed in the following table.
 
 | Testbench | Circuit | Rows |
@@ -259,7 +264,7 @@ tests/test_bench_copies.py, which also checks that each testbench's mdac sits
 on the right phase and select pins. No testbench that feeds a row probes a
 device inside a drawn block.
 
-Six planted faults come with their parts. tests/faults/irfc_mirror_gates_swapped.patch
+Five planted faults come with their parts. tests/faults/irfc_mirror_gates_swapped.patch
 ties each output mirror to the wrong diode in both the schematic and the layout
 script and must fail function_tt on the extracted core.
 tests/faults/pair_unit_gate_crossed.patch wires one M1b unit's gates to inn in
@@ -276,14 +281,15 @@ bring-up and layout are in doc/design_notes.rst.
 
 ## 6 Sign-off status
 
-`signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
-signoff/ota_core.toml and signoff/crossing_ss_cold.toml. Every row of the
-specification is met at every corner with the extracted core, the model
-agrees with the transistors within 0.102 mV, and all four planted faults are
-caught. The crossings (doc/design_notes.rst, section 4) found the first
-ramp sample's common mode over its own row's limit at ss, 1.7 V, -40 C with
-res and cap low, which two more warm-up periods mended and
-signoff/crossing_ss_cold.toml now holds, and the large-signal OTA gain 2.1 dB
-under the error budget's 66 dB at ff, 1.7 V, 85 C with res and cap high. One
-ramp takes about 224 CPU-s against the plan's 3 minutes. The open items are
-listed in signoff/pending, which CI prints.
+In run K `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
+signoff/core_op.toml, signoff/mdac.toml, signoff/ota_core.toml and
+signoff/crossing_ss_cold.toml. Every row of the specification is met at every
+corner with ota_core and mdac extracted, the model agrees with the transistors
+within 0.17 mV, and all five planted faults are caught on what the
+testbenches simulate. The stretch row for DC gain is missed at ff_hot by
+0.08 dB since the split repair (design notes, section 1.15), and it gates
+nothing. The crossings of the five corners were last run on the previous core
+and mdac was still a schematic then (design notes, section 4). One ramp takes
+239.6 CPU-s at typical against the plan's 3 minutes, and run K took
+152.6 CPU-min against its 150 CPU-min. The open items are listed in
+signoff/pending, which CI prints.
