@@ -54,8 +54,9 @@ rphi2 phi2_s phi2 50
 * Stage and CM kick
 * ------------------------------------------------------------------------------
 
+vpd    pd 0 dc 0
 xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
-+ voutp voutn dp dn vdd 0 stage
++ voutp voutn dp dn pd vdd 0 stage
 
 * Bench-only CMFB servo, active in the operating point alone. It gives the
 * capacitor-coupled cmfb node the charge balance of the clocked loop

@@ -21,7 +21,7 @@ rrefn    vrefn_src  vrefn_ladder  50
 rdacp    vrefp_src  vrefp  50
 rdacn    vrefn_src  vrefn  50
 
-xladder  vrefp_ladder vrefn_ladder tap_hi vcmo tap_lo 0 ladder
+xladder  vrefp_ladder vrefn_ladder 0 tap_hi vcmo tap_lo 0 ladder
 
 * ------------------------------------------------------------------------------
 * Input and sampling network
@@ -66,7 +66,7 @@ vphi2    phi2_src   0  pulse(0 {vdd} 51n 0.2n 0.2n 48.8n 100n)
 rphi1    phi1_src   phi1  50
 rphi2    phi2_src   phi2  50
 
-xclkgen  phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
+xclkgen  phi1 phi2 0 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
 iref     0     ibias  20u
 xref     ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the stage's reference diode
 

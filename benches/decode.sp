@@ -6,18 +6,20 @@ decode: decoder selects and code over every comparator code
 * period), the latest that the comparators may decide. Over eight periods the
 * code runs 0, +1, -1, +1, 0, impossible (1,0), 0, +1, and the pattern repeats
 * every six periods after that. dp and dn also drive stage_code (rtl/) through
-* d_cosim, and the run lasts until its delayed code has shown all eight.
+* d_cosim, and the run lasts until its delayed code has shown all eight. pd is
+* held low throughout.
 
-xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
+xclkgen phi1 phi2 pd p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
 iref    0     ibias  20u
 xref    ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the stage's reference diode
-xdut    hp hn lp ln p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn vdd 0 decoder
+xdut    hp hn lp ln p2 pd sel_p selb_p sel_n selb_n sel_z selb_z dp dn vdd 0 decoder
 
 * ------------------------------------------------------------------------------
 * Supply and phases
 * ------------------------------------------------------------------------------
 
 vsup  vdd  0    {vdd}
+vpd   pd   0    0
 vphi1 src1 0    pulse(0 {vdd} 0   200p 200p 48.8n 100n)
 vphi2 src2 0    pulse(0 {vdd} 50n 200p 200p 48.8n 100n)
 rphi1 src1 phi1 50
@@ -66,9 +68,9 @@ cdn dn 0 3f
 vrst   rst_src 0 pwl(0 0 150n 0 150.2n {vdd})
 rrst   rst_src rst_n 50
 
-abridge_in  [phi1 rst_n dp dn] [clk_d rst_d dp_d dn_d] code_in
-acode       [clk_d rst_d dp_d dn_d] [code1_d code0_d flag_d] stage_code
-abridge_out [code1_d code0_d flag_d] [code1 code0 flag] code_out
+abridge_in  [phi1 rst_n dp dn pd] [clk_d rst_d dp_d dn_d pd_d] code_in
+acode       [clk_d rst_d dp_d dn_d pd_d] [code1_d code0_d flag_d invalid_d] stage_code
+abridge_out [code1_d code0_d flag_d invalid_d] [code1 code0 flag invalid] code_out
 
 .model code_in    adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model code_out   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
@@ -98,7 +100,7 @@ cck      ck  0  4f
 
 .control
 set num_threads=1
-save vdd p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn code1 code0 flag
+save vdd p2 sel_p selb_p sel_n selb_n sel_z selb_z dp dn code1 code0 flag invalid
 tran 10p 1306n 0 50p
 
 let vh  = 0.5*v(vdd)[0]
@@ -199,9 +201,10 @@ end
 * Registered code
 * ------------------------------------------------------------------------------
 * stage_code registers the decision of period k at the rise of phi1 that starts
-* period k+1 and shows it DELAY = 4 periods later, as code (sign, nonzero) and
-* flag. Reset lasts until 150 ns, so period 1 is the first decision registered
-* and every earlier slot must read zero.
+* period k+1 and shows it DELAY = 4 periods later, as code (sign, nonzero),
+* flag and invalid. Reset lasts until 150 ns, so period 1 is the first decision
+* registered and every earlier slot must read zero. With pd low no code may be
+* flagged invalid.
 
 let delay = 4
 let first = 1
@@ -216,9 +219,10 @@ repeat 13
   meas tran v_sign    find v(code1) at=$&t_read > /dev/null
   meas tran v_nonzero find v(code0) at=$&t_read > /dev/null
   meas tran v_flag    find v(flag)  at=$&t_read > /dev/null
+  meas tran v_invalid find v(invalid) at=$&t_read > /dev/null
   let sign_wrong    = ((d lt 0) & (v_sign lt vhi)) | ((d ge 0) & (v_sign gt vlo))
   let nonzero_wrong = ((d ne 0) & (v_nonzero lt vhi)) | ((d eq 0) & (v_nonzero gt vlo))
-  if sign_wrong | nonzero_wrong | (v_flag > vlo)
+  if sign_wrong | nonzero_wrong | (v_flag > vlo) | (v_invalid > vlo)
     echo "period $&k: registered code wrong"
     let failures = failures + 1
   end

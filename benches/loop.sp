@@ -46,7 +46,7 @@ vin       vin_src    0  0.9
 rinp      vin_src    vinp  50
 rinn      vin_src    vinn  50
 
-xbias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
+xbias ibias vcmi 0 vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Phases and reference selects

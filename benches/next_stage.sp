@@ -15,7 +15,7 @@
 xrb  vdd qbias vss sky130_fd_pr__res_high_po w=0.35 l=200
 xnb  qbias qbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xclk phi2 phi1 q1 q1b q1d q1db q2 q2b qck qbias vdd vss clkgen
+xclk phi2 phi1 vss q1 q1b q1d q1db q2 q2b qck qbias vdd vss clkgen
 
 * bottom-plate and top-plate switches
 xnbp outp   nbot_p q1d q1db vdd vss tgate wn=12 wp=24

@@ -30,7 +30,7 @@ rsn inn_s cm 1k
 rip inp_s inp 50
 rin inn_s inn 50
 
-xbias ibias cm vtail vbp vcmb vbpc vbnc vbdc vdd vss bias
+xbias ibias cm 0 vtail vbp vcmb vbpc vbnc vbdc vdd vss bias
 xcore inp inn outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb cmfb vdd vss ota_core
 
 * load in p2

@@ -5,7 +5,7 @@ phases: clkgen timing at its switch loads
 * The bench phases are 49 ns high and 1 ns apart at their 50% points. Figures
 * come from the third period, at 50% crossings.
 
-xdut phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
+xdut phi1 phi2 0 p1 p1b p1d p1db p2 p2b ck ibias vdd 0 clkgen
 
 * ------------------------------------------------------------------------------
 * Supply, bias and phases
@@ -42,7 +42,7 @@ xcm2_1   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_2   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_3   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
 xcm2_4   vmid vmid p2 p2b vdd 0 tgate wn=0.42 wp=0.84
-xdec     vdd 0 vdd 0 p2 sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd 0 decoder
+xdec     vdd 0 vdd 0 p2 0 sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd 0 decoder
 
 * ck: tail and precharge gates of both comparators
 xck_t1   0   ck 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

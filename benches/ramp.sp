@@ -80,9 +80,9 @@ vinp_src vinp_s 0 pwl(
 + {tstart+(warmup+20.75)*tclk} 0.7541508 {tstart+(warmup+20.75)*tclk+200p} 0.7668333
 + {tstart+(warmup+21.75)*tclk} 0.7668333 {tstart+(warmup+21.75)*tclk+200p} 0.7795159
 + {tstart+(warmup+22.75)*tclk} 0.7795159 {tstart+(warmup+22.75)*tclk+200p} 0.7921984
-+ {tstart+(warmup+23.75)*tclk} 0.7921984 {tstart+(warmup+23.75)*tclk+200p} 0.8022450
-+ {tstart+(warmup+24.75)*tclk} 0.8022450 {tstart+(warmup+24.75)*tclk+200p} 0.8022950
-+ {tstart+(warmup+25.75)*tclk} 0.8022950 {tstart+(warmup+25.75)*tclk+200p} 0.8048810
++ {tstart+(warmup+23.75)*tclk} 0.7921984 {tstart+(warmup+23.75)*tclk+200p} 0.8016715
++ {tstart+(warmup+24.75)*tclk} 0.8016715 {tstart+(warmup+24.75)*tclk+200p} 0.8017215
++ {tstart+(warmup+25.75)*tclk} 0.8017215 {tstart+(warmup+25.75)*tclk+200p} 0.8048810
 + {tstart+(warmup+26.75)*tclk} 0.8048810 {tstart+(warmup+26.75)*tclk+200p} 0.8175635
 + {tstart+(warmup+27.75)*tclk} 0.8175635 {tstart+(warmup+27.75)*tclk+200p} 0.8302460
 + {tstart+(warmup+28.75)*tclk} 0.8302460 {tstart+(warmup+28.75)*tclk+200p} 0.8429286
@@ -98,9 +98,9 @@ vinp_src vinp_s 0 pwl(
 + {tstart+(warmup+38.75)*tclk} 0.9570714 {tstart+(warmup+38.75)*tclk+200p} 0.9697540
 + {tstart+(warmup+39.75)*tclk} 0.9697540 {tstart+(warmup+39.75)*tclk+200p} 0.9824365
 + {tstart+(warmup+40.75)*tclk} 0.9824365 {tstart+(warmup+40.75)*tclk+200p} 0.9951190
-+ {tstart+(warmup+41.75)*tclk} 0.9951190 {tstart+(warmup+41.75)*tclk+200p} 0.9977050
-+ {tstart+(warmup+42.75)*tclk} 0.9977050 {tstart+(warmup+42.75)*tclk+200p} 0.9977550
-+ {tstart+(warmup+43.75)*tclk} 0.9977550 {tstart+(warmup+43.75)*tclk+200p} 1.0078016
++ {tstart+(warmup+41.75)*tclk} 0.9951190 {tstart+(warmup+41.75)*tclk+200p} 0.9982785
++ {tstart+(warmup+42.75)*tclk} 0.9982785 {tstart+(warmup+42.75)*tclk+200p} 0.9983285
++ {tstart+(warmup+43.75)*tclk} 0.9983285 {tstart+(warmup+43.75)*tclk+200p} 1.0078016
 + {tstart+(warmup+44.75)*tclk} 1.0078016 {tstart+(warmup+44.75)*tclk+200p} 1.0204841
 + {tstart+(warmup+45.75)*tclk} 1.0204841 {tstart+(warmup+45.75)*tclk+200p} 1.0331667
 + {tstart+(warmup+46.75)*tclk} 1.0331667 {tstart+(warmup+46.75)*tclk+200p} 1.0458492
@@ -156,9 +156,9 @@ vinn_src vinn_s 0 pwl(
 + {tstart+(warmup+20.75)*tclk} 1.0458492 {tstart+(warmup+20.75)*tclk+200p} 1.0331667
 + {tstart+(warmup+21.75)*tclk} 1.0331667 {tstart+(warmup+21.75)*tclk+200p} 1.0204841
 + {tstart+(warmup+22.75)*tclk} 1.0204841 {tstart+(warmup+22.75)*tclk+200p} 1.0078016
-+ {tstart+(warmup+23.75)*tclk} 1.0078016 {tstart+(warmup+23.75)*tclk+200p} 0.9977550
-+ {tstart+(warmup+24.75)*tclk} 0.9977550 {tstart+(warmup+24.75)*tclk+200p} 0.9977050
-+ {tstart+(warmup+25.75)*tclk} 0.9977050 {tstart+(warmup+25.75)*tclk+200p} 0.9951190
++ {tstart+(warmup+23.75)*tclk} 1.0078016 {tstart+(warmup+23.75)*tclk+200p} 0.9983285
++ {tstart+(warmup+24.75)*tclk} 0.9983285 {tstart+(warmup+24.75)*tclk+200p} 0.9982785
++ {tstart+(warmup+25.75)*tclk} 0.9982785 {tstart+(warmup+25.75)*tclk+200p} 0.9951190
 + {tstart+(warmup+26.75)*tclk} 0.9951190 {tstart+(warmup+26.75)*tclk+200p} 0.9824365
 + {tstart+(warmup+27.75)*tclk} 0.9824365 {tstart+(warmup+27.75)*tclk+200p} 0.9697540
 + {tstart+(warmup+28.75)*tclk} 0.9697540 {tstart+(warmup+28.75)*tclk+200p} 0.9570714
@@ -174,9 +174,9 @@ vinn_src vinn_s 0 pwl(
 + {tstart+(warmup+38.75)*tclk} 0.8429286 {tstart+(warmup+38.75)*tclk+200p} 0.8302460
 + {tstart+(warmup+39.75)*tclk} 0.8302460 {tstart+(warmup+39.75)*tclk+200p} 0.8175635
 + {tstart+(warmup+40.75)*tclk} 0.8175635 {tstart+(warmup+40.75)*tclk+200p} 0.8048810
-+ {tstart+(warmup+41.75)*tclk} 0.8048810 {tstart+(warmup+41.75)*tclk+200p} 0.8022950
-+ {tstart+(warmup+42.75)*tclk} 0.8022950 {tstart+(warmup+42.75)*tclk+200p} 0.8022450
-+ {tstart+(warmup+43.75)*tclk} 0.8022450 {tstart+(warmup+43.75)*tclk+200p} 0.7921984
++ {tstart+(warmup+41.75)*tclk} 0.8048810 {tstart+(warmup+41.75)*tclk+200p} 0.8017215
++ {tstart+(warmup+42.75)*tclk} 0.8017215 {tstart+(warmup+42.75)*tclk+200p} 0.8016715
++ {tstart+(warmup+43.75)*tclk} 0.8016715 {tstart+(warmup+43.75)*tclk+200p} 0.7921984
 + {tstart+(warmup+44.75)*tclk} 0.7921984 {tstart+(warmup+44.75)*tclk+200p} 0.7795159
 + {tstart+(warmup+45.75)*tclk} 0.7795159 {tstart+(warmup+45.75)*tclk+200p} 0.7668333
 + {tstart+(warmup+46.75)*tclk} 0.7668333 {tstart+(warmup+46.75)*tclk+200p} 0.7541508
@@ -214,8 +214,9 @@ rinn vinn_s vinn 50
 * Stage
 * ------------------------------------------------------------------------------
 
+vpd    pd 0 dc 0
 xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
-+ voutp voutn dp dn vdd 0 stage
++ voutp voutn dp dn pd vdd 0 stage
 
 * Bench-only CMFB servo, active in the operating point alone. The cmfb node is
 * coupled by capacitors only, so the servo gives it the charge balance of the

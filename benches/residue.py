@@ -35,7 +35,7 @@ def parse_number(text, where):
     return value
 
 
-def read_parameters(path):
+def read_values(path, names):
     if not os.path.isfile(path):
         raise InputError(f"missing {path}")
     values = {}
@@ -48,9 +48,14 @@ def read_parameters(path):
                 raise InputError(f"{path}:{number}: expected 'name = value'")
             values[name.strip()] = parse_number(text, f"{path}:{number}")
 
-    missing = [name for name in PARAMETERS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise InputError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def read_parameters(path):
+    values = read_values(path, PARAMETERS)
     for name in ("warmup", "samples"):
         if values[name] < 0 or not values[name].is_integer():
             raise InputError(f"{path}: {name} must be a whole number")
@@ -66,16 +71,16 @@ def read_parameters(path):
     return values
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise InputError(f"missing {path}")
     with open(path) as file:
         header = file.readline().split()
-        missing = [name for name in COLUMNS if name not in header]
+        missing = [name for name in columns if name not in header]
         if missing:
             raise InputError(f"{path}: missing column {', '.join(missing)}")
-        index = {name: header.index(name) for name in COLUMNS}
-        waves = {name: [] for name in COLUMNS}
+        index = {name: header.index(name) for name in columns}
+        waves = {name: [] for name in columns}
 
         for number, line in enumerate(file, 2):
             fields = line.split()
@@ -84,7 +89,7 @@ def read_waveforms(path):
             if len(fields) != len(header):
                 raise InputError(f"{path}:{number}: {len(fields)} values for {len(header)} columns")
             row = [parse_number(field, f"{path}:{number}") for field in fields]
-            for name in COLUMNS:
+            for name in columns:
                 waves[name].append(row[index[name]])
 
     time = waves["time"]

@@ -46,8 +46,9 @@ rphi2 phi2_s phi2 50
 * Stage and next stage
 * ------------------------------------------------------------------------------
 
+vpd    pd 0 dc 0
 xstage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
-+ voutp voutn dp dn vdd 0 stage
++ voutp voutn dp dn pd vdd 0 stage
 
 cl_dp dp 0 10f
 cl_dn dn 0 10f

@@ -375,6 +375,49 @@ as a slow tail. The kick lands on nodes that the switches hold at low
 impedance, so it decays fully and no ramp row moved. The step run now changes
 its input 5 ns into p1 of each period.
 
+1.23 Near-threshold ramp samples off the threshold
+--------------------------------------------------
+
+The ramp places one sample 0.05 mV either side of each comparator threshold as
+comp measures it at tt with nominal devices, and scripts/gen_ramp.py still
+held the ±195.46 mV of the schematic mdac. With mdac extracted the model
+testbench of run K already measured +196.63 and -196.53 mV at tt, so both
+samples of each pair sat on one side of the threshold. The power-down
+devices moved it again, by -1.0 mV from the ladder switch and +1.0 mV from
+clkgen's new phase-input gates (`signoff sim signoff/liftresidue.toml comp
+--corner tt --samples 0` on scratch copies with neither change, with the
+clkgen change alone and with both: 196.62, 197.62 and 196.64 mV). The
+generator now holds the ±196.607 mV that the finished tree gives (+196.64
+and -196.57 mV).
+
+1.24 Phase-input gates of clkgen
+--------------------------------
+
+The first NOR of phi1 and pd, with the series devices doubled and the 1 um
+NMOS kept, slowed the fall of a1 by about 11 ps (p1 rise 0.2763 to
+0.2876 ns, ck fall 0.4525 to 0.4638 ns) and moved the p2 edges by up to 6 ps,
+though the phase rules still held. Resizing the NOR to 1.3 um NMOS, a 6.3 um
+phase PMOS under a 9 um pd PMOS at L = 0.18 um, and the NAND of phi2 to
+1.45 um series NMOS brought every figure of the phases testbench at tt back
+within 1.5 ps (`signoff sim signoff/liftresidue.toml phases --corner tt`).
+
+1.25 Flow run with a relative work folder
+-----------------------------------------
+
+flow/run.sh runs make in $FLOW_HOME, so a relative SIGNOFF_DIR put the
+flow's work folder under the installed flow and the run ended with
+6_final.odb missing. signoff passes an absolute folder, and a run by hand
+must do the same (`SIGNOFF_DIR=$PWD/build/... bash flow/run.sh`).
+
+1.26 Icarus and the power-down testbench
+----------------------------------------
+
+In the new power-down testbench of stage_code, ``$isunknown`` on the
+concatenation of invalid, impossible and code failed all 314 samples though
+every printed value matched, because Icarus evaluates it wrongly there. The
+testbench compares with ``!==`` against a reference that is always known,
+which still catches X and Z.
+
 2 Attempts at missed limits
 ===========================
 

@@ -24,13 +24,14 @@ set_clock_transition 0.2 [get_clocks clk]
 set_input_delay -clock clk -max [expr {0.5 * $period + 2.0}] [get_ports {dp dn}]
 set_input_delay -clock clk -min [expr {0.5 * $period - 1.0}] [get_ports {dp dn}]
 
-set_input_delay  -clock clk -max [expr {0.2 * $period}] [get_ports rst_n]
-set_input_delay  -clock clk -min 0.0                    [get_ports rst_n]
+# rst_n and pd come from registers of the back end on the same clock.
+set_input_delay  -clock clk -max [expr {0.2 * $period}] [get_ports {rst_n pd}]
+set_input_delay  -clock clk -min 0.0                    [get_ports {rst_n pd}]
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0                    [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {dp dn}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n pd}]
 set_load 0.01 [all_outputs]
 
 # ------------------------------------------------------------------------------

@@ -41,7 +41,7 @@ rin      inn_m  inn  50
 * Core, bias and load
 * ------------------------------------------------------------------------------
 
-xbias ibias cm vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
+xbias ibias cm 0 vtail vbp vcmb vbpc vbnc vbdc vdd 0 bias
 xcore inp inn outp outn vcmo vcmb p1 p1b p2 p2b vtail vbpc vbnc vbdc cmfb cmfb vdd 0 ota_core
 
 clp outp 0 1p

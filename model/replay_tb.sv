@@ -33,6 +33,7 @@ module replay_tb;
 
   logic   phi1 = 1'b0;
   logic   phi2 = 1'b0;
+  logic   pd   = 1'b0;
   real    vin  = 0.0;
   real    vres;
   logic   dp, dn;
@@ -44,7 +45,7 @@ module replay_tb;
     .DROOP_8(DROOP_8), .TAU_NS(TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
     .DELAY_NS(DELAY_NS), .THR_HI(THR_HI), .THR_LO(THR_LO)
   ) dut (
-    .phi1(phi1), .phi2(phi2), .vin(vin), .vres(vres), .dp(dp), .dn(dn)
+    .phi1(phi1), .phi2(phi2), .pd(pd), .vin(vin), .vres(vres), .dp(dp), .dn(dn)
   );
 
   // ---------------------------------------------------------------------------

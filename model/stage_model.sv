@@ -25,6 +25,7 @@ module stage_model #(
 ) (
   input  logic phi1,   // sampling phase, decision on its fall
   input  logic phi2,   // amplify phase, residue held at its fall
+  input  logic pd,     // power-down, high
   input  real  vin,    // differential input, V
   output real  vres,   // differential residue, V
   output logic dp,     // D = +1
@@ -103,23 +104,46 @@ module stage_model #(
   real    sample        = 0.0;
   integer code          = 0;
   real    amplify_start = 0.0;
+  logic   sampled       = 1'b1;
 
   initial vres = 0.0;
 
-  assign dp = (code == 1);
-  assign dn = (code == -1);
+  assign dp = !pd && (code == 1);
+  assign dn = !pd && (code == -1);
+
+  // ---------------------------------------------------------------------------
+  // Power-down
+  // ---------------------------------------------------------------------------
+  // In power-down the stage holds its sampling state with the OTA outputs
+  // shorted, so the next stage takes a zero residue and dp = dn = 0. The model
+  // resumes at the first fall of phi1 after pd falls, as if the stage were
+  // already settled. The wake-up transient of the bias nets and the CMFB is
+  // not modelled.
+
+  always @(posedge pd)
+    sampled = 1'b0;
 
   // sample and decide
   always @(negedge phi1) begin
-    sample = vin;
-    code   = (vin > THR_HI) ? 1 : (vin < THR_LO) ? -1 : 0;
+    if (pd) begin
+      code    = 0;
+      sampled = 1'b0;
+    end else begin
+      sample  = vin;
+      code    = (vin > THR_HI) ? 1 : (vin < THR_LO) ? -1 : 0;
+      sampled = 1'b1;
+    end
   end
 
   // amplify and hold
   always @(posedge phi2)
     amplify_start = $realtime;
 
-  always @(negedge phi2)
-    vres = settled_residue(static_residue(ideal_residue(sample, code)), $realtime - amplify_start);
+  always @(negedge phi2) begin
+    if (pd || !sampled)
+      vres = 0.0;
+    else
+      vres = settled_residue(static_residue(ideal_residue(sample, code)), $realtime - amplify_start);
+  end
 
 endmodule

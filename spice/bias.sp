@@ -8,7 +8,7 @@
 * under the cascodes. Replicas of core devices use the core's own finger width,
 * since the models are binned by width.
 
-.subckt bias ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd vss
+.subckt bias ibias vcmi pd vtail vbp vcmb vbpc vbnc vbdc vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference and NMOS sinks
@@ -168,6 +168,33 @@ xr5_9   ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 p
 xr5_10  ry   vcmb  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* pd sinks the reference to vss and parks every bias net on the rail that
+* turns off the devices it drives, so the core, the replicas and clkgen's xrm
+* carry no current. vcmb goes to vdd because its own devices are the PMOS
+* diodes xr5, whose sources sit on vdd. The PMOS switches are off in normal
+* operation and sit on vdd, so they are longer than minimum to keep their
+* leakage off the diodes (pfet_01v8 at L = 0.15 um leaks about 45 nA/um at
+* ff_hot). Each switch adds well under 1 fF to its net.
+
+xpdn     pdb   pd    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static
+xpdp     pdb   pd    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off in power-down, so long for leakage
+
+* reference
+xsw_ref  ibias pd    vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ takes the 20 uA at 16 mV (tt), far under the mirrors' threshold
+
+* PMOS gates and cascodes to vdd
+xsw_tail vtail pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ only holds against leakage
+xsw_vbp  vbp   pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ only holds against leakage
+xsw_vbpc vbpc  pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ only holds against leakage
+xsw_vcmb vcmb  pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ only holds against leakage
+
+* NMOS cascode and DC path gates to vss
+xsw_vbnc vbnc  pd    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ only holds against leakage
+xsw_vbdc vbdc  pd    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ only holds against leakage
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
@@ -177,6 +204,7 @@ cw_vcmb  vcmb  vss 20f
 cw_vbpc  vbpc  vss 20f
 cw_vbnc  vbnc  vss 20f
 cw_vbdc  vbdc  vss 20f
+cw_pd    pd    vss 2f
 cw_rd3   rd3   vss 4f
 cw_rx1   rx1   vss 4f
 .ends bias

@@ -30,11 +30,36 @@ xpb y b n   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 * Phase generator
 * ------------------------------------------------------------------------------
 
-.subckt clkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd vss
+.subckt clkgen phi1 phi2 pd p1 p1b p1d p1db p2 p2b ck ibias vdd vss
 
-* phi1 input
-xi1  phi1 a1 vdd vss clkgen_inv wn=1   wp=3  $ ramp gates and the p1 copy
+* ------------------------------------------------------------------------------
+* Phase inputs
+* ------------------------------------------------------------------------------
+* pd looks like phi1 high and phi2 low at the first gates, which holds the
+* sampling state with nothing toggling behind them. That state wakes best,
+* because the OTA outputs are shorted, the top plates sit at vcmi, the bottom
+* plates follow the input and every reference switch is open, so the first
+* period after pd falls is an ordinary sample. In it the ramp reset xrp holds
+* z at vdd, so p1d does not depend on the bias current. Each pd device sits next
+* to its rail and the phase device next to the output, so a running phase
+* input can draw no current from vdd and keeps its edge in normal operation.
+* The gates are sized so that every phase delay of the phases testbench at tt
+* stays within 2 ps of the plain inverters that they replace.
 
+xpdn  pdb pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static
+xpdp  pdb pd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off in power-down, so long for leakage
+
+* phi1 NOR pd, ramp gates and the p1 copy
+xi1n  a1  phi1 vss vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18   $ 1 um inverter plus the NOR's drain load
+xi1o  a1  pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds a1 low against leakage only
+xi1q  i1  pd   vdd vdd sky130_fd_pr__pfet_01v8 w=9    l=0.18 ad=2.61   as=2.61   pd=18.58 ps=18.58  $ off in power-down, so 0.18 um for leakage
+xi1p  a1  phi1 i1  vdd sky130_fd_pr__pfet_01v8 w=6.3  l=0.15 ad=1.827  as=1.827  pd=13.18 ps=13.18  $ with xi1q, the pull-up of the 3 um inverter
+
+* phi2 NAND pdb
+xi2p  a2  phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ 2.5 um inverter plus the NAND's drain load
+xi2q  a2  pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds a2 high against leakage only
+xi2n  a2  phi2 i2  vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48  ps=3.48
+xi2o  i2  pdb  vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48  ps=3.48   $ with xi2n, the pull-down of the 0.84 um inverter
 
 * ------------------------------------------------------------------------------
 * p1 and p1d
@@ -91,7 +116,6 @@ xdb4 db3 p1db vdd vss clkgen_inv wn=12   wp=36   $ 330 fF of PMOS switch gates
 * phi2 goes through its own delay line so that p2 falls after phi2 by more than
 * 0.3 ns, and the decoder selects rise well after the comparators decide.
 
-xi2  phi2 a2 vdd vss clkgen_inv wn=0.84 wp=2.5        $ light load on phi2
 xe1  a2 e1  vdd vss clkgen_delay wn=0.42 wp=1 l=0.22  $ long stacks set the p2 lag
 xe2  e1 e2  vdd vss clkgen_delay wn=0.42 wp=1 l=0.22  $ long stacks set the p2 lag
 
@@ -108,6 +132,7 @@ xpb3 pb2 p2b vdd vss clkgen_inv wn=4   wp=12   $ 70 fF of PMOS switch gates
 * wire loads
 cw_phi1 phi1 vss 2f
 cw_phi2 phi2 vss 2f
+cw_pd   pd   vss 2f
 cw_z    z    vss 1f
 cw_p1   p1   vss 5f
 cw_p1b  p1b  vss 5f

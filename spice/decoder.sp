@@ -18,13 +18,6 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends decoder_inv
 
-.subckt decoder_nand2 a b y vdd vss wn=0.6 wp=0.6
-xna y  a n1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends decoder_nand2
-
 * enable on the transistor next to the output, since it arrives last
 .subckt decoder_nand3 en a b y vdd vss wn=0.9 wp=0.9
 xne y  en n1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -53,7 +46,12 @@ xpb2 m1 b2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*w
 * Decoder
 * ------------------------------------------------------------------------------
 
-.subckt decoder hp hn lp ln p2 sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd vss
+.subckt decoder hp hn lp ln p2 pd sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd vss
+
+* power-down
+* The selects need no gating, because clkgen holds p2 low in power-down. The
+* code is gated, so that dp = dn = 0 whatever the latches hold.
+xpdb  pd     pdb         vdd vss decoder_inv   wn=0.42 wp=0.42  $ static, minimum size
 
 * D = +1
 xgp   p2 hp lp gp        vdd vss decoder_nand3 wn=0.9 wp=0.9  $ small load on the latch outputs
@@ -71,9 +69,9 @@ xselz gz     sel_z       vdd vss decoder_inv   wn=0.8 wp=2.4  $ one DAC NMOS gat
 xselzb sel_z sel_zb      vdd vss decoder_inv   wn=1.5 wp=4.5  $ one DAC PMOS gate
 
 * static code
-xdp1  hp lp dpb          vdd vss decoder_nand2 wn=0.42 wp=0.42  $ read once per period
+xdp1  pdb hp lp dpb      vdd vss decoder_nand3 wn=0.42 wp=0.42  $ read once per period
 xdp2  dpb    dp          vdd vss decoder_inv   wn=0.42 wp=1.26  $ register input
-xdn1  hn ln dnb          vdd vss decoder_nand2 wn=0.42 wp=0.42  $ read once per period
+xdn1  pdb hn ln dnb      vdd vss decoder_nand3 wn=0.42 wp=0.42  $ read once per period
 xdn2  dnb    dn          vdd vss decoder_inv   wn=0.42 wp=1.26  $ register input
 
 * wire loads
@@ -82,6 +80,7 @@ cw_hn     hn     vss 2f
 cw_lp     lp     vss 2f
 cw_ln     ln     vss 2f
 cw_p2     p2     vss 2f
+cw_pd     pd     vss 2f
 cw_sel_p  sel_p  vss 5f
 cw_sel_pb sel_pb vss 5f
 cw_sel_n  sel_n  vss 5f

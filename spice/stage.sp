@@ -3,17 +3,18 @@
 * ------------------------------------------------------------------------------
 * The p-side top plate drives the OTA's inn and its Cf closes on voutp, so
 * voutp - voutn = 2 (vinp - vinn) - (bottom_p - bottom_n) in p2.
+* With pd high the stage holds its sampling state with every current off.
 
 .subckt stage vinp vinn vrefp vrefn vrefp_ladder vrefn_ladder vcmi ibias phi1 phi2
-+ voutp voutn dp dn vdd vss
++ voutp voutn dp dn pd vdd vss
 
 * ------------------------------------------------------------------------------
 * Phases, bias and references
 * ------------------------------------------------------------------------------
 
-xclkgen phi1 phi2 p1 p1b p1d p1db p2 p2b ck ibias vdd vss clkgen
-xbias   ibias vcmi vtail vbp vcmb vbpc vbnc vbdc vdd vss bias
-xladder vrefp_ladder vrefn_ladder tap_hi vcmo tap_lo vss ladder
+xclkgen phi1 phi2 pd p1 p1b p1d p1db p2 p2b ck ibias vdd vss clkgen
+xbias   ibias vcmi pd vtail vbp vcmb vbpc vbnc vbdc vdd vss bias
+xladder vrefp_ladder vrefn_ladder pd tap_hi vcmo tap_lo vss ladder
 
 * ------------------------------------------------------------------------------
 * Sub-ADC and decode
@@ -21,7 +22,7 @@ xladder vrefp_ladder vrefn_ladder tap_hi vcmo tap_lo vss ladder
 
 xcomp_hi vinp vinn tap_hi tap_lo ck hp hn vdd vss comparator
 xcomp_lo vinp vinn tap_lo tap_hi ck lp ln vdd vss comparator
-xdecoder hp hn lp ln p2 sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd vss decoder
+xdecoder hp hn lp ln p2 pd sel_p sel_pb sel_n sel_nb sel_z sel_zb dp dn vdd vss decoder
 
 * ------------------------------------------------------------------------------
 * Multiplying DAC and OTA

@@ -38,5 +38,10 @@ run_bench() {
 
 run_bench stage_code_tb rtl/stage_code.sv model/stage_model.sv tb/stage_code_tb.sv
 run_bench stage_code_reset_tb rtl/stage_code.sv tb/stage_code_reset_tb.sv
+run_bench stage_code_pd_tb rtl/stage_code.sv tb/stage_code_pd_tb.sv
+
+# the undelayed branch and a one-period wake-up
+run_bench stage_code_pd_short_tb -Pstage_code_pd_tb.DELAY=0 -Pstage_code_pd_tb.WAKE=1 \
+    rtl/stage_code.sv tb/stage_code_pd_tb.sv
 
 echo "failures = $total"

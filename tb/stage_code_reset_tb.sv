@@ -12,11 +12,15 @@ module stage_code_reset_tb;
     logic       rst_n;
     logic       dp;
     logic       dn;
+    logic       pd;
     logic [1:0] code;
     logic       impossible;
+    logic       invalid;
 
-    logic [2:0] expected [SPAN];
+    logic [3:0] expected [SPAN];
+    int         since_pd;
     int         delay;
+    int         wake;
     int         seed     = 4242;
     int         checks   = 0;
     int         failures = 0;
@@ -27,8 +31,10 @@ module stage_code_reset_tb;
         .rst_n      (rst_n),
         .dp         (dp),
         .dn         (dn),
+        .pd         (pd),
         .code       (code),
-        .impossible (impossible)
+        .impossible (impossible),
+        .invalid    (invalid)
     );
 
     always #50 clk = ~clk;
@@ -37,19 +43,22 @@ module stage_code_reset_tb;
     // Reference line
     // ------------------------------------------------------------------------------
     // expected[0] is the decision register, expected[k] the code k periods later.
+    // since_pd counts the edges since one saw pd high, and reset forgets it.
 
-    function automatic logic [2:0] encoded(input logic p, input logic n);
+    function automatic logic [3:0] encoded(input logic p, input logic n, input int since);
         int d = p && !n ? 1 : n && !p ? -1 : 0;
         logic [1:0] value = 2'(d);
-        return {p & n, value};
+        return {since <= wake, p & n, value};
     endfunction
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            since_pd = wake + 1;
             for (int k = 0; k < SPAN; k++)
-                expected[k] <= 3'b000;
+                expected[k] <= 4'b0000;
         end else begin
-            expected[0] <= encoded(dp, dn);
+            since_pd = pd ? 0 : since_pd + 1;
+            expected[0] <= encoded(dp, dn, since_pd);
             for (int k = 1; k < SPAN; k++)
                 expected[k] <= expected[k - 1];
         end
@@ -59,13 +68,14 @@ module stage_code_reset_tb;
     // Checks
     // ------------------------------------------------------------------------------
 
-    wire [3 + 2 + $bits(dut.delayed.line) - 1:0] state =
-        {code, impossible, dut.dp_q, dut.dn_q, dut.delayed.line};
+    wire [4 + 2 + $bits(dut.hold) + $bits(dut.delayed.line) - 1:0] state =
+        {code, impossible, invalid, dut.dp_q, dut.dn_q, dut.hold, dut.delayed.line};
 
     task automatic fail(input string what);
         if (failures < 20)
-            $display("%.1f ns: %s (code %b, flag %b, dp_q %b, dn_q %b, line %b)", $realtime, what,
-                     code, impossible, dut.dp_q, dut.dn_q, dut.delayed.line);
+            $display("%.1f ns: %s (code %b, flags %b %b, dp_q %b, dn_q %b, hold %0d, line %b)",
+                     $realtime, what, code, impossible, invalid, dut.dp_q, dut.dn_q, dut.hold,
+                     dut.delayed.line);
         failures++;
     endtask
 
@@ -77,7 +87,7 @@ module stage_code_reset_tb;
             checks++;
             if ($isunknown(state))
                 fail("unknown or floating output or register");
-            else if ({impossible, code} !== expected[delay])
+            else if ({invalid, impossible, code} !== expected[delay])
                 fail($sformatf("code differs from the reference %b", expected[delay]));
         end
     end
@@ -86,12 +96,14 @@ module stage_code_reset_tb;
     // Stimulus
     // ------------------------------------------------------------------------------
     // New pairs arrive 25 ns after each rising edge, where the decoder would
-    // change them, and include the impossible pair.
+    // change them, and include the impossible pair. pd is high for one edge in
+    // eight, so reset often meets a running wake-up count.
 
     task automatic new_pairs(input int periods);
         repeat (periods) begin
             @(posedge clk);
             #25 {dp, dn} = 2'($random(seed));
+            pd = ($random(seed) & 7) == 0;
         end
     endtask
 
@@ -108,7 +120,8 @@ module stage_code_reset_tb;
 
     initial begin
         delay = dut.DELAY;
-        {dp, dn} = 2'bxx;
+        wake  = dut.WAKE;
+        {dp, dn, pd} = 3'bxxx;
 
         // power-up reset with unknown inputs over three edges
         #10 rst_n = 1'b0;
@@ -116,7 +129,7 @@ module stage_code_reset_tb;
         #0.5;
         if (state !== '0)
             fail("not cleared after power-up reset");
-        #290 {dp, dn} = 2'b10;
+        #290 {dp, dn, pd} = 3'b101;
         #10 rst_n = 1'b1;
         new_pairs(12);
 

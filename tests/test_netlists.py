@@ -19,6 +19,10 @@ REPLICAS = {
 # devices that use the finger of a core group without copying its count
 SAME_FINGER = {"xp1": "xm0", "xp4": "xm7", "xn5": "xm9"}
 
+# power-down switches of bias, which copy no core device
+POWER_DOWN = {"xpdn", "xpdp", "xsw_ref", "xsw_tail", "xsw_vbp", "xsw_vbpc", "xsw_vcmb",
+              "xsw_vbnc", "xsw_vbdc"}
+
 FINGER = re.compile(r"^(x\w+?)_(\d+)$")
 
 
@@ -111,3 +115,15 @@ def test_a_missing_replica_fails():
                      if not line.startswith("xr7_"))
     with pytest.raises(NetlistError):
         mismatches(bias, read("irfc_ota.sp"))
+
+
+def test_power_down_switches_stay_out_of_the_replicas():
+    text = read("bias.sp")
+    gated = set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[2] in ("pd", "pdb"):
+            gated.add(words[0].lower())
+    assert gated == POWER_DOWN
+    assert set(devices(text)) >= POWER_DOWN
+    assert [name for name in POWER_DOWN if FINGER.match(name)] == []
