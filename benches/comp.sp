@@ -189,16 +189,36 @@ let thr_lo = (lo_lower + lo_upper)/2
 * The hi comparator decides low in the first period and sees 1 mV overdrive
 * in the second, so the timed decision follows the opposite one. It is timed
 * from the rise of ck, because the phase generator sets when ck follows phi1.
+* The threshold of the search follows a decision on the same side, and a
+* sample whose threshold moves by more than 1 mV after an opposite decision
+* does not flip at 1 mV. The overdrive then doubles, up to 8 mV, and the
+* overdrive of the timed decision is printed with it.
 
-let start = thr_hi - 0.05
-let final = thr_hi + 0.001
-alterparam vfirst = $&start
-alterparam vlast  = $&final
-alterparam tstep  = 100n
-reset
-tran 0.1n 199.5n
+set flipped = 0
+set overdrive_mv = 0
+foreach od 1 2 4 8
+  if $flipped eq 0
+    destroy all
+    let start = thr_hi - 0.05
+    let final = thr_hi + $od*1e-3
+    alterparam vfirst = $&start
+    alterparam vlast  = $&final
+    alterparam tstep  = 100n
+    reset
+    tran 0.1n 199.5n
+    let half = v(vdd)[0]/2
+    meas tran hi_end find v(hi_p) at=199.5n > /dev/null
+    if hi_end gt half
+      set flipped = 1
+      set overdrive_mv = $od
+    end
+  end
+end
+if $flipped eq 0
+  echo "comp: hi comparator did not flip at 8 mV beyond its threshold after an opposite decision"
+  let valid = 0
+end
 
-let half = v(vdd)[0]/2
 meas tran t_clock  when v(ck)=$&half rise=2 > /dev/null
 meas tran t_output when v(hi_p)=$&half rise=1 td=140n > /dev/null
 let t_dec_ns = (t_output - t_clock)*1e9
@@ -230,6 +250,7 @@ end
 echo "thr_hi_mv = $&thr_hi_mv"
 echo "thr_lo_mv = $&thr_lo_mv"
 echo "t_dec_ns = $&t_dec_ns"
+echo "t_dec_overdrive_mv = $overdrive_mv"
 echo "ilad_ua = $&ilad_ua"
 echo "idd_ua = $&idd_ua"
 if valid

@@ -158,7 +158,11 @@ the following table in the order of the subcircuit.
      - output
      - 0 or vdd
      - Code D, static CMOS, valid about 1 ns after the fall of phi1 until the
-       next decision
+       next decision, and 0 in power-down
+   * - pd
+     - input
+     - 0 or vdd
+     - Power-down, high. Low in normal operation
    * - vdd
      - supply
      - 1.8 V
@@ -628,6 +632,87 @@ incremental gain is the slope of the output against the input at ±0.8 V.
      - 0.343 (ff_hot) to 0.398 ns (ss_cold)
      - mdac
 
+4.5 Modes
+---------
+
+The stage has the three modes of the following table. The 20 MS/s mode is
+the normal mode at tclk = 50 ns, and pd enters and leaves power-down at any
+period. The figures come from run L, with ota_core and mdac extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 18 14
+
+   * - Mode
+     - Figure
+     - Typical (tt)
+     - Worst
+     - Row
+   * - Normal, 10 MS/s
+     - Residue error after one offset
+     - @L_RES_TT@
+     - @L_RES_WORST@
+     - residue_error
+   * -
+     - Mean supply current over the clocked ramp
+     - @L_IDD_TT@
+     - tt only
+     - supply_current
+   * - 20 MS/s
+     - Residue error after one offset
+     - @L_R20_TT@
+     - @L_R20_WORST@
+     - residue_20msps_budget
+   * -
+     - Mean supply current over the clocked ramp
+     - @L_IDD20_TT@
+     - not a row
+     -
+   * - Power-down
+     - Current of the vdd pin
+     - @L_SB_TT@
+     - @L_SB_WORST@
+     - standby_tt, standby
+   * -
+     - Largest current of vrefp, vrefn, vrefp_ladder and vrefn_ladder
+     - @L_PIN_TT@
+     - @L_PIN_WORST@
+     - standby_pins
+   * -
+     - First period after pd falls from which every residue is within 2 mV
+       of the line
+     - @L_WAKE_TT@
+     - @L_WAKE_WORST@
+     - wake_up
+   * -
+     - The same after a power-up with pd high
+     - @L_WAKEUP_TT@
+     - tt only
+     - wake_up_powerup
+
+In power-down the bias block sinks ibias to vss and parks every bias net on
+the rail that turns its devices off, clkgen holds the sampling state (p1 =
+p1d = 1, p2 = 0, ck = 0) whatever the phases do, the ladder is cut from
+vrefp_ladder and dp = dn = 0. The sampling state wakes best, because the OTA
+outputs are shorted, the top plates sit at vcmi, the bottom plates follow
+the input and every reference switch is open, so the first period after pd
+falls is an ordinary sample. The ibias pin keeps taking its 20 uA, which
+flows to vss. stage_code flags every code of power-down and of the WAKE = 20
+periods after it (section 6). The standby current at each corner is listed in
+the following table, from the wake testbench in run L. It is the stage's vdd
+pin alone, averaged over four periods of power-down with the phases running,
+and the wake-up starts from the operating point in power-down, which is the
+leakage balance that a long power-down reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Standby current
+     - Reference and ladder pins
+     - Wake-up periods
+@L_CORNER_ROWS@
+
 5 Drawn blocks
 ==============
 
@@ -687,7 +772,8 @@ not run on either block.
 stage_code (rtl/stage_code.sv) registers dp and dn once a period on the rising
 edge of its clock, which is driven from phi1, so the pair is taken about
 50 ns after the comparators' latches set it. It encodes D in two's complement,
-flags the pair dp = dn = 1, and delays both by DELAY periods for the digital
+flags the pair dp = dn = 1 and every code taken in power-down or in the WAKE
+periods after it, and delays code and flags by DELAY periods for the digital
 correction of the later stages. Its ports are listed in the following table.
 
 .. list-table::
@@ -706,6 +792,9 @@ correction of the later stages. Its ports are listed in the following table.
    * - dp, dn
      - input
      - Code from the decoder
+   * - pd
+     - input
+     - Power-down, high, from the same back-end registers as rst_n
    * - code[1:0]
      - output
      - D delayed by DELAY periods: 01 for +1, 00 for 0, 11 for -1, and 00 for
@@ -713,15 +802,21 @@ correction of the later stages. Its ports are listed in the following table.
    * - impossible
      - output
      - High for dp = dn = 1, delayed with the code
+   * - invalid
+     - output
+     - High for a code registered on an edge that saw pd high or within the
+       WAKE edges after it, delayed with the code
 
 DELAY defaults to 4, because seven more 1.5-bit stages and a 2-bit flash each
 decide half a period after the stage before, so the flash decides four
-periods after this stage. Through the stock flow at a 50 ns clock the logic
-is 45 cells (14 flip-flops) and 519 um² of cells on a 50 × 50 um die, with no
-routing or antenna violation, and its worst slack is the hold slack at both
-corners (0.388 ns slow, 0.145 ns fast), with setup slack above 22 ns. These
-figures come from the flow testbench in ``signoff run
-signoff/liftresidue.toml`` on the commit that added the logic.
+periods after this stage. WAKE defaults to 20, because every residue lies
+within 2 mV of the line from the 20th period after pd falls at the latest
+(wake_up). pd must be high on at least one clock edge after rst_n rises to be
+seen, since reset clears the wake count with every other register. Through
+the stock flow at a 50 ns clock the logic is @L_FLOW_CELLS@ on a 50 × 50 um
+die, with no routing or antenna violation, and its worst slack is the removal
+slack of the wake count at both corners (@L_SLACK@). These figures come from
+the flow testbench in run L.
 
 7 Typical characteristics
 =========================
@@ -826,6 +921,21 @@ where the finite-gain error of the residue jumps. The other corners give
 
    Stage transfer, residue error and DNL from the model at tt and ff_hot.
 
+7.4 Wake-up
+-----------
+
+The plot below shows the residue error after the settled offset against the
+period after pd falls, at tt, from the long power-down of the wake testbench.
+The first period after pd falls takes its sample while the bias and the CMFB
+are still returning, and every residue from period @L_WAKE_TT_N@ on lies within
+2 mV. It is drawn by scripts/plot_wake.py from the wake testbench at tt in
+run L, with ota_core and mdac extracted.
+
+.. figure:: wake_tt.png
+   :width: 80 %
+
+   Residue error against the period after pd falls, at tt.
+
 8 Open items
 ============
 
@@ -865,19 +975,18 @@ do.
        changed sign with the output stage, so that coupling was not the
        cause; the inner pairs y1/y2, s1/s2 and x1/x2 are the next suspects
        (liftresidue design notes, section 1.16).
-   * - Power-down
-     - The pd pin, the standby current, the wake-up and their rows, model and
-       logic (liftresidue architecture, section 9.2) are not built yet.
    * - Drawn sub-ADC
      - The comparator and ladder layouts, their configurations and faults
        (liftresidue architecture, section 9.3) are not built yet.
 
-Five planted faults are run by sign-off in run K, and each is caught. The
+Six planted faults are run by sign-off in run L, and each is caught. The
 IRFC mirror fault, patched into the schematic and the layout script, moves
-function_tt to 788.7 mV on the extracted core. One Cf unit of the p side lost
+function_tt to @L_F_IRFC@ mV on the extracted core. One Cf unit of the p side lost
 from the schematic and the layout of mdac moves the model's capacitor ratio
-to 1.11 and function_tt to 31.4 mV on the extracted mdac. dp and dn crossed at
-the code register give 1036 failures in the logic testbenches. The crossed
+to 1.11 and function_tt to @L_F_CF@ mV on the extracted mdac. dp and dn crossed at
+the code register give @L_F_DPDN@ failures in the logic testbenches. The bias
+block's power-down sink on ibias left out lets the mirrors on that net run in
+power-down and takes the standby current to @L_F_SINK@ uA at tt. The crossed
 input pair unit of ota_core fails LVS with one pfet_01v8_lvt more in the
 layout, and a Cf unit's via dropped onto the Cs bus of mdac fails LVS with a
 Cs unit of 275 um² and a Cf unit of 225 um² in the layout against 250 um² in

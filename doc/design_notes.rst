@@ -418,6 +418,53 @@ every printed value matched, because Icarus evaluates it wrongly there. The
 testbench compares with ``!==`` against a reference that is always known,
 which still catches X and Z.
 
+1.27 Latches in the power-down operating point
+----------------------------------------------
+
+With pd high the first operating point of the wake testbench put hp, hn, lp
+and ln all at 0.854 V and drew 84 uA from vdd at the start, though ngspice
+reported that gmin stepping had completed. The SR latches had settled at
+their metastable balance, which a long power-down never leaves. A .nodeset
+did not hold them, so the testbench sets each latch to one of its states by
+.ic, and wake.py fails a run whose latches are not at the rails at the start
+and in the standby window (`signoff sim signoff/liftresidue.toml wake
+--corner tt`).
+
+1.28 Wake testbench opened in phi1
+----------------------------------
+
+The first wake testbench opened in phi1, where the next stage's bottom plates
+float at their own balance. Its first phi2 pulled the output common mode
+from 0.978 to 0.741 V at tt, so the run woke from a state that no long
+power-down leaves. The run now opens in phi2 with the next stage's switches
+closed on the outputs, and the output common mode holds at 0.97284 to
+0.97286 V through the power-down periods.
+
+1.29 Sample count of the wake testbench
+---------------------------------------
+
+The wake testbench first ran 38 periods after pd falls. Cut to 30 for CPU
+time, since wake_up needs at most 20 periods and 8 settled ones, its post
+failed with "30 samples after a warm-up of 6, expected 36", because the deck
+wrote the expected count as a constant. It now writes nwake - 2. One run at tt
+with both cases took 274 CPU-s (`/usr/bin/time -v signoff sim
+signoff/liftresidue.toml wake --corner tt`).
+
+1.30 Comparator that did not flip at 1 mV
+-----------------------------------------
+
+The first CI run with the power-down devices failed comparator_threshold,
+because the decision-time run of sample 18 at tt found no decision. The new
+devices change the order of the mismatch draws, and that sample's hi
+comparator (threshold 176.65 mV) did not flip at 1 mV beyond its threshold
+after an opposite decision, though it flips at 2 mV in 0.533 ns (its deck,
+rerun with 1, 2, 3, 5 and 10 mV). The search finds each threshold after a
+decision on the same side, so a threshold that moves by more than 1 mV with
+the previous decision leaves the timed run undecided. The testbench now
+doubles the overdrive up to 8 mV until the comparator flips and prints the
+overdrive beside the decision time. The cause of the 1 to 2 mV shift is not
+isolated and stays in signoff/pending as comp_flip.
+
 2 Attempts at missed limits
 ===========================
 

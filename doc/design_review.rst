@@ -383,13 +383,37 @@ extractions of ota_core and mdac.
      - Closed for the wall time: 27.3 minutes on 8 cores for five
        configurations. The 152.6 CPU-min are 2.6 over the plan's 150 and
        stay in signoff/pending under ramp_cpu.
-   * - PD-1, PD-2, WAKE-1
+   * - PD-1
      - serious
-     - Standby current at every corner, a standby figure taken from the
-       shared vdd source, and a wake-up from too fresh a charge.
-     - In the plan of the power-down mode.
-     - None yet.
-     - Waiting for the power-down mode (power_down in signoff/pending).
+     - A standby limit of 1 uA at every corner cannot be met, because the
+       logic alone leaks about 3.9 uA at ff, 1.9 V, 85 C.
+     - The rows hold 1 uA at tt and 10 uA at every corner. The new PMOS
+       devices that are off in normal operation and sit on vdd are at
+       L = 0.18 or 0.5 um.
+     - standby_tt and standby, wake testbench at every corner (run L).
+     - Closed. @L_SB_TT@ at tt and @L_SB_WORST@ at worst.
+   * - PD-2
+     - serious
+     - A standby figure from the shared vdd source would read the bench's
+       reference and the next stage's load, and a phase input left running
+       behind clkgen toggles its drivers.
+     - The wake testbench feeds the stage's vdd pin from a source of its own
+       and the reference and the next stage from another. clkgen gates both
+       phase inputs at its first gates.
+     - standby_tt at every listed corner, and the planted fault
+       bias_reference_sink_left_out (run L).
+     - Closed. The phases run through power-down in the testbench.
+   * - WAKE-1
+     - serious
+     - A wake testbench that holds pd for a few microseconds wakes from
+       nearly the working charge.
+     - The wake testbench starts from the operating point in power-down,
+       which is the leakage balance that a long power-down reaches: cmfb at
+       1.80 V and the outputs at 0.973 V at tt, as after 300 ms of power-down
+       entered from the working state, and 1.90 V and 0.195 V at ff_hot, as
+       after 50 ms.
+     - wake_up at every corner and wake_up_powerup at tt (run L).
+     - Closed. @L_WAKE_TT@ at tt and @L_WAKE_WORST@ at worst.
    * - LAD-1
      - minor
      - A capacitance-only extraction gives the ladder's tap error by
@@ -409,12 +433,17 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
+   * - L: ``.ci/run`` on a clean clone of the commit that added the
+       power-down pin, with its ``signoff run`` of every configuration in
+       signoff/ (extracted ota_core and mdac)
+     - The power-down figures above, and every figure of the README and the
+       datasheet.
    * - K: ``.ci/run`` on a clean clone of the commit that moved the model's
        step input into p1, with its ``signoff run`` of every configuration
        in signoff/ (extracted ota_core and mdac); an earlier clean-clone run
        of the commit before it is named J
-     - Every figure of section 1.2 and of the README. Run J gave the same
-       figures except model_agreement, which it missed at tt (2.30 mV) and
+     - The figures of R4-1 to R4-5, L-1 and CPU-1 in section 1.2. Run J gave
+       the same figures except model_agreement, which it missed at tt (2.30 mV) and
        ff_cold (9.29 mV).
    * - A: ``.ci/run`` on a clean clone of the commit that gave the ramp
        eight warm-up periods, with its ``signoff run`` of
