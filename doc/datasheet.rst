@@ -637,7 +637,7 @@ incremental gain is the slope of the output against the input at ±0.8 V.
 
 The stage has the three modes of the following table. The 20 MS/s mode is
 the normal mode at tclk = 50 ns, and pd enters and leaves power-down at any
-period. The figures come from run L, with ota_core and mdac extracted.
+period. The figures come from run M, with ota_core and mdac extracted.
 
 .. list-table::
    :header-rows: 1
@@ -699,7 +699,7 @@ the input and every reference switch is open, so the first period after pd
 falls is an ordinary sample. The ibias pin keeps taking its 20 uA, which
 flows to vss. stage_code flags every code of power-down and of the WAKE = 20
 periods after it (section 6). The standby current at each corner is listed in
-the following table, from the wake testbench in run L. It is the stage's vdd
+the following table, from the wake testbench in run M. It is the stage's vdd
 pin alone, averaged over four periods of power-down with the phases running,
 and the wake-up starts from the operating point in power-down, which is the
 leakage balance that a long power-down reaches.
@@ -816,7 +816,7 @@ seen, since reset clears the wake count with every other register. Through
 the stock flow at a 50 ns clock the logic is @L_FLOW_CELLS@ on a 50 × 50 um
 die, with no routing or antenna violation, and its worst slack is the removal
 slack of the wake count at both corners (@L_SLACK@). These figures come from
-the flow testbench in run L.
+the flow testbench in run M.
 
 7 Typical characteristics
 =========================
@@ -929,7 +929,7 @@ period after pd falls, at tt, from the long power-down of the wake testbench.
 The first period after pd falls takes its sample while the bias and the CMFB
 are still returning, and every residue from period @L_WAKE_TT_N@ on lies within
 2 mV. It is drawn by scripts/plot_wake.py from the wake testbench at tt in
-run L, with ota_core and mdac extracted.
+run M, with ota_core and mdac extracted.
 
 .. figure:: wake_tt.png
    :width: 80 %
@@ -979,7 +979,7 @@ do.
      - The comparator and ladder layouts, their configurations and faults
        (liftresidue architecture, section 9.3) are not built yet.
 
-Six planted faults are run by sign-off in run L, and each is caught. The
+Six planted faults are run by sign-off in run M, and each is caught. The
 IRFC mirror fault, patched into the schematic and the layout script, moves
 function_tt to @L_F_IRFC@ mV on the extracted core. One Cf unit of the p side lost
 from the schematic and the layout of mdac moves the model's capacitor ratio

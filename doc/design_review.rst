@@ -390,7 +390,7 @@ extractions of ota_core and mdac.
      - The rows hold 1 uA at tt and 10 uA at every corner. The new PMOS
        devices that are off in normal operation and sit on vdd are at
        L = 0.18 or 0.5 um.
-     - standby_tt and standby, wake testbench at every corner (run L).
+     - standby_tt and standby, wake testbench at every corner (run M).
      - Closed. @L_SB_TT@ at tt and @L_SB_WORST@ at worst.
    * - PD-2
      - serious
@@ -401,7 +401,7 @@ extractions of ota_core and mdac.
        and the reference and the next stage from another. clkgen gates both
        phase inputs at its first gates.
      - standby_tt at every listed corner, and the planted fault
-       bias_reference_sink_left_out (run L).
+       bias_reference_sink_left_out (run M).
      - Closed. The phases run through power-down in the testbench.
    * - WAKE-1
      - serious
@@ -412,7 +412,7 @@ extractions of ota_core and mdac.
        1.80 V and the outputs at 0.973 V at tt, as after 300 ms of power-down
        entered from the working state, and 1.90 V and 0.195 V at ff_hot, as
        after 50 ms.
-     - wake_up at every corner and wake_up_powerup at tt (run L).
+     - wake_up at every corner and wake_up_powerup at tt (run M).
      - Closed. @L_WAKE_TT@ at tt and @L_WAKE_WORST@ at worst.
    * - LAD-1
      - minor
@@ -433,11 +433,14 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
-   * - L: ``.ci/run`` on a clean clone of the commit that added the
-       power-down pin, with its ``signoff run`` of every configuration in
-       signoff/ (extracted ota_core and mdac)
+   * - M: ``.ci/run`` on a clean clone of the commit that timed the
+       comparator's decision at the overdrive that flips it, with its
+       ``signoff run`` of every configuration in signoff/ (extracted ota_core
+       and mdac); an earlier clean-clone run of the commit that added the
+       power-down pin is named L
      - The power-down figures above, and every figure of the README and the
-       datasheet.
+       datasheet. Run L failed comparator_threshold, because sample 18 gave
+       no decision time (design notes, section 1.30), and took 30.8 minutes.
    * - K: ``.ci/run`` on a clean clone of the commit that moved the model's
        step input into p1, with its ``signoff run`` of every configuration
        in signoff/ (extracted ota_core and mdac); an earlier clean-clone run
