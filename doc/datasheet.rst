@@ -26,8 +26,10 @@ and dn. Two blocks are drawn: the OTA with its CMFB (ota_core) and the
 multiplying DAC (mdac), which holds both capacitor arrays and the fourteen
 switches around them. Every characteristic below that depends on one of them
 is simulated on its extracted layout.
-The blocks, phases and testbenches are described in the README, and the
-failures met during bring-up in the liftresidue design notes.
+A power-down pin (pd) takes the supply current to leakage and the stage
+wakes within a few periods (section 4.5). The blocks, phases and testbenches
+are described in the README, and the failures met during bring-up in the
+liftresidue design notes.
 
 The IRFC split of the stage is listed in the following table. The split is
 one of current, so the cascodes M13 and M14, with their gates on vss, hold the
@@ -338,9 +340,9 @@ blocks around the drawn ones are still schematics.
 -----------------------------
 
 The rows of the specification are listed in the following table. Every figure
-comes from run K, the clean-clone run of .ci/run on the commit that moved the
-model's step input into p1, which ran every configuration in signoff/ in
-27.3 minutes on 8 cores. The worst column gives the worst of the five
+comes from run N, the clean-clone run of .ci/run on the commit that ran the
+small configurations beside the stage's, which ran every configuration in
+signoff/ in 28.5 minutes on 8 cores. The worst column gives the worst of the five
 corners of section 3.
 
 .. list-table::
@@ -356,7 +358,7 @@ corners of section 3.
    * - function_tt
      - Residue error at typical
      - ≤ 2 mV
-     - 0.431 mV
+     - 0.424 mV
      - tt only
      - core and mdac
    * - function
@@ -368,8 +370,8 @@ corners of section 3.
    * - residue_error
      - Residue error after one offset
      - ≤ 2 mV
-     - 0.431 mV
-     - 0.685 mV (ff_hot)
+     - 0.424 mV
+     - 0.693 mV (ff_hot)
      - core and mdac
    * - dc_gain
      - OTA open-loop DC gain
@@ -393,7 +395,7 @@ corners of section 3.
      - Comparator threshold error from ±200 mV, 30 fixed-seed mismatch
        samples
      - ≤ 50 mV
-     - 24.9 mV (worst sample)
+     - 23.4 mV (worst sample)
      - tt only
      - mdac
    * - noise
@@ -411,14 +413,14 @@ corners of section 3.
    * - startup
      - Output CM error 20 periods after the supply rises from 0 V
      - ≤ 20 mV
-     - 1.17 mV
-     - 2.25 mV (ff_hot)
+     - 0.28 mV
+     - 1.47 mV (ff_hot)
      - core and mdac
    * - model_agreement
      - Model residue against transistor residue
      - ≤ 0.75 mV
-     - 0.098 mV
-     - 0.173 mV (ff_hot)
+     - 0.089 mV
+     - 0.171 mV (ff_hot)
      - model against core and mdac
    * - logic_bench
      - Failures of the self-checking and reset benches of the code logic
@@ -435,13 +437,13 @@ corners of section 3.
    * - flow_slack_slow
      - Worst slack at the slow corner, 5 % derate
      - ≥ 0 ns
-     - 0.388 ns (hold)
+     - 0.231 ns (removal)
      - no corners
      - routed logic
    * - flow_slack_fast
      - Worst slack at the fast corner, 5 % derate
      - ≥ 0 ns
-     - 0.145 ns (hold)
+     - 0.114 ns (removal)
      - no corners
      - routed logic
 
@@ -463,7 +465,7 @@ set of extraction rules.
 ------------
 
 The project holds the rows of the following table beside those of the
-specification. Their figures come from the same run K.
+specification. Their figures come from the same run N.
 
 .. list-table::
    :header-rows: 1
@@ -479,32 +481,32 @@ specification. Their figures come from the same run K.
      - Residue error, 5 fixed-seed mismatch samples of capacitor units,
        switches and comparators
      - ≤ 2 mV
-     - 0.528 mV (worst sample)
+     - 0.662 mV (worst sample)
      - tt only
      - core and mdac
    * - ramp_start
      - Output CM at the first ramp sample against the same input at the end
      - ≤ 1 mV
-     - 0.407 mV
-     - 0.527 mV (ff_hot)
+     - 0.464 mV
+     - 0.464 mV (tt)
      - core and mdac
    * - ramp_start_20msps
      - The same at 20 MS/s (tclk = 50 ns)
      - ≤ 1 mV
-     - 0.579 mV
-     - 0.688 mV (ss_hot)
+     - 0.580 mV
+     - 0.684 mV (ss_hot)
      - core and mdac
    * - ramp_start (crossing_ss_cold)
      - The same at ss_cold_rclow, 10 MS/s
      - ≤ 1 mV
      - 
-     - 0.636 mV (ss_cold_rclow)
+     - 0.598 mV (ss_cold_rclow)
      - core and mdac
    * - residue_20msps_budget
      - Residue error at 20 MS/s against the budget of the 20 MS/s mode
      - ≤ 1.0 mV
-     - 0.439 mV
-     - 0.783 mV (ff_hot)
+     - 0.441 mV
+     - 0.782 mV (ff_hot)
      - core and mdac
    * - dc_gain (ota_core)
      - DC gain of the extracted core with the bias block
@@ -544,12 +546,43 @@ specification. Their figures come from the same run K.
      - 0 of 69
      - 0 at every corner
      - model against core and mdac
+   * - standby_tt
+     - Current of the stage's vdd pin in power-down
+     - ≤ 1 uA
+     - 0.0096 uA
+     - tt only
+     - core and mdac
+   * - standby
+     - The same at every corner
+     - ≤ 10 uA
+     - 0.0096 uA
+     - 3.79 uA (ff_hot)
+     - core and mdac
+   * - standby_pins
+     - Largest current of the reference and ladder pins in power-down
+     - ≤ 10 nA
+     - 0.015 nA
+     - 0.110 nA (ff_hot)
+     - core and mdac
+   * - wake_up
+     - First period after pd falls from which every residue lies within
+       2 mV of the line, from a long power-down
+     - ≤ 20
+     - 5
+     - 6 (ss_hot, ff_hot)
+     - core and mdac
+   * - wake_up_powerup
+     - The same after a power-up with pd high
+     - ≤ 20
+     - 2
+     - tt only
+     - core and mdac
 
 4.3 Stretch rows
 ----------------
 
 The stretch rows below are printed and gate nothing. Their figures come from
-the same run K. The DC gain misses its stretch limit at ff_hot since the split
+the same run N. The DC gain misses its stretch limit at ff_hot since the split
 repair raised the output branch current (design notes, section 1.15).
 
 .. list-table::
@@ -571,15 +604,15 @@ repair raised the output branch current (design notes, section 1.15).
    * - residue_20msps
      - Residue error at 20 MS/s (tclk = 50 ns)
      - ≤ 2 mV
-     - 0.439 mV
-     - 0.783 mV (ff_hot)
+     - 0.441 mV
+     - 0.782 mV (ff_hot)
      - core and mdac
 
 4.4 Further figures
 -------------------
 
 The testbenches print the figures below beside their rows. No row holds them,
-and they come from the same run K, each from the testbench that feeds the rows
+and they come from the same run N, each from the testbench that feeds the rows
 named in the README, with the blocks of its source column extracted. The
 incremental gain is the slope of the output against the input at ±0.8 V.
 
@@ -608,8 +641,8 @@ incremental gain is the slope of the output against the input at ±0.8 V.
      - 0.445 (ss_cold) to 0.490 mA (ff_hot)
      - core and mdac
    * - Output common mode over the ramp
-     - 901.2 mV
-     - 900.8 (ss_cold) to 902.5 mV (ff_hot)
+     - 900.3 mV
+     - 899.8 (ss_cold) to 901.5 mV (ff_hot)
      - core and mdac
    * - Noise from sampled kT/C
      - 91.0 uVrms
@@ -620,16 +653,17 @@ incremental gain is the slope of the output against the input at ±0.8 V.
      - tt only
      - core and mdac
    * - Comparator thresholds, 30 mismatch samples
-     - +184.6 to +216.2 mV, -204.1 to -175.1 mV
+     - +176.6 to +214.6 mV, -208.8 to -183.2 mV
      - tt only
      - mdac
-   * - Comparator decision time, 30 mismatch samples
-     - 0.509 to 0.542 ns
+   * - Comparator decision time after an opposite decision, 30 mismatch
+       samples
+     - 0.503 to 0.558 ns, at 1 mV overdrive for 29 samples and 2 mV for one
      - tt only
      - mdac
    * - Lag of p1d after p1
-     - 0.355 ns
-     - 0.343 (ff_hot) to 0.398 ns (ss_cold)
+     - 0.354 ns
+     - 0.343 (ff_hot) to 0.395 ns (ss_cold)
      - mdac
 
 4.5 Modes
@@ -637,7 +671,7 @@ incremental gain is the slope of the output against the input at ±0.8 V.
 
 The stage has the three modes of the following table. The 20 MS/s mode is
 the normal mode at tclk = 50 ns, and pd enters and leaves power-down at any
-period. The figures come from run M, with ota_core and mdac extracted.
+period. The figures come from run N, with ota_core and mdac extracted.
 
 .. list-table::
    :header-rows: 1
@@ -650,43 +684,43 @@ period. The figures come from run M, with ota_core and mdac extracted.
      - Row
    * - Normal, 10 MS/s
      - Residue error after one offset
-     - @L_RES_TT@
-     - @L_RES_WORST@
+     - 0.424 mV
+     - 0.693 mV (ff_hot)
      - residue_error
    * -
      - Mean supply current over the clocked ramp
-     - @L_IDD_TT@
+     - 0.468 mA
      - tt only
      - supply_current
    * - 20 MS/s
      - Residue error after one offset
-     - @L_R20_TT@
-     - @L_R20_WORST@
+     - 0.441 mV
+     - 0.782 mV (ff_hot)
      - residue_20msps_budget
    * -
      - Mean supply current over the clocked ramp
-     - @L_IDD20_TT@
+     - 0.499 mA
      - not a row
      -
    * - Power-down
      - Current of the vdd pin
-     - @L_SB_TT@
-     - @L_SB_WORST@
+     - 0.0096 uA
+     - 3.79 uA (ff_hot)
      - standby_tt, standby
    * -
      - Largest current of vrefp, vrefn, vrefp_ladder and vrefn_ladder
-     - @L_PIN_TT@
-     - @L_PIN_WORST@
+     - 0.015 nA
+     - 0.110 nA (ff_hot)
      - standby_pins
    * -
      - First period after pd falls from which every residue is within 2 mV
        of the line
-     - @L_WAKE_TT@
-     - @L_WAKE_WORST@
+     - 5 periods
+     - 6 periods (ss_hot, ff_hot)
      - wake_up
    * -
      - The same after a power-up with pd high
-     - @L_WAKEUP_TT@
+     - 2 periods
      - tt only
      - wake_up_powerup
 
@@ -695,11 +729,12 @@ the rail that turns its devices off, clkgen holds the sampling state (p1 =
 p1d = 1, p2 = 0, ck = 0) whatever the phases do, the ladder is cut from
 vrefp_ladder and dp = dn = 0. The sampling state wakes best, because the OTA
 outputs are shorted, the top plates sit at vcmi, the bottom plates follow
-the input and every reference switch is open, so the first period after pd
-falls is an ordinary sample. The ibias pin keeps taking its 20 uA, which
+the input and every reference switch is open, so no extra phase is needed to
+leave it: the first period after pd falls samples the input as any other,
+while the bias and the CMFB return. The ibias pin keeps taking its 20 uA, which
 flows to vss. stage_code flags every code of power-down and of the WAKE = 20
 periods after it (section 6). The standby current at each corner is listed in
-the following table, from the wake testbench in run M. It is the stage's vdd
+the following table, from the wake testbench in run N. It is the stage's vdd
 pin alone, averaged over four periods of power-down with the phases running,
 and the wake-up starts from the operating point in power-down, which is the
 leakage balance that a long power-down reaches.
@@ -711,7 +746,29 @@ leakage balance that a long power-down reaches.
      - Standby current
      - Reference and ladder pins
      - Wake-up periods
-@L_CORNER_ROWS@
+   * - tt
+     - 0.0096 uA
+     - 0.015 nA
+     - 5
+   * - ss_cold
+     - -0.0021 uA
+     - 0.012 nA
+     - 1
+   * - ss_hot
+     - 0.029 uA
+     - 0.029 nA
+     - 6
+   * - ff_cold
+     - 0.0031 uA
+     - 0.015 nA
+     - 5
+   * - ff_hot
+     - 3.79 uA
+     - 0.110 nA
+     - 6
+
+At ss_cold the average over the four periods is slightly negative, because
+the leakage there is below what the average resolves.
 
 5 Drawn blocks
 ==============
@@ -725,7 +782,7 @@ dimensions, the p and n halves mirror images, a ring of dummy units round
 them, and the switches below in a row drawn as mirror images. The GDS is built
 from the scripts before sign-off and never committed. The figures of the
 following table come from signoff/ota_core.toml and signoff/mdac.toml in
-run K.
+run N.
 
 .. list-table::
    :header-rows: 1
@@ -813,10 +870,10 @@ periods after this stage. WAKE defaults to 20, because every residue lies
 within 2 mV of the line from the 20th period after pd falls at the latest
 (wake_up). pd must be high on at least one clock edge after rst_n rises to be
 seen, since reset clears the wake count with every other register. Through
-the stock flow at a 50 ns clock the logic is @L_FLOW_CELLS@ on a 50 × 50 um
+the stock flow at a 50 ns clock the logic is 48 cells (23 flip-flops) and 758 um² of cells on a 50 × 50 um
 die, with no routing or antenna violation, and its worst slack is the removal
-slack of the wake count at both corners (@L_SLACK@). These figures come from
-the flow testbench in run M.
+slack of the wake count at both corners (0.231 ns slow, 0.114 ns fast, with setup slack above 22 ns). These figures come from
+the flow testbench in run N.
 
 7 Typical characteristics
 =========================
@@ -826,7 +883,7 @@ the flow testbench in run M.
 
 The plot below shows the held residue over the ramp at typical and its error
 after the constant offset, for each code. It is drawn by
-scripts/plot_residue.py from the samples of the ramp at tt in run K, with
+scripts/plot_residue.py from the samples of the ramp at tt in run N, with
 ota_core and mdac extracted.
 
 .. figure:: residue_tt.png
@@ -842,7 +899,7 @@ p2 and of the common-mode loop in p2 and in p1, at typical. Each loop is broken
 at the pins of the extracted core and measured by double injection. The
 phase is referred to its value a decade below the last unity crossing,
 because the testbench's own DC paths turn it below about 10 kHz. The plot is
-drawn by scripts/plot_loop.py from the loop testbench at tt in run K, with
+drawn by scripts/plot_loop.py from the loop testbench at tt in run N, with
 ota_core and mdac extracted (``make plots`` runs the same testbench again and
 redraws it).
 
@@ -859,7 +916,7 @@ against output level, the settling time constant, the slew limit, the
 capacitor ratio with the feedback factor that it sets, and both comparator
 thresholds. The model testbench takes each of them from block simulations at the same
 corner, of the extracted core and the extracted mdac with the schematic
-comparators. Its parameters at each corner in run K are listed in the
+comparators. Its parameters at each corner in run N are listed in the
 following table. The gain at ±0.8 V is the incremental gain that the model's
 droop polynomial gives there, and the feedback factor is 1/(1 + Cs/Cf + Cp/Cf)
 with the top-plate parasitic Cp of the extracted mdac and the core's input.
@@ -877,32 +934,32 @@ with the top-plate parasitic Cp of the extracted mdac and the core's input.
      - 75.51 / 71.34
      - 0.449
      - 2.07
-     - 94.9
+     - 95.1
      - +196.63, -196.53
    * - ss_cold
      - 78.70 / 74.09
      - 0.458
-     - 1.49
-     - 91.5
-     - +199.37, -199.27
+     - 1.47
+     - 91.6
+     - +198.00, -197.71
    * - ss_hot
      - 74.70 / 65.28
      - 0.453
-     - 2.70
+     - 2.71
      - 84.1
-     - +195.95, -195.75
+     - +194.78, -194.78
    * - ff_cold
      - 76.46 / 73.74
      - 0.446
-     - 1.43
-     - 109.1
-     - +194.48, -194.97
+     - 1.41
+     - 108.8
+     - +193.51, -193.51
    * - ff_hot
      - 71.92 / 67.72
      - 0.438
      - 2.31
-     - 92.4
-     - +195.75, -195.75
+     - 92.5
+     - +195.17, -195.17
 
 The capacitor ratio Cs/Cf that the model testbench measures on the extracted
 mdac is 0.99998 to 1.00012 over the corners, and the top-plate parasitic is
@@ -910,7 +967,7 @@ mdac is 0.99998 to 1.00012 over the corners, and the top-plate parasitic is
 16384 points at tt and at ff_hot, its error after one offset, and the DNL of a
 10-bit converter (1 LSB = 1.6 V/1024) made of this stage followed by an ideal
 back end with ideal digital correction. It is drawn by model/transfer.py from
-the parameters of run K at those corners (``make transfer`` does the same from
+the parameters of run N at those corners (``make transfer`` does the same from
 its own model runs). The stage's contribution is -0.103 LSB at tt and
 -0.158 LSB at ff_hot, the worst corner, and falls at the two decision levels,
 where the finite-gain error of the residue jumps. The other corners give
@@ -927,9 +984,9 @@ where the finite-gain error of the residue jumps. The other corners give
 The plot below shows the residue error after the settled offset against the
 period after pd falls, at tt, from the long power-down of the wake testbench.
 The first period after pd falls takes its sample while the bias and the CMFB
-are still returning, and every residue from period @L_WAKE_TT_N@ on lies within
+are still returning, and every residue from period 5 on lies within
 2 mV. It is drawn by scripts/plot_wake.py from the wake testbench at tt in
-run M, with ota_core and mdac extracted.
+run N, with ota_core and mdac extracted.
 
 .. figure:: wake_tt.png
    :width: 80 %
@@ -950,43 +1007,50 @@ do.
      - Status
    * - Large-signal gain
      - The OTA's incremental gain at ±0.8 V differential output is 65.4 dB at
-       ss_hot (run K, extracted core) against the 66 dB that the error budget
+       ss_hot (run N, extracted core) against the 66 dB that the error budget
        assumes; it was 65.9 dB before the split repair raised the output
        branch current. The crossing at ff, 1.7 V, 85 C with res and cap high
        gave 63.9 dB on the previous core and has not been rerun (liftresidue
        design notes, section 4). No row holds it, and residue_error holds
        there.
    * - DC gain, stretch
-     - 71.92 dB at ff_hot against the 72 dB of the stretch row (run K,
+     - 71.92 dB at ff_hot against the 72 dB of the stretch row (run N,
        extracted core), since the split repair raised the output branches
        from 35 to 48 uA. The row gates nothing. No attempt has been made on
        the repaired core (liftresidue design notes, sections 1.15 and 2.2).
    * - Ramp CPU time
-     - One ramp takes 239.6 CPU-s at tt on the extracted core and mdac
-       against the plan's 3 minutes, and the whole of run K took 152.6 CPU-min
-       and 27.3 minutes on 8 cores against the plan's 150 CPU-min and 30
-       minutes (liftresidue design notes, section 5).
+     - One ramp took 239.6 CPU-s at tt on the deck of run K (extracted core
+       and mdac) against the plan's 3 minutes, and the whole of run N took
+       196.0 CPU-min and 28.5 minutes on 8 cores against the plan's
+       150 CPU-min and 30 minutes (liftresidue design notes, section 5).
    * - Output CM against output sign
-     - The output common mode moves +0.52 mV per volt of differential output
-       at tt and +0.36 to +0.68 mV per volt over the corners (run K,
+     - The output common mode moves +0.50 mV per volt of differential output
+       at tt and +0.34 to +0.68 mV per volt over the corners (run N,
        extracted core and mdac, scripts/cm_slope.py), which the schematic
-       core did not show. The
-       CMFB sense coupling is balanced (5.66 against 5.59 fF) and the slope
+       core did not show. The CMFB sense coupling is balanced (5.66 against
+       5.59 fF) and the slope
        changed sign with the output stage, so that coupling was not the
        cause; the inner pairs y1/y2, s1/s2 and x1/x2 are the next suspects
        (liftresidue design notes, section 1.16).
+   * - Comparator flip at 1 mV
+     - Sample 18 of the 30 fixed-seed comparator samples at tt needs 2 mV
+       beyond the threshold that the search finds to flip after an opposite
+       decision, so its decision time (0.533 ns) is taken at 2 mV against the
+       1 mV of the plan's decision budget (run N). The threshold there moves
+       by 1 to 2 mV with the previous decision, and the cause is not isolated
+       (liftresidue design notes, section 1.30).
    * - Drawn sub-ADC
      - The comparator and ladder layouts, their configurations and faults
        (liftresidue architecture, section 9.3) are not built yet.
 
-Six planted faults are run by sign-off in run M, and each is caught. The
+Six planted faults are run by sign-off in run N, and each is caught. The
 IRFC mirror fault, patched into the schematic and the layout script, moves
-function_tt to @L_F_IRFC@ mV on the extracted core. One Cf unit of the p side lost
+function_tt to 2323.0 mV on the extracted core. One Cf unit of the p side lost
 from the schematic and the layout of mdac moves the model's capacitor ratio
-to 1.11 and function_tt to @L_F_CF@ mV on the extracted mdac. dp and dn crossed at
-the code register give @L_F_DPDN@ failures in the logic testbenches. The bias
+to 1.11 and function_tt to 32.4 mV on the extracted mdac. dp and dn crossed at
+the code register give 1414 failures in the logic testbenches. The bias
 block's power-down sink on ibias left out lets the mirrors on that net run in
-power-down and takes the standby current to @L_F_SINK@ uA at tt. The crossed
+power-down and takes the standby current to 76.0 uA at tt. The crossed
 input pair unit of ota_core fails LVS with one pfet_01v8_lvt more in the
 layout, and a Cf unit's via dropped onto the Cs bus of mdac fails LVS with a
 Cs unit of 275 um² and a Cf unit of 225 um² in the layout against 250 um² in

@@ -294,8 +294,9 @@ With mdac extracted as well, a line fitted to the output common mode against
 the differential output at each fall of phi2 gives +0.52 mV per volt at tt
 (900.9 mV at -0.7 V, 901.6 mV at +0.7 V) and +0.36 (ss_cold) to +0.68 mV per
 volt (ff_cold) over the corners (scripts/cm_slope.py on the ramp of each
-corner in run K of the design review). The cause is still not isolated, so
-cm_sign stays open.
+corner in run K of the design review). Run N, with the power-down devices,
+gives +0.50 mV per volt at tt and +0.34 to +0.68 mV per volt over the
+corners. The cause is still not isolated, so cm_sign stays open.
 
 1.17 Operating point from the transient fallback
 ------------------------------------------------
@@ -768,6 +769,15 @@ With mdac drawn and the warm-up of 0.8 us, the ramp deck of run K at tt takes
 run K). The whole of run K took 27.3 minutes and 152.6 CPU-min on 8 cores,
 within the 30 minutes of the plan and 2.6 CPU-min over its 150 CPU-min. No
 attempt at the ramp's time has been made since the earlier deck.
+
+The power-down rows added six wake runs of about 130 to 190 s each. Run L,
+with the configurations one after another and the wake runs started last,
+took 30.8 minutes and 176.7 CPU-min. Run M started every configuration at
+once at full width: 24 runs on 8 cores slowed each ramp from about 260 to
+380 s, and the run took 31.9 minutes and 208 CPU-min. Run N runs the small
+configurations beside the stage's on one core each, and starts the wake runs
+after the mismatch ramps, the longest runs, and before the short phase and
+decode benches. It took 28.5 minutes and 196.0 CPU-min.
 
 The testbenches added with the model and the code logic were timed on one
 thread with `/usr/bin/time` around `signoff sim` at the corners given. The

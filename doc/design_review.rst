@@ -379,10 +379,12 @@ extractions of ota_core and mdac.
      - Three more configurations would take CI past 30 minutes at the
        landed wall time per CPU-min.
      - The budget is 30 minutes on 8 cores.
-     - Run K, timed whole.
+     - Runs K and N, timed whole.
      - Closed for the wall time: 27.3 minutes on 8 cores for five
-       configurations. The 152.6 CPU-min are 2.6 over the plan's 150 and
-       stay in signoff/pending under ramp_cpu.
+       configurations in run K, and 28.5 minutes in run N with the
+       power-down rows, which runs the small configurations beside the
+       stage's. The CPU time (152.6 CPU-min in run K, 196.0 in run N) is
+       over the plan's 150 and stays in signoff/pending under ramp_cpu.
    * - PD-1
      - serious
      - A standby limit of 1 uA at every corner cannot be met, because the
@@ -390,8 +392,8 @@ extractions of ota_core and mdac.
      - The rows hold 1 uA at tt and 10 uA at every corner. The new PMOS
        devices that are off in normal operation and sit on vdd are at
        L = 0.18 or 0.5 um.
-     - standby_tt and standby, wake testbench at every corner (run M).
-     - Closed. @L_SB_TT@ at tt and @L_SB_WORST@ at worst.
+     - standby_tt and standby, wake testbench at every corner (run N).
+     - Closed. 0.0096 uA at tt and 3.79 uA (ff_hot) at worst.
    * - PD-2
      - serious
      - A standby figure from the shared vdd source would read the bench's
@@ -401,7 +403,7 @@ extractions of ota_core and mdac.
        and the reference and the next stage from another. clkgen gates both
        phase inputs at its first gates.
      - standby_tt at every listed corner, and the planted fault
-       bias_reference_sink_left_out (run M).
+       bias_reference_sink_left_out (run N).
      - Closed. The phases run through power-down in the testbench.
    * - WAKE-1
      - serious
@@ -412,8 +414,8 @@ extractions of ota_core and mdac.
        1.80 V and the outputs at 0.973 V at tt, as after 300 ms of power-down
        entered from the working state, and 1.90 V and 0.195 V at ff_hot, as
        after 50 ms.
-     - wake_up at every corner and wake_up_powerup at tt (run M).
-     - Closed. @L_WAKE_TT@ at tt and @L_WAKE_WORST@ at worst.
+     - wake_up at every corner and wake_up_powerup at tt (run N).
+     - Closed. 5 periods at tt and 6 periods (ss_hot, ff_hot) at worst.
    * - LAD-1
      - minor
      - A capacitance-only extraction gives the ladder's tap error by
@@ -433,14 +435,14 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
-   * - M: ``.ci/run`` on a clean clone of the commit that timed the
-       comparator's decision at the overdrive that flips it, with its
-       ``signoff run`` of every configuration in signoff/ (extracted ota_core
-       and mdac); an earlier clean-clone run of the commit that added the
-       power-down pin is named L
+   * - N: ``.ci/run`` on a clean clone of the commit that ran the small
+       configurations beside the stage's, with its ``signoff run`` of every
+       configuration in signoff/ (extracted ota_core and mdac); the earlier
+       clean-clone runs of the two commits before it are named M and L
      - The power-down figures above, and every figure of the README and the
-       datasheet. Run L failed comparator_threshold, because sample 18 gave
-       no decision time (design notes, section 1.30), and took 30.8 minutes.
+       datasheet. Run M gave the same figures in 31.9 minutes. Run L failed
+       comparator_threshold, because sample 18 gave no decision time (design
+       notes, section 1.30), and took 30.8 minutes.
    * - K: ``.ci/run`` on a clean clone of the commit that moved the model's
        step input into p1, with its ``signoff run`` of every configuration
        in signoff/ (extracted ota_core and mdac); an earlier clean-clone run

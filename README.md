@@ -53,9 +53,10 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-The figures below come from run K, the clean-clone run of .ci/run on the
-commit that moved the model's step input into p1 (`signoff run` of every
-configuration in signoff/, 27.3 minutes on 8 cores). ota_core and mdac are
+The figures below come from run N, the clean-clone run of .ci/run on the
+commit that ran the small configurations beside the stage's (`signoff run` of
+every configuration in signoff/, SIGNOFF PASS on each, 28.5 minutes on 8
+cores). ota_core and mdac are
 drawn, and every testbench that places one of them simulates its C-only
 extraction by Magic, while every other block is a schematic with junction
 areas and estimated wire loads. The source column names the extracted blocks
@@ -64,52 +65,52 @@ blocks around the drawn ones are still schematics.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| Residue error after one offset | ≤ 2 mV | 0.43 mV | 0.68 mV (ff_hot) | extracted core and mdac |
-| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.53 mV worst | tt only | extracted core and mdac |
+| Residue error after one offset | ≤ 2 mV | 0.42 mV | 0.69 mV (ff_hot) | extracted core and mdac |
+| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.66 mV worst | tt only | extracted core and mdac |
 | Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core and mdac |
 | Open-loop DC gain, stage configuration | ≥ 66 dB | 75.5 dB | 71.9 dB (ff_hot) | extracted core |
 | Open-loop DC gain, ota_core configuration | ≥ 66 dB | 75.5 dB | 71.9 dB (ff_hot) | extracted core |
 | Phase margin | ≥ 60° | 81.9° | 71.8° (ss_cold) | extracted core and mdac |
 | CM loop phase margin, lower of p1 and p2 | ≥ 45° | 72.7° | 72.1° (ss_cold) | extracted core and mdac |
-| Comparator threshold error, 30 samples | ≤ 50 mV | 24.9 mV worst | tt only | schematic comparators, extracted mdac |
+| Comparator threshold error, 30 samples | ≤ 50 mV | 23.4 mV worst | tt only | schematic comparators, extracted mdac |
 | Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 213 uVrms | tt only | extracted core and mdac |
 | Supply current | ≤ 1.2 mA | 0.468 mA | tt only | extracted core and mdac |
-| Output CM error after power-up | ≤ 20 mV | 1.17 mV | 2.25 mV (ff_hot) | extracted core and mdac |
-| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.41 mV | 0.53 mV (ff_hot) | extracted core and mdac |
-| The same at 20 MS/s (own row) | ≤ 1 mV | 0.58 mV | 0.69 mV (ss_hot) | extracted core and mdac |
-| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.64 mV | extracted core and mdac |
+| Output CM error after power-up | ≤ 20 mV | 0.28 mV | 1.47 mV (ff_hot) | extracted core and mdac |
+| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.46 mV | 0.46 mV (tt) | extracted core and mdac |
+| The same at 20 MS/s (own row) | ≤ 1 mV | 0.58 mV | 0.68 mV (ss_hot) | extracted core and mdac |
+| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.60 mV | extracted core and mdac |
 | Residue error at 20 MS/s (own row) | ≤ 1.0 mV | 0.44 mV | 0.78 mV (ff_hot) | extracted core and mdac |
 | Smallest margin above saturation, core and bias (own configuration) | ≥ 50 mV | 83.7 mV | 63.1 mV (ff_hot) | schematic |
 | Cs/Cf ratio error of mdac, larger side (own configuration) | ≤ 0.02% | 0.0020% | 0.0023% (ff_hot) | extracted mdac |
 | Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic clkgen, extracted mdac |
 | Decode rules (own row) | 0 failures | 0 | 0 | schematic decoder, extracted mdac |
-| Standby current of the vdd pin, tt (own row) | ≤ 1 uA | @L_SB_TT@ | tt only | extracted core and mdac |
-| Standby current of the vdd pin (own row) | ≤ 10 uA | @L_SB_TT@ | @L_SB_WORST@ | extracted core and mdac |
-| Reference and ladder pin current in power-down (own row) | ≤ 10 nA | @L_PIN_TT@ | @L_PIN_WORST@ | extracted core and mdac |
-| Periods to wake from a long power-down (own row) | ≤ 20 | @L_WAKE_TT@ | @L_WAKE_WORST@ | extracted core and mdac |
-| The same after a power-up with pd high (own row) | ≤ 20 | @L_WAKEUP_TT@ | tt only | extracted core and mdac |
-| Model against transistors | ≤ 0.75 mV | 0.098 mV | 0.173 mV (ff_hot) | model against extracted core and mdac |
+| Standby current of the vdd pin, tt (own row) | ≤ 1 uA | 0.0096 uA | tt only | extracted core and mdac |
+| Standby current of the vdd pin (own row) | ≤ 10 uA | 0.0096 uA | 3.79 uA (ff_hot) | extracted core and mdac |
+| Reference and ladder pin current in power-down (own row) | ≤ 10 nA | 0.015 nA | 0.110 nA (ff_hot) | extracted core and mdac |
+| Periods to wake from a long power-down (own row) | ≤ 20 | 5 | 6 (ss_hot, ff_hot) | extracted core and mdac |
+| The same after a power-up with pd high (own row) | ≤ 20 | 2 | tt only | extracted core and mdac |
+| Model against transistors | ≤ 0.75 mV | 0.089 mV | 0.171 mV (ff_hot) | model against extracted core and mdac |
 | Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core and mdac |
 | Code logic testbenches | 0 failures | 0 | no corners | RTL in Icarus |
 | Routing violations of the code logic | 0 | 0 | no corners | stock flow, sky130hd |
-| Worst slack, slow corner with 5% derate | ≥ 0 ns | | 0.388 ns (hold) | stock flow, sky130hd |
-| Worst slack, fast corner with 5% derate | ≥ 0 ns | | 0.145 ns (hold) | stock flow, sky130hd |
+| Worst slack, slow corner with 5% derate | ≥ 0 ns | | 0.231 ns (removal) | stock flow, sky130hd |
+| Worst slack, fast corner with 5% derate | ≥ 0 ns | | 0.114 ns (removal) | stock flow, sky130hd |
 | DC gain, stretch | ≥ 72 dB | 75.5 dB | 71.9 dB (ff_hot), missed | extracted core |
 | Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.44 mV | 0.78 mV (ff_hot) | extracted core and mdac |
 
 The drawn blocks pass DRC in the kit's KLayout deck and in Magic's full rules
-and match their schematics in LVS in run K. ota_core measures 71.07 × 73.88 um
+and match their schematics in LVS in run N. ota_core measures 71.07 × 73.88 um
 (ota_core.area_um2 = 5250.7) with 673.3 fF of extracted wiring capacitance, and
 mdac 92.30 × 87.73 um (mdac.area_um2 = 8097.9) with 669.8 fF. The top plate of
 each side of mdac carries 17.96 fF beyond its 20 units at tt, the two sides
-within 0.01 fF. The residue at typical over the ramp of run K is plotted below
+within 0.01 fF. The residue at typical over the ramp of run N is plotted below
 by scripts/plot_residue.py (`make ramp` draws the same plot into build/).
 
 ![Residue error against input at typical](doc/residue_tt.png)
 
 The behavioural model puts the stage's contribution to the converter's DNL
 at -0.103 LSB at typical and -0.158 LSB at ff_hot (model/transfer.py over
-16384 points, with the parameters that the model testbench of run K took from
+16384 points, with the parameters that the model testbench of run N took from
 the extracted core and mdac at those corners; `make transfer` does the same
 from its own model runs).
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
@@ -265,7 +266,7 @@ rows that they feed are listed in the following table.
 | ramp | whole stage from its clocked CMFB balance, a warm-up of 0.8 us at the first level (8 periods at 10 MS/s, 16 at 20 MS/s), 64 levels, one sample 0.05 mV either side of each comparator threshold as comp measures it at typical with nominal devices, four alternating samples, and the first level once more | function_tt, function, residue_error, supply_current, residue_20msps, residue_mismatch, ramp_start, ramp_start_20msps, residue_20msps_budget |
 | ota | ota_core and bias, open loop | dc_gain, dc_gain_stretch, and dc_gain of signoff/ota_core.toml |
 | loop | ota_core with mdac and the next stage, held in p2 and in p1, both loops broken at the core's pins | phase_margin, cm_phase_margin |
-| comp | comparators, ladder, clkgen and mdac, thresholds by bisection | comparator_threshold |
+| comp | comparators, ladder, clkgen and mdac, thresholds by bisection, and the decision time at 1 mV beyond the threshold after an opposite decision (the overdrive doubled up to 8 mV until the comparator flips, and printed) | comparator_threshold |
 | noise | ota_core with mdac and the next stage, .noise in p2 and kT/C of p1, an estimate | noise |
 | op | ota_core and bias on the schematic, operating point of every device group | core_margin of signoff/core_op.toml |
 | mdac | mdac alone through its own switches in p2, Cs/Cf ratio and top-plate capacitance of each side | ratio_error of signoff/mdac.toml |
@@ -307,15 +308,16 @@ bring-up and layout are in doc/design_notes.rst.
 
 ## 6 Sign-off status
 
-In run K `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
+In run N `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
 signoff/core_op.toml, signoff/mdac.toml, signoff/ota_core.toml and
 signoff/crossing_ss_cold.toml. Every row of the specification is met at every
 corner with ota_core and mdac extracted, the model agrees with the transistors
-within 0.17 mV, and all five planted faults are caught on what the
-testbenches simulate. The stretch row for DC gain is missed at ff_hot by
-0.08 dB since the split repair (design notes, section 1.15), and it gates
-nothing. The crossings of the five corners were last run on the previous core
-and mdac was still a schematic then (design notes, section 4). One ramp takes
-239.6 CPU-s at typical against the plan's 3 minutes, and run K took
-152.6 CPU-min against its 150 CPU-min. The open items are listed in
-signoff/pending, which CI prints.
+within 0.17 mV, the power-down rows hold at every corner, and all six planted
+faults are caught on what the testbenches simulate. The stretch row for DC
+gain is missed at ff_hot by 0.08 dB since the split repair (design notes,
+section 1.15), and it gates nothing. The crossings of the five corners were
+last run on the previous core, before mdac was drawn and before the
+power-down devices (design notes, section 4). One ramp took 239.6 CPU-s at
+typical on the deck of run K against the plan's 3 minutes, and run N took 196.0 CPU-min against
+its 150 CPU-min. The open items are listed in signoff/pending, which CI
+prints.
