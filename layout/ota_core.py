@@ -100,10 +100,16 @@ TRACK     = 300     # met2 track height
 PITCH     = 500     # track pitch
 TRUNK     = 400     # met3 trunk width
 STUB_GAP  = 400     # diffusion edge to gate stub centre
+STUB_STEP = 600     # stub pitch where a row has a second bar
 DUMMY_GAP = 1000    # diffusion gap around the end dummies
 BREAK     = 1000    # node pitch across a diffusion break
 RING      = 410     # guard ring width
 STRAP_Y   = 22000   # met4 from the output caps to the output trunks
+
+# matched nets of the two halves
+MIRROR = {"y1": "y2", "s1": "s2", "x1": "x2", "d3": "d4", "c3b": "c4b",
+          "c3c": "c4c", "outn": "outp", "inp": "inn", "rno": "rpo", "rng": "rpg"}
+MIRROR.update({b: a for a, b in MIRROR.items()})
 
 layout = kdb.Layout()
 layout.dbu = 0.001
@@ -145,8 +151,9 @@ def column(length, size, space):
 # met3 (trunks). A via is dropped wherever two of them carry the same net.
 
 strips = []     # net, x, y0, y1
-tracks = []     # dict: net, y, x0, x1, fixed
+tracks = []     # dict: net, y, x0, x1, fixed, side
 trunks = []     # dict: net, x, y0, y1 window, extra points
+lines = []      # lowest and highest track of each band
 
 
 def strip(net, x, y0, y1, width=STRIP):
@@ -198,8 +205,13 @@ def orient(entries, model):
     return segments
 
 
+def bar_net(net, side):
+    """A bar given as (left, right) is split at the row axis."""
+    return net[side] if isinstance(net, tuple) else net
+
+
 def device_row(entries, x_centre, y, band, top_net=None, bottom_net=None,
-               pitch=None, stub_offset=0):
+               pitch=None, top_stub=STUB_GAP, bottom_stub=None):
     """Draws one row of fingers with its diffusion bottom at y."""
     first = next(e for e in entries if e != "dummy").lstrip("~")
     model, w, l = DEVICES[first][:3]
@@ -208,12 +220,16 @@ def device_row(entries, x_centre, y, band, top_net=None, bottom_net=None,
             assert DEVICES[entry.lstrip("~")][:3] == (model, w, l), entry
     pitch = pitch or l + SD_MIN
     segments = orient(entries, model)
+    if bottom_stub is None:
+        bottom_stub = top_stub + STUB_STEP if top_net else top_stub
+    outer = max(top_stub if top_net else 0, bottom_stub if bottom_net else 0)
+    dummy_gap = max(DUMMY_GAP + 2 * END, outer + 550)
 
     # node positions
     placed, x = [], 0
     for k, segment in enumerate(segments):
         if k:
-            gap = DUMMY_GAP + 2 * END if segment[0][3] or segments[k - 1][0][3] else BREAK
+            gap = dummy_gap if segment[0][3] or segments[k - 1][0][3] else BREAK
             x += gap
         nodes = [x + i * pitch for i in range(len(segment) + 1)]
         placed.append((segment, nodes))
@@ -223,7 +239,7 @@ def device_row(entries, x_centre, y, band, top_net=None, bottom_net=None,
     real_left, real_right = real[0] + shift - END, real[-1] + shift + END
 
     band_y0, band_y1 = band
-    top_gates, bottom_gates = [], []
+    groups = {}
     ext = [None, None]
     for segment, nodes in placed:
         nodes = [n + shift for n in nodes]
@@ -240,47 +256,61 @@ def device_row(entries, x_centre, y, band, top_net=None, bottom_net=None,
                 square("licon", node, y + 80 + offset, CONTACT)
             for offset in column(w, CONTACT, 190):
                 square("mcon", node, y + offset, CONTACT)
-            top_li = y + w + BAR_GAP + 250 if dummy else y + w
-            rect("li", node - 85, y, node + 85, top_li)
+            if dummy:
+                rect("li", node - 85, y - BAR_GAP - 250, node + 85, y + w + BAR_GAP + 250)
+            else:
+                rect("li", node - 85, y, node + 85, y + w)
             strip(net, node, band_y0, band_y1)
 
         # gates
         for i, (left, gate, right, _) in enumerate(segment):
             gx = snap((nodes[i] + nodes[i + 1]) / 2.0)
+            side = 0 if gx < x_centre else 1
             if dummy:
-                rect("poly", gx - l // 2, y - ENDCAP, gx + l // 2, y + w + BAR_GAP + BAR)
+                # tied at both ends, so the row looks the same from above and below
+                rect("poly", gx - l // 2, y - BAR_GAP - BAR, gx + l // 2, y + w + BAR_GAP + BAR)
                 half = max(l, 330) // 2
-                rect("poly", gx - half, y + w + BAR_GAP, gx + half, y + w + BAR_GAP + BAR)
-                square("licon", gx, y + w + BAR_GAP + 165, CONTACT)
-                rect("npc", gx - half - 100, y + w + BAR_GAP - 20, gx + half + 100,
-                     y + w + BAR_GAP + BAR + 20)
-                rect("li", nodes[0] - 85, y + w + BAR_GAP + 80, nodes[1] + 85,
-                     y + w + BAR_GAP + 250)
-            elif gate == top_net:
+                for bar_y in (y + w + BAR_GAP, y - BAR_GAP - BAR):
+                    rect("poly", gx - half, bar_y, gx + half, bar_y + BAR)
+                    square("licon", gx, bar_y + 165, CONTACT)
+                    rect("npc", gx - half - 100, bar_y - 20, gx + half + 100, bar_y + BAR + 20)
+                    rect("li", nodes[0] - 85, bar_y + 80, nodes[1] + 85, bar_y + 250)
+            elif top_net and gate == bar_net(top_net, side):
                 rect("poly", gx - l // 2, y - ENDCAP, gx + l // 2, y + w + BAR_GAP + BAR)
-                top_gates.append(gx)
-            elif gate == bottom_net:
+                key = ("top", side if isinstance(top_net, tuple) else None)
+                groups.setdefault(key, []).append(gx)
+            elif bottom_net and gate == bar_net(bottom_net, side):
                 rect("poly", gx - l // 2, y - BAR_GAP - BAR, gx + l // 2, y + w + ENDCAP)
-                bottom_gates.append(gx)
+                key = ("bottom", side if isinstance(bottom_net, tuple) else None)
+                groups.setdefault(key, []).append(gx)
             else:
                 raise SystemExit(f"gate net {gate} has no bar in its row")
 
-    # gate bars, top stub on the left and bottom stub on the right
-    for gates, net, bar_y, stub_x in (
-            (top_gates, top_net, y + w + BAR_GAP, real_left - STUB_GAP - stub_offset),
-            (bottom_gates, bottom_net, y - BAR_GAP - BAR, real_right + STUB_GAP + stub_offset)):
-        if not gates:
-            continue
+    # gate bars, with a stub at each end of the row or of each half
+    for (where, side), gates in groups.items():
+        if where == "top":
+            net, bar_y, distance = bar_net(top_net, side), y + w + BAR_GAP, top_stub
+        else:
+            net, bar_y, distance = bar_net(bottom_net, side), y - BAR_GAP - BAR, bottom_stub
+        stubs = []
+        if side in (None, 0):
+            stubs.append(real_left - distance)
+        if side in (None, 1):
+            stubs.append(real_right + distance)
         half = max(l // 2, 135)
         rect("poly", gates[0] - half, bar_y, gates[-1] + half, bar_y + BAR)
-        rect("npc", gates[0] - half - 100, bar_y - 20, gates[-1] + half + 100, bar_y + BAR + 20)
+
+        # one npc over both halves of a split bar, whose gap is below npc.2
+        both = [gx for (other, _), xs in groups.items() if other == where for gx in xs]
+        rect("npc", min(both) - half - 100, bar_y - 20, max(both) + half + 100, bar_y + BAR + 20)
         for gx in gates:
             square("licon", gx, bar_y + 165, CONTACT)
-        li_x0 = min(gates[0] - 165, stub_x - 100)
-        li_x1 = max(gates[-1] + 165, stub_x + 100)
+        li_x0 = min([gates[0] - 165] + [x - 100 for x in stubs])
+        li_x1 = max([gates[-1] + 165] + [x + 100 for x in stubs])
         rect("li", li_x0, bar_y + 80, li_x1, bar_y + 250)
-        square("mcon", stub_x, bar_y + 165, CONTACT)
-        strip(net, stub_x, band_y0, band_y1)
+        for stub_x in stubs:
+            square("mcon", stub_x, bar_y + 165, CONTACT)
+            strip(net, stub_x, band_y0, band_y1)
 
     # implants
     implant = "psdm" if is_pmos(model) else "nsdm"
@@ -288,6 +318,12 @@ def device_row(entries, x_centre, y, band, top_net=None, bottom_net=None,
     if model.endswith("lvt"):
         rect("lvtn", ext[0] - 180, y - BAR_GAP - BAR, ext[1] + 180, y + w + BAR_GAP + BAR)
     return ext[0], y, ext[1], y + w
+
+
+def row_width(name):
+    """Diffusion width of one device drawn as a single segment."""
+    _, _, l, fingers = DEVICES[name][:4]
+    return fingers * (l + SD_MIN) + 2 * END
 
 
 def row_height(entries):
@@ -300,15 +336,24 @@ def row_height(entries):
 # ------------------------------------------------------------------------------
 
 def band(y0, nets, rows, height=None):
-    """A horizontal band: tracks for nets (top first) over rows of devices.
+    """A horizontal band: track lines (top first) over rows of devices.
 
+    A line written "a|b" carries a on the left half and b on the right.
     rows: (entries, x_centre, diffusion offset or None, options)."""
     need = max(row_height(entries) + 2 * (BAR_GAP + BAR) + 400 for entries, *_ in rows)
     height = max(height or 0, len(nets) * PITCH, need)
     height = snap(height)
     y1 = y0 + height
-    for i, net in enumerate(nets):
-        tracks.append({"net": net, "y": y1 - PITCH // 2 - i * PITCH, "fixed": False})
+
+    # lines spread over a tall band, to keep their side coupling down
+    pitch = min(2 * PITCH, max(PITCH, 10 * ((height - PITCH) // (10 * len(nets)))))
+    first = snap((y0 + y1) / 2.0 + (len(nets) - 1) * pitch / 2.0)
+    for i, line in enumerate(nets):
+        halves = line.split("|")
+        for k, net in enumerate(halves):
+            side = None if len(halves) == 1 else k
+            tracks.append({"net": net, "y": first - i * pitch, "fixed": False, "side": side})
+    lines.append((first - (len(nets) - 1) * pitch, first))
     boxes = []
     for entries, x_centre, offset, options in rows:
         w = row_height(entries)
@@ -388,8 +433,9 @@ def mim(name, x0, y0):
 # Wiring
 # ------------------------------------------------------------------------------
 
-def trunk(net, x, window=(-10 ** 9, 10 ** 9), extra=()):
-    trunks.append({"net": net, "x": x, "window": window, "extra": list(extra)})
+def trunk(net, x, window=(-10 ** 9, 10 ** 9), extra=(), extend=True):
+    trunks.append({"net": net, "x": x, "window": window, "extra": list(extra),
+                   "extend": extend})
 
 
 def wire():
@@ -417,7 +463,25 @@ def wire():
         ys = hits + tr["extra"]
         if len(ys) < 2:
             raise SystemExit(f"trunk {tr['net']} at {tr['x']} reaches {len(ys)} points")
-        tr["y0"], tr["y1"] = min(ys) - 300, max(ys) + 300
+        low, high = min(ys), max(ys)
+        if tr["extend"]:
+            for first, last in lines:
+                if first <= low <= last:
+                    low = first
+                if first <= high <= last:
+                    high = last
+        tr["y0"], tr["y1"] = low - 300, high + 300
+
+    # A trunk that ends inside a band would cross only one line of a matched
+    # pair there, so every trunk takes the span of its mirror partner as well.
+    for tr in trunks:
+        partner = [t for t in trunks if t["x"] == -tr["x"]
+                   and t["net"] == MIRROR.get(tr["net"], tr["net"])]
+        if len(partner) != 1:
+            raise SystemExit(f"trunk {tr['net']} at {tr['x']} has no mirror partner")
+        tr["span"] = (min(tr["y0"], partner[0]["y0"]), max(tr["y1"], partner[0]["y1"]))
+    for tr in trunks:
+        tr["y0"], tr["y1"] = tr["span"]
         rect("met3", tr["x"] - TRUNK // 2, tr["y0"], tr["x"] + TRUNK // 2, tr["y1"])
     for track in tracks:
         if track["fixed"]:
@@ -427,6 +491,12 @@ def wire():
         track["x0"] = min(track["points"]) - 250
         track["x1"] = max(track["points"]) + 250
         rect("met2", track["x0"], track["y"] - TRACK // 2, track["x1"], track["y"] + TRACK // 2)
+
+    # half lines stay on their own side of the axis
+    for track in tracks:
+        side = track.get("side")
+        if side == 0 and track["x1"] >= 0 or side == 1 and track["x0"] <= 0:
+            raise SystemExit(f"track {track['net']} at {track['y']} crosses the axis")
 
     # every strip must land on a track of its own net
     for net, x, y0, y1 in strips:
@@ -480,40 +550,51 @@ def build():
     # common mode by about 1 mV per volt of differential output.
     switch_n = units("s7n", "s3n", "s4n", "s8n", "s6n", "s2n", "s1n", "s5n")
     switch_p = [e[:-1] + "p" for e in switch_n]
-    sw = band(1000, ["p2b", "p1b", "vcmo", "vcmb", "vdd", "outn", "cmfb", "outp",
-                     "rno", "rpo", "rng", "rpg", "vss", "p1", "p2"],
-              [(switch_n, 0, 1500, {"top_net": "p1", "bottom_net": "p2", "pitch": 640}),
+    # The lines are mirrored about the cmfb line too. A refresh node takes the
+    # line above it on one side and the line below it on the other, so that
+    # each sees the same output line from the same distance.
+    sw = band(1000, ["p2b", "p1b", "vcmo", "rng|rpo", "vss", "vdd", "outn", "cmfb",
+                     "outp", "vdd", "vss", "rno|rpg", "vcmb", "p1", "p2"],
+              [(switch_n, 0, 1500, {"top_net": "p1", "bottom_net": "p2", "pitch": 640,
+                                    "top_stub": 400, "bottom_stub": 1000}),
                (switch_p, 0, 4400, {"top_net": "p1b", "bottom_net": "p2b", "pitch": 640,
-                                    "stub_offset": 600})])
-    sw_x0 = min(b[0] for b in sw[2])
-    sw_x1 = max(b[2] for b in sw[2])
+                                    "top_stub": 1600, "bottom_stub": 2200})])
+    sw_x1 = max(max(-b[0], b[2]) for b in sw[2])
     nwell_y0 = sw[0] + 4400 - 1200
-    rect("nwell", sw_x0 - 2600, nwell_y0, sw_x1 + 2600, sw[1] + 400)
-    tap_strip("vdd", sw_x1 + 2000, nwell_y0 + 600, sw[1] - 200)
-    strip("vdd", sw_x1 + 2000, sw[0], sw[1], 410)
-    tap_strip("vss", sw_x0 - 2000, sw[0] + 200, nwell_y0 - 600)
-    strip("vss", sw_x0 - 2000, sw[0], sw[1], 410)
+    rect("nwell", -sw_x1 - 4000, nwell_y0, sw_x1 + 4000, sw[1] + 400)
+    for side in (-1, 1):
+        tap_strip("vss", side * (sw_x1 + 2900), sw[0] + 200, nwell_y0 - 600)
+        strip("vss", side * (sw_x1 + 2900), sw[0], sw[1], 410)
+        tap_strip("vdd", side * (sw_x1 + 3600), nwell_y0 + 600, sw[1] - 200)
+        strip("vdd", side * (sw_x1 + 3600), sw[0], sw[1], 410)
 
-    # NMOS region
+    # NMOS region, the mirror row in common centroid and its own mirror image
+    # with M3 and M4 exchanged
     mirror_row = ["dummy",
-                  "m3a", "m3b", "m4a", "m3a", "m3a", "m4b", "m4a", "m4a", "m4a", "m4b",
-                  "m4a", "m4a", "m3a", "m4a", "m3a", "m3a", "m3b", "m3a", "m3a", "m3a",
-                  "m3b", "m4a", "m4a", "m3a", "m4b", "m4a",
+                  "m3a", "m4b", "m4a", "m3a", "m4a", "m3b", "m4a", "m3a", "m4a", "m3b",
+                  "m3a", "m4a", "m3a", "m4a", "m3a", "m4a", "m4b", "m3a", "m4a", "m3a",
+                  "m4b", "m3a", "m4a", "m3a", "m3b", "m4a",
                   "dummy"]
     n_bottom = sw[1] + 2000
-    n3 = band(n_bottom, ["vbdc", "d3", "d4", "c3c", "c4c", "vss", "vbnc"],
+    n3 = band(n_bottom, ["vbdc", "d3|d4", "c3c|c4c", "vss", "vbnc"],
               [(units("~m11b"), -9000, None, {"top_net": "vbnc"}),
                (units("m3c", "m4c"), 0, None, {"top_net": "vbdc"}),
                (units("~m12b"), 9000, None, {"top_net": "vbnc"})])
-    n2 = band(n3[1] + 500, ["d3", "c3b", "x1", "vss", "x2", "c4b", "d4"],
-              [(mirror_row, 0, None, {"top_net": "d3", "bottom_net": "d4"})])
-    n1 = band(n2[1] + 500, ["vbnc", "outn", "outp", "x1", "x2", "d3", "d4", "c3b", "c4b",
-                            "vss"],
-              [(units("m11a", "m9", "m10", "~m12a"), 0, None, {"top_net": "vbnc"})])
+    # Gate bars are split at the axis, so d3 and d4 take mirrored halves. The
+    # outer vss lines keep the bands above and below, which differ, off d3 and d4.
+    n2 = band(n3[1] + 500, ["vss", "d3", "c3b", "x1", "vss", "x2", "c4b", "d4", "vss"],
+              [(mirror_row, 0, None, {"top_net": ("d3", "d4"), "bottom_net": ("d4", "d3")})])
+    # M9 and M10 stand in a row of their own, so their length can change
+    # alone. The vbnc stubs of neighbouring rows fall on one line.
+    side_x = row_width("m9") + (BREAK - 2 * END) // 2 + 2 * STUB_GAP + row_width("m11a") // 2
+    n1 = band(n2[1] + 500, ["vbnc", "outn|outp", "x1|x2", "d3|d4", "c3b|c4b", "vss"],
+              [(units("m11a"), -side_x, None, {"top_net": "vbnc"}),
+               (units("m9", "m10"), 0, None, {"top_net": "vbnc"}),
+               (units("~m12a"), side_x, None, {"top_net": "vbnc"})])
     n_top = n1[1]
     n_boxes = n1[2] + n2[2] + n3[2]
-    nx0 = min(b[0] for b in n_boxes) - 2500
-    nx1 = max(b[2] for b in n_boxes) + 2500
+    nx1 = max(max(-b[0], b[2]) for b in n_boxes) + 2500
+    nx0 = -nx1
     ring(nx0, n_bottom - 1200, nx1, n_top + 1200, "vss")
 
     # PMOS region, with ties between the bands
@@ -522,33 +603,32 @@ def build():
     # split cascodes under the pair, gates on vss
     cascode_row = ["dummy"] + units("m13", "m14") + ["dummy"]
     p_bottom = n_top + 1200 + 2000
-    p4 = band(p_bottom, ["vss", "x1", "s1", "vdd", "s2", "x2"],
+    p4 = band(p_bottom, ["vss", "x1|x2", "s1|s2", "vdd"],
               [(cascode_row, 0, None, {"top_net": "vss"})])
-    p3 = band(p4[1] + 2000, ["inp", "d4", "s1", "vdd", "tail", "s2", "d3", "inn"],
-              [(pair_row, 0, None, {"top_net": "inp", "bottom_net": "inn"})])
-    p1 = band(p3[1] + 2000, ["cmfb_gate", "y1", "vdd", "tail", "y2", "vtail"],
+    p3 = band(p4[1] + 2000, ["vdd", "inp", "d4", "tail", "s1|s2", "tail", "d3", "inn", "vdd"],
+              [(pair_row, 0, None, {"top_net": ("inp", "inn"), "bottom_net": ("inn", "inp")})])
+    p1 = band(p3[1] + 2000, ["cmfb_gate", "y1|y2", "vdd", "tail", "vtail"],
               [(units("m5", "m0", "m0b", "m6"), 0, None,
                 {"top_net": "cmfb_gate", "bottom_net": "vtail"})])
-    p2 = band(p1[1] + 2000, ["vbpc", "y1", "outn", "outp", "y2"],
+    p2 = band(p1[1] + 2000, ["vbpc", "y1|y2", "outn|outp"],
               [(units("m7", "m8"), 0, None, {"top_net": "vbpc"})])
     p_top = p2[1]
     p_boxes = p1[2] + p2[2] + p3[2] + p4[2]
-    px0 = min(b[0] for b in p_boxes) - 2500
-    px1 = max(b[2] for b in p_boxes) + 2500
+    px1 = max(max(-b[0], b[2]) for b in p_boxes) + 2500
+    px0 = -px1
     ring(px0, p_bottom - 1200, px1, p_top + 1200, "vdd")
     for y in (p4[1] + 1000, p3[1] + 1000, p1[1] + 1000):
         tap_bar(px0, px1, y, "vdd")
 
     # trunks inside the core
-    mirror = {"y1": "y2", "x1": "x2", "d3": "d4", "c3b": "c4b", "outn": "outp",
-              "s1": "s2"}
     for net, x in (("tail", 3000), ("y1", 8000), ("x1", 6000), ("d3", 4000),
                    ("s1", 5000), ("c3b", 10000), ("outn", 12000), ("vbnc", 13000)):
         extra = [STRAP_Y] if net == "outn" else []
         trunk(net, -x, extra=extra)
-        trunk(mirror.get(net, net), x, extra=extra)
+        trunk(MIRROR.get(net, net), x, extra=extra)
     trunk("vdd", 0, window=(sw[0], p_bottom))
-    trunk("vss", -1000, window=(sw[0], p4[1]))     # up to the cascode gates
+    for x in (-1000, 1000):
+        trunk("vss", x, window=(sw[0], p4[1]))     # up to the cascode gates
 
     # capacitor columns, outn side on the left
     edge = nx1 + 2000
@@ -583,19 +663,20 @@ def build():
                     square("via2", ring_x + side * k, y, 200)
 
         # refresh cap and sense cap to the switch tracks
-        top_x, bottom_x, sense_x = (side * (edge - 3000), side * (edge - 1800),
+        top_x, bottom_x, sense_x = (side * (edge - 3600), side * (edge - 2700),
                                     side * (edge - 1800))
         rect("met4", inner + side * 300, refresh_box[1] + 2000, top_x - side * 300,
              refresh_box[1] + 2600)
         square("via3", top_x, refresh_box[1] + 2300, 200)
         trunk(CAPACITORS[refresh][2], top_x, window=(sw[0], sw[1]),
-              extra=[refresh_box[1] + 2300])
+              extra=[refresh_box[1] + 2300], extend=False)
         rect("met3", inner + side * 300, refresh_box[1] + 700, bottom_x,
              refresh_box[1] + 1300)
         trunk(CAPACITORS[refresh][3], bottom_x, window=(sw[0], sw[1]),
-              extra=[refresh_box[1] + 1000])
+              extra=[refresh_box[1] + 1000], extend=False)
         rect("met3", inner + side * 300, sense_box[1] + 1000, sense_x, sense_box[1] + 1600)
-        trunk("cmfb", sense_x, window=(sw[0], sw[1]), extra=[sense_box[1] + 1300])
+        trunk("cmfb", sense_x, window=(sw[0], sw[1]), extra=[sense_box[1] + 1300],
+              extend=False)
 
 
 def main():
