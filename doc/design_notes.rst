@@ -296,7 +296,8 @@ the differential output at each fall of phi2 gives +0.52 mV per volt at tt
 volt (ff_cold) over the corners (scripts/cm_slope.py on the ramp of each
 corner in run K of the design review). Run N, with the power-down devices,
 gives +0.50 mV per volt at tt and +0.34 to +0.68 mV per volt over the
-corners. The cause is still not isolated, so cm_sign stays open.
+corners. The cause is still not isolated, so cm_sign stays open. Section 1.32
+gives the pairs after the mirror-image redraw.
 
 1.17 Operating point from the transient fallback
 ------------------------------------------------
@@ -465,6 +466,127 @@ the previous decision leaves the timed run undecided. The testbench now
 doubles the overdrive up to 8 mV until the comparator flips and prints the
 overdrive beside the decision time. The cause of the 1 to 2 mV shift is not
 isolated and stays in signoff/pending as comp_flip.
+
+1.31 Mirror-image redraw of the core
+------------------------------------
+
+The core was redrawn so that each half is the mirror image of the other about
+the core's axis, with every net exchanged for its partner (d3 for d4, inp for
+inn and so on). The input pair and the mirror row keep their common-centroid
+order, but their gate bars are split at the axis, so inp drives the top bar on
+the left and the bottom bar on the right, and inn the other two halves. The
+mirror row is handled the same way with d3 and d4. Every gate bar has a stub at
+both ends of its row, and the switch row has its substrate and well ties on
+both sides. A net that stays in one half shares its track line with its
+partner, and a net that crosses the axis (x1, d3, c3b, inp) has a line of its
+own, placed mirror-wise to its partner's about the middle of the band. Each
+trunk takes the vertical span of its partner. M9 and M10 stand in a row of
+their own, so the drawing holds for any length from 1 to 2 um.
+
+The failures met during the redraw are listed below. LVS matched at every
+step, and both DRC decks were clean in the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Symptom
+     - Cause and fix
+   * - npc.2 at the axis of the mirror row and the pair row, KLayout only
+     - Each half of a split gate bar had its own npc, 0.09 um from the other.
+       One npc now covers both halves.
+   * - Script stopped at M9 with L = 2 um
+     - A row takes one device size, and M9 shared its row with M11a. M9 and
+       M10 now form their own row, and the M11a and M12a rows beside it share
+       its vbnc stubs.
+   * - d3 0.30 fF above d4, with 0.51 fF more to vss
+     - The top and bottom lines of the mirror row's band faced different
+       neighbours, and the d4 line sat near the vbdc bar of the DC-path row.
+       vss lines now run along both edges of that band.
+   * - C(rno, outn) 1.11 fF against C(rpo, outp) 0.96 fF
+     - The refresh lines were three lines from outn but five from outp. The
+       refresh nodes now change lines at the axis (rng and rpo above the
+       outputs, rno and rpg below), which needs the refresh trunks at three
+       separate positions beside the capacitor columns.
+
+1.32 Matched pairs after the redraw
+-----------------------------------
+
+The total capacitance of each matched net before and after the redraw is
+listed below, summed over every capacitor on the net by scripts/pair_caps.py.
+The figures before come from `signoff extract signoff/ota_core.toml ota_core`
+on the previous drawing, and those after from `signoff run
+signoff/ota_core.toml` on the redrawn core, both extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before (fF)
+     - Difference
+     - After (fF)
+     - Difference
+   * - y1/y2
+     - 33.86/32.99
+     - +0.87
+     - 34.93/34.93
+     - 0.00
+   * - s1/s2
+     - 12.30/11.50
+     - +0.80
+     - 13.03/13.03
+     - 0.00
+   * - x1/x2
+     - 26.26/25.68
+     - +0.57
+     - 33.46/33.45
+     - 0.00
+   * - d3/d4
+     - 33.22/33.12
+     - +0.09
+     - 46.70/46.71
+     - -0.01
+   * - c3b/c4b
+     - 10.92/10.87
+     - +0.05
+     - 15.34/15.33
+     - +0.01
+   * - c3c/c4c
+     - 3.97/4.24
+     - -0.27
+     - 4.18/4.18
+     - 0.00
+   * - outp/outn
+     - 65.14/65.26
+     - -0.12
+     - 66.61/66.62
+     - -0.01
+   * - inp/inn
+     - 11.39/11.31
+     - +0.08
+     - 16.75/16.75
+     - 0.00
+   * - rpo/rno
+     - 7.16/7.40
+     - -0.24
+     - 8.22/8.21
+     - +0.02
+   * - rpg/rng
+     - 7.93/8.20
+     - -0.28
+     - 9.58/9.62
+     - -0.03
+
+The couplings of each pair to outp and outn, to cmfb and to inp and inn now
+agree within 0.01 fF between the halves, against up to 0.55 fF before (rpo to
+cmfb 0.29 fF, rno to cmfb 0.84 fF). The split gate bars and the lines that
+join them add wiring, most of it on d3 (+13.5 fF), x1 (+7.2 fF) and inp
+(+5.4 fF). The core measures 71.31 × 74.69 um (ota_core.area_um2 = 5326.1,
+5250.7 before) with 765.3 fF of extracted wiring capacitance (673.3 fF
+before). With M9 and M10 at L = 2 um in a scratch copy, DRC and LVS passed,
+every pair stayed within 0.02 fF and the core measured 87.25 × 74.69 um
+(6516.7 um², 782.0 fF of wiring, `signoff run signoff/ota_core.toml --only
+drc,lvs,pex`, extracted).
 
 2 Attempts at missed limits
 ===========================

@@ -203,12 +203,15 @@ plan is listed in doc/design_notes.rst, section 3.1.
 
 layout/ota_core.py draws ota_core with klayout.db. The input pair units and
 the split mirrors are interdigitated in common centroid with dummies at the
-row ends, the split cascodes stand in their own band under the pair, and the
-cascodes, M3c/M4c and the PMOS sources are mirror-image pairs about the core's
-axis. The CMFB switch row is a mirror image with the cmfb track between the
-outn and outp tracks. A substrate ring on vss and an n-well ring on vdd
-surround them, and the CMFB and band-limit MIM capacitors stand in two columns
-beside.
+row ends, and the split cascodes stand in their own band under the pair. Each
+half of the core is the mirror image of the other about the core's axis, with
+every net exchanged for its partner. The gate bars of the input pair and of the
+mirror row are split at the axis for this, and every matched pair of inner nets
+carries the same capacitance to within 0.03 fF in the extraction (design notes,
+section 1.32). The CMFB switch row is a mirror image with the cmfb track
+between the outn and outp tracks. A substrate ring on vss and an n-well ring on
+vdd surround them, and the CMFB and band-limit MIM capacitors stand in two
+columns beside.
 
 ![Layout of the drawn core](doc/ota_core_layout.png)
 
