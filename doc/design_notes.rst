@@ -579,14 +579,25 @@ signoff/ota_core.toml` on the redrawn core, both extracted.
 
 The couplings of each pair to outp and outn, to cmfb and to inp and inn now
 agree within 0.01 fF between the halves, against up to 0.55 fF before (rpo to
-cmfb 0.29 fF, rno to cmfb 0.84 fF). The split gate bars and the lines that
-join them add wiring, most of it on d3 (+13.5 fF), x1 (+7.2 fF) and inp
-(+5.4 fF). The core measures 71.31 × 74.69 um (ota_core.area_um2 = 5326.1,
+cmfb 0.29 fF, rno to cmfb 0.84 fF). The drain and source areas and perimeters
+that the extraction gives the devices on each net are equal between the halves
+as well. The split gate bars and the lines that join them add wiring, most of
+it on d3 (+13.5 fF), x1 (+7.2 fF) and inp (+5.4 fF). The core measures 71.31 × 74.69 um (ota_core.area_um2 = 5326.1,
 5250.7 before) with 765.3 fF of extracted wiring capacitance (673.3 fF
 before). With M9 and M10 at L = 2 um in a scratch copy, DRC and LVS passed,
 every pair stayed within 0.02 fF and the core measured 87.25 × 74.69 um
 (6516.7 um², 782.0 fF of wiring, `signoff run signoff/ota_core.toml --only
 drc,lvs,pex`, extracted).
+
+The output common mode now moves -0.07 mV per volt of differential output at
+tt (898.94 mV at -0.7 V, 898.84 mV at +0.7 V), where run N gave +0.50 mV per
+volt, and +0.03 mV per volt at 20 MS/s (scripts/cm_slope.py on `signoff sim
+signoff/liftresidue.toml ramp --corner tt --samples 0`, extracted core and
+mdac). The uneven inner pairs were therefore the cause of most of the slope.
+The same run gives a residue error of 0.419 mV and a common-mode error of
+0.035 mV at the first sample (0.46 mV in run N). The other corners have not
+been run on the redrawn core. The open-loop DC gain is unchanged at 71.92 dB at
+ff_hot and 78.71 dB at best (`signoff run signoff/ota_core.toml`, extracted).
 
 2 Attempts at missed limits
 ===========================
