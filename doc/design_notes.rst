@@ -525,6 +525,159 @@ before, rose to 2.18 mV at ss_hot. The larger cascodes add capacitance at x1, wh
 is the likely cause of the slower settling there, though no run has isolated
 it yet.
 
+The split repair raised each output branch to 47.9 uA and left 71.92 dB at
+ff_hot. The NMOS side sets the output resistance there: the op testbench gives
+about 2.8 Mohm for M9 over M3a against 14 Mohm for M7 over M5 at ff_hot (the
+cascode's gm/gds times the resistance of the device under it, schematic). Only
+M9, M10 and their replicas xr9 and xn5 were resized, since longer M7, M8, M11a
+and M12a cost CM phase margin and noise. M11a keeps L = 1 um, so x1 and c3b
+stay at one voltage only if M9 runs at the Vgs of M11a. The finger width was
+therefore swept at L = 1.5 um and compared with L = 2 um. Each line of the
+sweep below comes from `signoff sim signoff/liftresidue.toml ota loop
+--schematic --corner ff_hot,ss_hot,ss_cold` and from the op testbench at the
+five corners with c3b printed as well (scratch copy, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - M9 finger W/L (um)
+     - DC gain, ff_hot (dB)
+     - Large-signal gain, ss_hot (dB)
+     - Phase margin, ss_cold (deg)
+     - x1 - c3b over the corners (mV)
+   * - 3/1, landed
+     - 71.92
+     - 65.43
+     - 74.67
+     - 0.4 to 4.6
+   * - 3/1.5
+     - 73.39
+     - 65.55
+     - 71.71
+     - -13.5 to -9.9
+   * - 3.75/1.5
+     - 73.75
+     - 66.62
+     - 70.71
+     - 0.6 to 6.8
+   * - 4/1.5
+     - 73.82
+     - 66.86
+     - 70.39
+     - 4.3 to 11.3
+   * - 4.5/1.5
+     - 73.92
+     - 67.25
+     - 69.75
+     - 10.3 to 19.3
+   * - 3/2
+     - 73.97
+     - 64.84
+     - 68.30
+     - -29.5 to -25.4
+   * - 3.75/1.5, xrn 28 um
+     - 74.87
+     - 66.28
+     - 70.75
+     - 0.4 to 6.8
+
+At W = 3 um the longer device needs more Vgs than M11a, so c3b sits above x1
+and M3b sees more drain voltage than M3a. Its higher saturation voltage also
+costs large-signal gain at the low output (-0.4 V a side), which a wider
+finger gives back. A 3.75 um finger holds x1 within 7 mV of c3b, as close as
+the landed core. A longer shift resistor xrn (28 in place of 25 um) lifts x1
+and c3b by about 20 mV, which lowers the M3a conductance and adds 1.1 dB at
+ff_hot, but it takes the same 20 mV from M9 at the low output and leaves
+0.28 dB of large-signal margin at ss_hot. It was not taken. No length under
+1.5 um was run, because 3/1.5 already missed the large-signal budget.
+
+Attempt 2 took M9 and M10 to eight fingers of 3.75/1.5 um, with xr9 and the
+three xn5 fingers at the same size. M11a and M12a moved out of the cascode row
+of the layout into the band of the DC path, one row each beside M11b and M12b,
+because a row holds one finger size. The core measures 70.56 × 74.39 um
+(5249 um²). The figures are listed below. dc_gain and lsg_gain come from
+`signoff run signoff/ota_core.toml -j 3` (DRC, LVS and faults passed),
+pm and cm_pm from `signoff sim signoff/liftresidue.toml loop noise -j 3
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, both on the extracted core and
+mdac, and the saturation margin from `signoff sim signoff/core_op.toml op -j 3`
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Large-signal gain (dB)
+     - Phase margin (deg)
+     - CM phase margin (deg)
+     - Smallest saturation margin (mV)
+   * - tt
+     - 77.10
+     - 73.39
+     - 78.29
+     - 72.71
+     - 83.6 (M5, M6)
+   * - ss_cold
+     - 79.78
+     - 75.63
+     - 68.31
+     - 72.11
+     - 84.0 (xn4)
+   * - ss_hot
+     - 76.71
+     - 66.64
+     - 77.65
+     - 72.92
+     - 98.0 (M5, M6)
+   * - ff_cold
+     - 77.56
+     - 75.51
+     - 76.89
+     - 72.75
+     - 70.0 (M5, M6)
+   * - ff_hot
+     - 73.75
+     - 69.87
+     - 79.09
+     - 73.24
+     - 63.0 (M1b, M2b, xr1b)
+
+The noise at tt rose from 213 to 216.0 uVrms (same loop and noise run). The
+ramp on the extracted core and mdac (`signoff sim signoff/liftresidue.toml
+ramp -j 3 --corner tt,ss_hot,ff_hot --samples 0`, which runs 10 and 20 MS/s)
+gave the residue errors and first-sample common-mode errors below, and
+0.468 mA of supply current at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue, 10 MS/s (mV)
+     - CM at the first sample, 10 MS/s (mV)
+     - Residue, 20 MS/s (mV)
+     - CM at the first sample, 20 MS/s (mV)
+   * - tt
+     - 0.361
+     - 0.462
+     - 0.343
+     - 0.602
+   * - ss_hot
+     - 0.389
+     - 0.381
+     - 0.373
+     - 0.692
+   * - ff_hot
+     - 0.586
+     - 0.540
+     - 0.634
+     - 0.508
+
+Every target of the output stage is met at every corner run. The residue at
+ff_hot fell from 0.69 to 0.59 mV but stays over the 0.5 mV goal, with a
+common slope of 0.99934 in place of 0.999216. The phase margin at ss_cold fell
+2.4 degrees from schematic to extraction, which leaves 5.3 degrees over the
+63 degree budget.
+
 3 Sizing before the layout
 ==========================
 
@@ -552,9 +705,12 @@ the layout draws. The finger widths are listed in the following table.
    * - M3a, M4a; M3b, M4b
      - 1.5/0.3
      - 10; 3
-   * - M11a, M12a; M9, M10
+   * - M11a, M12a
      - 3/1
-     - 3; 8
+     - 3
+   * - M9, M10
+     - 3.75/1.5
+     - 8
    * - M3c, M4c
      - 4/2
      - 2
@@ -565,9 +721,10 @@ the layout draws. The finger widths are listed in the following table.
      - 10/1
      - 8
 
-The mirror unit of 1.5 um gives the 10:3 split in whole fingers, and the
-cascode finger of 3 um gives M11a and M9 the same density (3:8 fingers for
-20:53.3 uA). The ota testbench at the five corners on the fingered schematic
+The mirror unit of 1.5 um gives the 10:3 split in whole fingers. The cascode
+finger of 3 um first gave M11a and M9 the same density (3:8 fingers for
+20:53.3 uA), and M9 now takes a finger of 3.75/1.5 um at the same Vgs
+(section 2.2). The ota testbench at the five corners on the fingered schematic
 (`signoff sim signoff/liftresidue.toml ota --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`)
 gave a DC gain of 72.7 dB at ff_hot (76.5 dB at typical) against 73.8 dB
 before, a large-signal gain at ±0.8 V of at least 65.9 dB (ss_hot), an

@@ -39,8 +39,8 @@ DEVICES = {
     "m4c":    ("nfet",     4000, 2000,  2,  "c4c",   "vbdc",      "vss"),
     "m11b":   ("nfet_lvt", 4500,  500,  2,  "d3",    "vbnc",      "c3c"),
     "m12b":   ("nfet_lvt", 4500,  500,  2,  "d4",    "vbnc",      "c4c"),
-    "m9":     ("nfet",     3000, 1000,  8,  "outn",  "vbnc",      "x1"),
-    "m10":    ("nfet",     3000, 1000,  8,  "outp",  "vbnc",      "x2"),
+    "m9":     ("nfet",     3750, 1500,  8,  "outn",  "vbnc",      "x1"),
+    "m10":    ("nfet",     3750, 1500,  8,  "outp",  "vbnc",      "x2"),
     "m7":     ("pfet",    10000, 1000, 12,  "outn",  "vbpc",      "y1"),
     "m8":     ("pfet",    10000, 1000, 12,  "outp",  "vbpc",      "y2"),
     "m5":     ("pfet",     5000,  500, 10,  "y1",    "cmfb_gate", "vdd"),
@@ -501,15 +501,18 @@ def build():
                   "m3b", "m4a", "m4a", "m3a", "m4b", "m4a",
                   "dummy"]
     n_bottom = sw[1] + 2000
-    n3 = band(n_bottom, ["vbdc", "d3", "d4", "c3c", "c4c", "vss", "vbnc"],
-              [(units("~m11b"), -9000, None, {"top_net": "vbnc"}),
+    # M11a and M12a sit beside the DC path because M9 and M10 are longer and
+    # no longer share their finger
+    n3 = band(n_bottom, ["vbdc", "d3", "d4", "c3b", "c4b", "c3c", "c4c", "vss", "vbnc"],
+              [(units("m11a"), -13500, None, {"top_net": "vbnc"}),
+               (units("~m11b"), -9000, None, {"top_net": "vbnc"}),
                (units("m3c", "m4c"), 0, None, {"top_net": "vbdc"}),
-               (units("~m12b"), 9000, None, {"top_net": "vbnc"})])
+               (units("~m12b"), 9000, None, {"top_net": "vbnc"}),
+               (units("~m12a"), 13500, None, {"top_net": "vbnc"})])
     n2 = band(n3[1] + 500, ["d3", "c3b", "x1", "vss", "x2", "c4b", "d4"],
               [(mirror_row, 0, None, {"top_net": "d3", "bottom_net": "d4"})])
-    n1 = band(n2[1] + 500, ["vbnc", "outn", "outp", "x1", "x2", "d3", "d4", "c3b", "c4b",
-                            "vss"],
-              [(units("m11a", "m9", "m10", "~m12a"), 0, None, {"top_net": "vbnc"})])
+    n1 = band(n2[1] + 500, ["vbnc", "outn", "outp", "x1", "x2", "vss"],
+              [(units("m9", "m10"), 0, None, {"top_net": "vbnc"})])
     n_top = n1[1]
     n_boxes = n1[2] + n2[2] + n3[2]
     nx0 = min(b[0] for b in n_boxes) - 2500

@@ -57,10 +57,12 @@ xp6_3 vbdc  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 
 xrn   vbnc  ncbot vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12.3 kohm, 0.24 V at tt over the NMOS replica
 
-* M9 density, 3 of its 8 fingers at 19.5 uA against 47.9 uA at tt
-xn5_1 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn5_2 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn5_3 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* M9 finger, 3 of its 8 at 19.5 uA against 47.9 uA at tt. The replica copies
+* M9 rather than M11a because x1 sets the M3a margin and the output
+* resistance. M9 is sized to the Vgs of M11a, so c3b follows x1.
+xn5_1 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xn5_2 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xn5_3 ncbot ncbot vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * ------------------------------------------------------------------------------
 * DC path gate, replica of M3c under its LVT cascode at 19.8 uA
@@ -77,7 +79,7 @@ xn7_2 vbdc  vbnc  dcs vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.
 * The SC CMFB holds out_cm - cmfb at vcmo - vcmb, so the output common mode is
 * off by exactly the distance of vcmb from the gate voltage at which M5 carries
 * its branch current. That current is (10/3)(I1b - I3c) - I1a, 47.9 uA at tt
-* and 46.6 to 47.9 uA over the corners. This half copies every finger and bias of one OTA
+* and 46.6 to 48.0 uA over the corners. This half copies every finger and bias of one OTA
 * side, with its input at vcmi and M5 closed as a diode through its cascode, so
 * vcmb follows that current. Half-scale copies put M3b and M11 in other model
 * bins and left the common mode 20 mV high, so the devices are kept identical.
@@ -132,14 +134,14 @@ xr3a_9  rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.4
 xr3a_10 rx1  rd3   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * M9
-xr9_1   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_2   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_3   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_4   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_5   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_6   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_7   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr9_8   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr9_1   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_2   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_3   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_4   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_5   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_6   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_7   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xr9_8   vcmb vbnc  rx1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * M7
 xr7_1   vcmb vbpc  ry    vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

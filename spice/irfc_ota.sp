@@ -92,7 +92,7 @@ xm3b_1  c3b  d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435
 xm3b_2  c3b  d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm3b_3  c3b  d3   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* holds M3b at the Vds of M3a, at the density of M9
+* holds M3b at the Vds of M3a, at the Vgs of M9
 xm11a_1 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm11a_2 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm11a_3 d3   vbnc c3b  vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -147,28 +147,30 @@ xm4a_9  x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435
 xm4a_10 x2   d4   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ------------------------------------------------------------------------------
-* NMOS output cascodes, 8 fingers of 3 um
+* NMOS output cascodes, 8 fingers of 3.75 um
 * ------------------------------------------------------------------------------
-* Same density as M11a, so x1 sits at the M3b Vds. L = 1 um for output
-* resistance when hot.
+* L = 1.5 um for output resistance at the hot corners. M11a keeps L = 1 um for
+* its noise, so the M9 finger is widened until it takes the Vgs of M11a at its
+* own current. x1 then sits within 7 mV of c3b at every corner, which keeps
+* the M3a:M3b ratio.
 
-xm9_1   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_2   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_3   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_4   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_5   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_6   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_7   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9_8   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9_1   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_2   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_3   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_4   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_5   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_6   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_7   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm9_8   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
-xm10_1  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_2  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_3  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_4  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_5  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_6  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_7  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10_8  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10_1  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_2  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_3  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_4  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_5  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_6  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_7  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm10_8  outp vbnc x2   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * ------------------------------------------------------------------------------
 * PMOS output cascodes, 12 fingers of 10 um

@@ -91,8 +91,8 @@ def test_every_core_device_is_fingered():
 
 
 def test_a_resized_ota_finger_is_caught():
-    original = "xm9_3   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3 l=1"
-    ota = read("irfc_ota.sp").replace(original, original.replace("w=3", "w=6"))
+    original = "xm9_3   outn vbnc x1   vss sky130_fd_pr__nfet_01v8 w=3.75 l=1.5"
+    ota = read("irfc_ota.sp").replace(original, original.replace("w=3.75", "w=6"))
     assert ota != read("irfc_ota.sp")
     assert mismatches(read("bias.sp"), ota) == [("xr9_3", "xm9_3", "size")]
 
