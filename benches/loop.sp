@@ -149,7 +149,10 @@ icm  0          cmfb_gate  dc 0 ac 0
 * 10 kHz the bench-only DC paths shape the loop, so the phase is taken relative
 * to its value a decade below the last unity crossing, which must lie between
 * -180 and 0 degrees. A loop that fails this, or shows no crossing, prints no
-* figure.
+* figure. The differential loop is the exception: when it is regenerative a
+* decade below its crossing (that phase wraps to between 0 and 180 degrees, as
+* with an inverted amplifier), its margin is taken 360 degrees lower and
+* printed, so that the row fails on a negative figure instead of a missing one.
 
 .control
 set num_threads=1
@@ -178,7 +181,11 @@ meas ac phref find tph at=fref      > /dev/null
 meas ac phase find tph at=ugf       > /dev/null
 let wrapped = phref - 360*ceil((phref - 180)/360)
 let pm      = 180 + wrapped + phase - phref
-let valid   = ugf gt 1e4 and mag(t[0]) gt 1 and wrapped le 0 and wrapped gt -180
+let regen   = ugf gt 1e4 and mag(t[0]) gt 1 and wrapped gt 0
+if regen
+  let pm = pm - 360
+end
+let valid   = ugf gt 1e4 and mag(t[0]) gt 1 and wrapped gt -180
 let ugf_mhz = ugf/1e6
 let loop_gain_db = db(t[0])
 if valid

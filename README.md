@@ -290,12 +290,15 @@ device inside a drawn block.
 
 Six planted faults come with their parts. tests/faults/irfc_mirror_gates_swapped.patch
 ties each output mirror to the wrong diode in both the schematic and the layout
-script and must fail function_tt on the extracted core.
+script, which inverts the differential loop, and must fail phase_margin on the
+extracted core. The loop testbench prints such a regenerative loop's margin
+360 degrees lower, so the row fails on a negative figure.
 tests/faults/pair_unit_gate_crossed.patch wires one M1b unit's gates to inn in
 the layout alone and must fail LVS.
 tests/faults/mdac_cf_unit_lost.patch loses one Cf unit of the p side in the
-schematic and the layout of mdac, which moves the model's capacitor ratio to
-1.11, and must fail function_tt on the extracted mdac.
+schematic and the layout of mdac, which takes the ratio of that side to 10/9
+and the model's capacitor ratio (the mean of both sides) to about 1.05, and
+must fail ratio_error of signoff/mdac.toml on the extracted mdac.
 tests/faults/mdac_cf_via_on_cs_bus.patch drops one Cf unit's via onto the Cs
 bus in the layout alone and must fail LVS of mdac.
 tests/faults/stage_code_dp_dn_swapped.patch crosses dp and dn at the code
