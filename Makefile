@@ -84,6 +84,22 @@ crossings: layout
 	$(PYTHON) crossings/table.py build/crossings || status=1; \
 	exit $$status
 
+# ramp over mismatch samples at the hot corners, outside CI
+MISMATCH_CORNERS ?= ss_hot,ff_hot
+MISMATCH_SAMPLES ?= 10
+MISMATCH_JOBS    ?= 2
+
+.PHONY: mismatch
+mismatch: layout
+	mkdir -p build/mismatch
+	@status=0; \
+	signoff sim $(CONFIG) ramp --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  --out build/mismatch/runs -j $(MISMATCH_JOBS) > build/mismatch/sim.log 2>&1 || status=1; \
+	cat build/mismatch/sim.log; \
+	$(PYTHON) scripts/mismatch_spread.py build/mismatch/runs \
+	  --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || status=1; \
+	exit $$status
+
 # loop gain plot of the datasheet, from the loop bench at tt
 .PHONY: plots
 plots: layout

@@ -139,7 +139,11 @@ logic` and `make flow` run the code logic's testbenches and its stock flow,
 and `make plots` redraws doc/loop_gain.png. `make signoff` runs every
 configuration in signoff/, `make bench BENCH=loop` runs one testbench at one
 corner, and `make crossings` runs every block's
-shortest testbench at the five corner crossings, outside CI. Open items are
+shortest testbench at the five corner crossings, outside CI. `make mismatch`
+runs the ramp with ten fixed-seed mismatch samples at ss_hot and at ff_hot,
+also outside CI, and scripts/mismatch_spread.py prints each sample's residue
+error and output common mode and the spread of the latter. Each corner also
+takes its two nominal ramps, so the target makes 24 ramps. Open items are
 listed in signoff/pending, which `make pending` prints.
 
 ## 4 Design
