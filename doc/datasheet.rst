@@ -1046,8 +1046,9 @@ do.
 Six planted faults are run by sign-off in run N, and each is caught. The
 IRFC mirror fault, patched into the schematic and the layout script, moves
 function_tt to 2323.0 mV on the extracted core. One Cf unit of the p side lost
-from the schematic and the layout of mdac moves the model's capacitor ratio
-to 1.11 and function_tt to 32.4 mV on the extracted mdac. dp and dn crossed at
+from the schematic and the layout of mdac takes the ratio of that side to
+10/9, the model's capacitor ratio (the mean of both sides) to 1.05 and
+function_tt to 32.4 mV on the extracted mdac. dp and dn crossed at
 the code register give 1414 failures in the logic testbenches. The bias
 block's power-down sink on ibias left out lets the mirrors on that net run in
 power-down and takes the standby current to 76.0 uA at tt. The crossed

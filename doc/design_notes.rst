@@ -732,6 +732,214 @@ periods add about 2.5% to the ramp's CPU time.
 5 CPU time
 ==========
 
+5.1 Cost of each testbench
+--------------------------
+
+Every testbench was timed once at tt, one at a time on one thread, with
+`/usr/bin/time -v signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, on
+commit 4222fa4 (99c586b with the fault targets and the loop testbench of
+section 5.2), before the core's gain change, which may move the ota, loop and
+ramp figures a little. The time is user plus system time, so it includes the netlist set-up
+and the extraction that signoff sim makes, which cost about 2 s a call. The
+ramp and wake calls made two runs each, split here by their wall times. The
+crossing's ramp was timed at its own corner, ss_cold_rclow, because its
+configuration has no tt. Where signoff/liftresidue.toml places them, ota_core
+and mdac are extracted.
+
+Other designers' simulations shared the machine (a load of 4 to 7 on 8
+cores), and the runs took longer than the earlier timings in section 5.3:
+the ramp 724 s against 239.6 s, the model 1094 s against 283 s and ota 82.5 s
+against about 57 s. The ratios between testbenches are therefore the useful
+part of the table, and a quiet machine will give smaller figures.
+
+The runs that CI makes are counted from the configurations, as rows ×
+corners × samples, with the runs that share a bench, corner and parameter
+counted once, and the reruns of the planted faults after this change in
+brackets. DRC, LVS, extraction and the builds of the faulted copies are not
+counted. The CPU time of one run and the runs in CI are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Configuration
+     - CPU-s a run at tt
+     - Runs in CI
+     - CPU-min in CI
+   * - ramp, 10 MS/s
+     - liftresidue
+     - 724
+     - 10 (5 corners, 5 mismatch samples at tt)
+     - 120.7
+   * - ramp, 20 MS/s
+     - liftresidue
+     - 787
+     - 5
+     - 65.6
+   * - ota
+     - liftresidue
+     - 82.5
+     - 5
+     - 6.9
+   * - loop
+     - liftresidue
+     - 11.9
+     - 5 (+5, IRFC mirror fault)
+     - 2.0
+   * - comp, nominal
+     - liftresidue
+     - 98.7
+     - 30 mismatch samples at tt, no nominal run
+     - 49.4
+   * - noise
+     - liftresidue
+     - 7.6
+     - 1
+     - 0.1
+   * - startup
+     - liftresidue
+     - 232.9
+     - 5
+     - 19.4
+   * - caps
+     - liftresidue
+     - 2.9
+     - 0, no row
+     - 0
+   * - phases
+     - liftresidue
+     - 38.7
+     - 5
+     - 3.2
+   * - decode
+     - liftresidue
+     - 78.1
+     - 5
+     - 6.5
+   * - cm_step
+     - liftresidue
+     - 296.4
+     - 0, no row
+     - 0
+   * - wake, powerup = 0
+     - liftresidue
+     - 308
+     - 5 (+1, power-down fault)
+     - 30.8
+   * - wake, powerup = 1
+     - liftresidue
+     - 401
+     - 1
+     - 6.7
+   * - model
+     - liftresidue
+     - 1094
+     - 5
+     - 91.2
+   * - logic
+     - liftresidue
+     - 1.7
+     - 1 (+1, dp and dn fault)
+     - 0.1
+   * - flow
+     - liftresidue
+     - 137.4
+     - 1
+     - 2.3
+   * - ota
+     - ota_core
+     - 99.9
+     - 5
+     - 8.3
+   * - mdac
+     - mdac
+     - 2.9
+     - 5 (+5, Cf-unit fault)
+     - 0.5
+   * - op
+     - core_op
+     - 3.8
+     - 5
+     - 0.3
+   * - ramp
+     - crossing_ss_cold
+     - 757 at ss_cold_rclow
+     - 1
+     - 12.6
+   * - Total
+     -
+     -
+     - 100 (+12)
+     - 426.5
+
+The model's run at tt split into 81 s for the open-loop OTA, 99 s for the
+thresholds, 86 s for the step, 821 s for its transistor ramp and about 1 s
+for the capacitors and the replay in Icarus. The comparator's 30 samples were
+not timed, and each is taken at the nominal run's 98.7 s. The ramp and the
+model carry 68% of the total, and the transistor ramps alone (16 runs and
+the model's five) 63%, so the ramp_cpu item stands. Run N took 196.0
+CPU-min, so these timings are about 2.2 times those of CI.
+
+5.2 Planted faults
+------------------
+
+A fault reruns its row at every corner of that row. The IRFC mirror fault and
+the Cf-unit fault each reran function_tt before, one ramp at tt each, or 1448
+CPU-s at the timings above. The IRFC fault now reruns phase_margin, five loop
+runs of about 12 s, and the Cf-unit fault reruns ratio_error in
+signoff/mdac.toml, five mdac runs of about 3 s on the configuration's own
+core. This saves about 1374 CPU-s, 23 CPU-min at these timings and about
+10 CPU-min at the speed of run N.
+
+The stage's fault phase took 272 s in run N and was set by those ramps. Its
+longest rerun is now the power-down fault's wake run at tt (308 s against the
+ramp's 724 s here). If the two keep that ratio at the speed of run N, the
+phase shortens by about 2.4 minutes. The fault phase of a `signoff run --only faults` cannot be
+timed on its own for the stage, because that run also reruns every row of
+the clean tree, a whole spec run on one core.
+
+The faulted copies gave the figures below at the five corners, on the
+extracted core and mdac. The loop figures come from `signoff sim
+signoff/liftresidue.toml loop` on a patched copy and equal those of the
+fault's own rerun in `signoff run signoff/liftresidue.toml --only faults`,
+which was stopped once it began the clean tree's rows. The ratio errors come
+from `signoff run signoff/mdac.toml --only faults`, which caught both faults
+of mdac. The inverted core leaves the differential loop regenerative, and
+the loop testbench prints its margin 360 degrees lower, so phase_margin fails
+on a negative figure at every corner.
+The clean tree gives the same 71.8 to 82.5 degrees as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop.pm_deg, IRFC mirror fault
+     - mdac.ratio_err_pct, Cf-unit fault
+   * - tt
+     - -96.0
+     - 11.101
+   * - ss_cold
+     - -104.9
+     - 11.102
+   * - ss_hot
+     - -96.7
+     - 11.102
+   * - ff_cold
+     - -96.7
+     - 11.099
+   * - ff_hot
+     - -95.3
+     - 11.099
+
+The Cf-unit fault takes the ratio of the p side to 10/9 (Cs 559.13 fF against
+Cf 503.27 fF at tt), while the n side stays at 1.0000. The model's capacitor
+ratio is the mean of the two sides, so the fault moves it to 1.0526 (Cs
+559.04 fF against Cf 531.12 fF in the model testbench's capacitor run at
+tt).
+
+5.3 Earlier timings
+-------------------
+
 One ramp on the extracted core takes 218 CPU-s at typical against the plan's
 3 minutes (`/usr/bin/time ngspice -b run.sp` on the deck that `signoff sim
 signoff/liftresidue.toml ramp --corner tt` wrote, alone on the machine). The
