@@ -85,6 +85,7 @@ crossings: layout
 	exit $$status
 
 # ramp over mismatch samples at the hot corners, outside CI
+# The 20 MS/s rows are left out with tclk, since they would double the runs.
 MISMATCH_CORNERS ?= ss_hot,ff_hot
 MISMATCH_SAMPLES ?= 10
 MISMATCH_JOBS    ?= 2
@@ -94,7 +95,7 @@ mismatch: layout
 	mkdir -p build/mismatch
 	@status=0; \
 	signoff sim $(CONFIG) ramp --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
-	  --out build/mismatch/runs -j $(MISMATCH_JOBS) > build/mismatch/sim.log 2>&1 || status=1; \
+	  --at tclk=1e-7 --out build/mismatch/runs -j $(MISMATCH_JOBS) > build/mismatch/sim.log 2>&1 || status=1; \
 	cat build/mismatch/sim.log; \
 	$(PYTHON) scripts/mismatch_spread.py build/mismatch/runs \
 	  --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || status=1; \

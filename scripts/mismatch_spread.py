@@ -4,31 +4,21 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from residue import InputError, parse_number  # noqa: E402
+
 FIGURES = ("residue_err_mv", "out_cm_mv")
 
-# signoff sim keeps each mismatch run in spec/ramp/CORNER_sample_N, where the
-# residue script's figures are in post.log as "name = value"
-FOLDER = re.compile(r"^(\S+)_sample_(\d+)$")
-
-
-class InputError(Exception):
-    pass
-
-
-def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise InputError(f"{where}: '{text}' is not a finite number")
-    return value
+# signoff sim keeps each mismatch run in spec/ramp/CORNER_sample_N, or
+# CORNER_NAME_VALUE_sample_N under --at, where the residue script's figures are
+# in post.log as "name = value". A condition's value starts with a digit, which
+# keeps a corner such as ss_cold_rclow apart from ss_cold.
+FOLDER = re.compile(r"^(\S+?)((?:_[A-Za-z][A-Za-z0-9]*_[0-9][-+.A-Za-z0-9]*)*)_sample_(\d+)$")
 
 
 def read_figures(path, where):
@@ -56,7 +46,7 @@ def read_runs(folder):
         match = FOLDER.match(run.name)
         if not match or not run.is_dir():
             continue
-        corner, sample = match.group(1), int(match.group(2))
+        corner, sample = match.group(1), int(match.group(3))
         runs.setdefault(corner, {})[sample] = read_figures(run / "post.log", f"{corner} sample {sample}")
     return runs
 

@@ -103,7 +103,7 @@ def test_garbled_number_fails(tmp_path):
                                    ("ss_hot", 3, 0.5, 902.0)])
     result = run(folder, corners="ss_hot")
     assert result.returncode == 1
-    assert "not a number" in result.stderr
+    assert "cannot read" in result.stderr
 
 
 def test_nan_fails(tmp_path):
@@ -129,3 +129,23 @@ def test_missing_post_log_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert run(tmp_path / "absent").returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# Folders under --at
+# ------------------------------------------------------------------------------
+
+def test_condition_in_folder_name(tmp_path):
+    bench = tmp_path / "runs" / "spec" / "ramp"
+    figures = [("ss_hot", 1, 0.30, 900.0), ("ss_hot", 2, 0.50, 910.0),
+               ("ss_cold_rclow", 1, 0.90, 930.0), ("ss_cold_rclow", 2, 0.80, 940.0)]
+    for corner, n, residue, common in figures:
+        run = bench / f"{corner}_tclk_1e-07_sample_{n}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(POST.format(residue=residue, common=common))
+    runs = mismatch_spread.read_runs(tmp_path / "runs")
+    assert sorted(runs) == ["ss_cold_rclow", "ss_hot"]
+    result = mismatch_spread.summary(runs, ["ss_hot", "ss_cold_rclow"], 2)
+    assert result["ss_hot"]["worst_residue"] == pytest.approx(0.50)
+    assert result["ss_cold_rclow"]["worst_sample"] == 1
+    assert result["ss_cold_rclow"]["out_cm"]["mean"] == pytest.approx(935.0)
