@@ -599,6 +599,15 @@ The same run gives a residue error of 0.419 mV and a common-mode error of
 been run on the redrawn core. The open-loop DC gain is unchanged at 71.92 dB at
 ff_hot and 78.71 dB at best (`signoff run signoff/ota_core.toml`, extracted).
 
+With M9 and M10 at 3.75/1.5 um (section 2.2) the core measures 79.25 ×
+75.44 um (ota_core.area_um2 = 5978.6) with 776.9 fF of extracted wiring
+capacitance, and every pair above stays within 0.03 fF (x1/x2 34.85/34.85 fF,
+d3/d4 47.40/47.41 fF, run P of section 2.2). Over the ramps of run P the
+output common mode moves -0.17 (ss_cold) to -0.03 mV per volt (ff_cold) at
+10 MS/s and -0.14 to +0.13 mV per volt at 20 MS/s, so the output common mode
+shifts by at most 0.27 mV between -0.8 and +0.8 V differential (scripts/cm_slope.py
+on each corner's ramp, extracted core and mdac).
+
 2 Attempts at missed limits
 ===========================
 
@@ -725,10 +734,10 @@ ff_hot, but it takes the same 20 mV from M9 at the low output and leaves
 1.5 um was run, because 3/1.5 already missed the large-signal budget.
 
 Attempt 2 took M9 and M10 to eight fingers of 3.75/1.5 um, with xr9 and the
-three xn5 fingers at the same size. M11a and M12a moved out of the cascode row
-of the layout into the band of the DC path, one row each beside M11b and M12b,
-because a row holds one finger size. The core measures 70.56 × 74.39 um
-(5249 um²). The figures are listed below. dc_gain and lsg_gain come from
+three xn5 fingers at the same size. On the drawing before the mirror-image
+redraw, M11a and M12a had to leave the cascode row for the band of the DC
+path, because a row holds one finger size, and the core measured 70.56 ×
+74.39 um (5249 um²). The figures of that drawing are listed below. dc_gain and lsg_gain come from
 `signoff run signoff/ota_core.toml -j 3` (DRC, LVS and faults passed),
 pm and cm_pm from `signoff sim signoff/liftresidue.toml loop noise -j 3
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, both on the extracted core and
@@ -811,6 +820,67 @@ common slope of 0.99934 in place of 0.999216. The phase margin at ss_cold fell
 2.4 degrees from schematic to extraction, which leaves 5.3 degrees over the
 63 degree budget.
 
+The mirror-image redraw (section 1.31) takes the same sizes, with M9 and M10
+in a row of their own and M11a and M12a in rows beside it. Its extraction adds
+wiring on x1 and d3, which lowers the phase margin at ss_cold from 68.31 to
+67.04 degrees, still 4.0 degrees over the budget. The gains do not move. The
+figures of the core as it now stands, extracted with mdac, are listed below
+(run P: `signoff run signoff/ota_core.toml -j 3`, SIGNOFF PASS, `signoff sim
+signoff/liftresidue.toml loop noise -j 3` and `signoff sim
+signoff/liftresidue.toml ramp -j 5 --samples 0`, each at the five corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Large-signal gain (dB)
+     - Phase margin (deg)
+     - CM phase margin (deg)
+     - Residue, 10 MS/s (mV)
+     - Residue, 20 MS/s (mV)
+   * - tt
+     - 77.10
+     - 73.39
+     - 76.99
+     - 73.15
+     - 0.355
+     - 0.318
+   * - ss_cold
+     - 79.78
+     - 75.63
+     - 67.04
+     - 72.55
+     - 0.241
+     - 0.261
+   * - ss_hot
+     - 76.71
+     - 66.64
+     - 76.46
+     - 73.32
+     - 0.379
+     - 0.261
+   * - ff_cold
+     - 77.56
+     - 75.51
+     - 75.42
+     - 73.19
+     - 0.396
+     - 0.365
+   * - ff_hot
+     - 73.75
+     - 69.87
+     - 77.95
+     - 73.65
+     - 0.570
+     - 0.607
+
+The noise at tt is 216.1 uVrms. dc_gain_stretch is met at every corner, with
+73.75 dB at ff_hot, and so are the core's own rows for 73 dB at mid-scale and
+66 dB at ±0.8 V. The residue at ff_hot, 0.570 mV with a common slope of
+0.999359, stays 0.07 mV over the 0.5 mV goal. That goal is not a row, and no
+further attempt was made on it.
+
 3 Sizing before the layout
 ==========================
 
@@ -829,30 +899,39 @@ the layout draws. The finger widths are listed in the following table.
    * - Devices
      - Finger W/L (um)
      - Fingers
-   * - M0, M0b, M5, M6
+   * - M0, M0b
      - 5/0.5
      - 8 each
+   * - M5, M6
+     - 5/0.5
+     - 10 each
    * - M1a, M2a; M1b, M2b
      - 8/0.5 (LVT)
      - 2; 6
+   * - M13, M14
+     - 8/0.5 (LVT)
+     - 2 each
    * - M3a, M4a; M3b, M4b
      - 1.5/0.3
      - 10; 3
    * - M11a, M12a
      - 3/1
-     - 3
+     - 3 each
    * - M9, M10
      - 3.75/1.5
-     - 8
+     - 8 each
    * - M3c, M4c
      - 4/2
-     - 2
+     - 2 each
    * - M11b, M12b
-     - 4.5/0.5
-     - 1
+     - 4.5/0.5 (LVT)
+     - 2 each
    * - M7, M8
      - 10/1
-     - 8
+     - 12 each
+
+The table follows spice/irfc_ota.sp. Its earlier form gave eight fingers for
+M5, M6, M7 and M8 and one for M11b, which the netlist never had.
 
 The mirror unit of 1.5 um gives the 10:3 split in whole fingers. The cascode
 finger of 3 um first gave M11a and M9 the same density (3:8 fingers for

@@ -142,8 +142,9 @@ corner, and `make crossings` runs every block's
 shortest testbench at the five corner crossings, outside CI. `make mismatch`
 runs the ramp with ten fixed-seed mismatch samples at ss_hot and at ff_hot,
 also outside CI, and scripts/mismatch_spread.py prints each sample's residue
-error and output common mode and the spread of the latter. Each corner also
-takes its two nominal ramps, so the target makes 24 ramps. Open items are
+error and output common mode and the spread of the latter. The 20 MS/s rows
+are left out, and each corner also takes its nominal ramp, so the target makes
+22 ramps. Open items are
 listed in signoff/pending, which `make pending` prints.
 
 ## 4 Design
@@ -196,6 +197,15 @@ are listed below. The core draws 198.4 uA.
 | M1a, each side | 13.2 uA | M3b (3 fingers) | 18.3 uA |
 | M1b, each side | 38.1 uA | M3c, DC path | 19.8 uA |
 | Output branch, each side | 47.9 uA | Bias block reference | 20 uA |
+
+The output resistance at the hot corners is set on the NMOS side, where M9
+and M10 cascode the short mirror devices M3a and M4a. They are eight fingers
+of 3.75/1.5 um, long for gain at ff_hot and wide enough to run at the
+gate-source voltage of M11a, which keeps L = 1 um for its noise, so x1 sits
+within 7 mV of c3b at every corner and the mirror ratio holds. The bias
+block's vbnc replica xn5 and the CMFB-level copy xr9 take the same finger.
+M7, M8, M11a and M12a stay at L = 1 um, because longer devices there cost
+CM phase margin and noise (design notes, section 2.2).
 
 Every device of the core, and every replica of one in the bias block, is
 written one instance per finger at the width that the layout draws, because the
@@ -265,13 +275,14 @@ through 50 ohms with 200 ps clock edges and load the stage with a next stage
 that samples on its bottom plates (benches/next_stage.sp). The residue figures are computed by
 benches/residue.py, which has its own tests in tests/, and
 scripts/cm_slope.py fits the output common mode of one ramp against its
-differential output (cm_sign in signoff/pending). The testbenches and the
+differential output. scripts/pair_caps.py sums the extracted capacitance of
+each matched pair of the core's nets. The testbenches and the
 rows that they feed are listed in the following table.
 
 | Testbench | Circuit | Rows |
 |---|---|---|
 | ramp | whole stage from its clocked CMFB balance, a warm-up of 0.8 us at the first level (8 periods at 10 MS/s, 16 at 20 MS/s), 64 levels, one sample 0.05 mV either side of each comparator threshold as comp measures it at typical with nominal devices, four alternating samples, and the first level once more | function_tt, function, residue_error, supply_current, residue_20msps, residue_mismatch, ramp_start, ramp_start_20msps, residue_20msps_budget |
-| ota | ota_core and bias, open loop | dc_gain, dc_gain_stretch, and dc_gain of signoff/ota_core.toml |
+| ota | ota_core and bias, open loop | dc_gain, dc_gain_stretch, and dc_gain, dc_gain_mid and lsg_gain of signoff/ota_core.toml |
 | loop | ota_core with mdac and the next stage, held in p2 and in p1, both loops broken at the core's pins | phase_margin, cm_phase_margin |
 | comp | comparators, ladder, clkgen and mdac, thresholds by bisection, and the decision time at 1 mV beyond the threshold after an opposite decision (the overdrive doubled up to 8 mV until the comparator flips, and printed) | comparator_threshold |
 | noise | ota_core with mdac and the next stage, .noise in p2 and kT/C of p1, an estimate | noise |
