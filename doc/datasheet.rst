@@ -78,8 +78,9 @@ with the range over the five corners.
 
 The core's currents as the same run prints them at tt are listed below. Every
 device of the core and the bias block other than a switch keeps at least
-63 mV above its saturation voltage at every corner (core_margin, from 83.7 mV
-at tt to 63.1 mV at ff_hot, the thinnest device being M1b there).
+63 mV above its saturation voltage at every corner (core_margin, from 83.6 mV
+at tt to 63.0 mV at ff_hot, the thinnest devices being M1b and its replica
+xr1b there).
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +94,13 @@ at tt to 63.1 mV at ff_hot, the thinnest device being M1b there).
      - 95.7 to 108.1 uA
    * - M1a, each side
      - 13.2 uA
-     - 11.6 to 14.9 uA
+     - 11.5 to 14.9 uA
    * - M1b, each side
      - 38.1 uA
      - 36.3 to 39.2 uA
    * - M3a, each side
      - 61.1 uA
-     - 58.2 to 62.1 uA
+     - 58.2 to 62.2 uA
    * - M3b, each side
      - 18.3 uA
      - 17.4 to 18.6 uA
@@ -108,7 +109,7 @@ at tt to 63.1 mV at ff_hot, the thinnest device being M1b there).
      - 18.9 to 20.6 uA
    * - Output branch, each side
      - 47.9 uA
-     - 46.6 to 47.9 uA
+     - 46.6 to 48.0 uA
    * - ota_core from vdd
      - 198.4 uA
      -
@@ -340,10 +341,10 @@ blocks around the drawn ones are still schematics.
 -----------------------------
 
 The rows of the specification are listed in the following table. Every figure
-comes from run N, the clean-clone run of .ci/run on the commit that ran the
-small configurations beside the stage's, which ran every configuration in
-signoff/ in 28.5 minutes on 8 cores. The worst column gives the worst of the five
-corners of section 3.
+comes from run O, the clean-clone run of .ci/run on the commit that
+lengthened the NMOS output cascodes and redrew the core with its halves as
+mirror images, which ran every configuration in signoff/ in 69.8 minutes on
+8 cores. The worst column gives the worst of the five corners of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +359,7 @@ corners of section 3.
    * - function_tt
      - Residue error at typical
      - ≤ 2 mV
-     - 0.424 mV
+     - 0.355 mV
      - tt only
      - core and mdac
    * - function
@@ -370,26 +371,26 @@ corners of section 3.
    * - residue_error
      - Residue error after one offset
      - ≤ 2 mV
-     - 0.424 mV
-     - 0.693 mV (ff_hot)
+     - 0.355 mV
+     - 0.570 mV (ff_hot)
      - core and mdac
    * - dc_gain
      - OTA open-loop DC gain
      - ≥ 66 dB
-     - 75.5 dB
-     - 71.9 dB (ff_hot)
+     - 77.1 dB
+     - 73.7 dB (ff_hot)
      - core
    * - phase_margin
      - Differential phase margin at the stage's feedback factor and load
      - ≥ 60°
-     - 81.9°
-     - 71.8° (ss_cold)
+     - 77.0°
+     - 67.0° (ss_cold)
      - core and mdac
    * - cm_phase_margin
      - CM loop phase margin, lower of p1 and p2
      - ≥ 45°
-     - 72.7°
-     - 72.1° (ss_cold)
+     - 73.1°
+     - 72.6° (ss_cold)
      - core and mdac
    * - comparator_threshold
      - Comparator threshold error from ±200 mV, 30 fixed-seed mismatch
@@ -401,7 +402,7 @@ corners of section 3.
    * - noise
      - Input-referred noise, differential, .noise and kT/C estimate
      - ≤ 250 uVrms
-     - 213 uVrms
+     - 216 uVrms
      - tt only
      - core and mdac
    * - supply_current
@@ -413,14 +414,14 @@ corners of section 3.
    * - startup
      - Output CM error 20 periods after the supply rises from 0 V
      - ≤ 20 mV
-     - 0.28 mV
-     - 1.47 mV (ff_hot)
+     - 1.10 mV
+     - 1.50 mV (ss_cold)
      - core and mdac
    * - model_agreement
      - Model residue against transistor residue
      - ≤ 0.75 mV
-     - 0.089 mV
-     - 0.171 mV (ff_hot)
+     - 0.077 mV
+     - 0.158 mV (ff_hot)
      - model against core and mdac
    * - logic_bench
      - Failures of the self-checking and reset benches of the code logic
@@ -465,7 +466,7 @@ set of extraction rules.
 ------------
 
 The project holds the rows of the following table beside those of the
-specification. Their figures come from the same run N.
+specification. Their figures come from the same run O.
 
 .. list-table::
    :header-rows: 1
@@ -481,44 +482,58 @@ specification. Their figures come from the same run N.
      - Residue error, 5 fixed-seed mismatch samples of capacitor units,
        switches and comparators
      - ≤ 2 mV
-     - 0.662 mV (worst sample)
+     - 0.458 mV (worst sample)
      - tt only
      - core and mdac
    * - ramp_start
      - Output CM at the first ramp sample against the same input at the end
      - ≤ 1 mV
-     - 0.464 mV
-     - 0.464 mV (tt)
+     - 0.074 mV
+     - 0.218 mV (ff_cold)
      - core and mdac
    * - ramp_start_20msps
      - The same at 20 MS/s (tclk = 50 ns)
      - ≤ 1 mV
-     - 0.580 mV
-     - 0.684 mV (ss_hot)
+     - 0.130 mV
+     - 0.268 mV (ss_hot)
      - core and mdac
    * - ramp_start (crossing_ss_cold)
      - The same at ss_cold_rclow, 10 MS/s
      - ≤ 1 mV
-     - 
-     - 0.598 mV (ss_cold_rclow)
+     -
+     - 0.0002 mV (ss_cold_rclow)
      - core and mdac
    * - residue_20msps_budget
      - Residue error at 20 MS/s against the budget of the 20 MS/s mode
      - ≤ 1.0 mV
-     - 0.441 mV
-     - 0.782 mV (ff_hot)
+     - 0.318 mV
+     - 0.607 mV (ff_hot)
      - core and mdac
    * - dc_gain (ota_core)
      - DC gain of the extracted core with the bias block
      - ≥ 66 dB
-     - 75.5 dB
-     - 71.9 dB (ff_hot)
+     - 77.1 dB
+     - 73.7 dB (ff_hot)
+     - core
+   * - dc_gain_mid (ota_core)
+     - DC gain of the extracted core at mid-scale, the stretch row's 72 dB
+       with 1 dB for the stage's wiring
+     - ≥ 73 dB
+     - 77.1 dB
+     - 73.7 dB (ff_hot)
+     - core
+   * - lsg_gain (ota_core)
+     - Incremental gain of the extracted core at ±0.8 V differential output,
+       the finite-gain term of the residue budget
+     - ≥ 66 dB
+     - 73.4 dB
+     - 66.6 dB (ss_hot)
      - core
    * - core_margin (core_op)
      - Smallest Vds - Vdsat of any core or bias device but a switch
      - ≥ 50 mV
-     - 83.7 mV
-     - 63.1 mV (ff_hot)
+     - 83.6 mV
+     - 63.0 mV (ff_hot)
      - schematic
    * - ratio_error (mdac)
      - Cs/Cf ratio error through mdac's own switches, larger side
@@ -549,32 +564,32 @@ specification. Their figures come from the same run N.
    * - standby_tt
      - Current of the stage's vdd pin in power-down
      - ≤ 1 uA
-     - 0.0096 uA
+     - 0.0114 uA
      - tt only
      - core and mdac
    * - standby
      - The same at every corner
      - ≤ 10 uA
-     - 0.0096 uA
+     - 0.0114 uA
      - 3.79 uA (ff_hot)
      - core and mdac
    * - standby_pins
      - Largest current of the reference and ladder pins in power-down
      - ≤ 10 nA
      - 0.015 nA
-     - 0.110 nA (ff_hot)
+     - 0.111 nA (ff_hot)
      - core and mdac
    * - wake_up
      - First period after pd falls from which every residue lies within
        2 mV of the line, from a long power-down
      - ≤ 20
      - 5
-     - 6 (ss_hot, ff_hot)
+     - 7 (ss_hot, ff_hot)
      - core and mdac
    * - wake_up_powerup
      - The same after a power-up with pd high
      - ≤ 20
-     - 2
+     - 3
      - tt only
      - core and mdac
 
@@ -582,8 +597,8 @@ specification. Their figures come from the same run N.
 ----------------
 
 The stretch rows below are printed and gate nothing. Their figures come from
-the same run N. The DC gain misses its stretch limit at ff_hot since the split
-repair raised the output branch current (design notes, section 1.15).
+the same run O. The DC gain meets its stretch limit at every corner since the
+NMOS output cascodes were lengthened (design notes, section 2.2).
 
 .. list-table::
    :header-rows: 1
@@ -598,21 +613,21 @@ repair raised the output branch current (design notes, section 1.15).
    * - dc_gain_stretch
      - OTA open-loop DC gain
      - ≥ 72 dB
-     - 75.5 dB
-     - 71.9 dB (ff_hot), missed
+     - 77.1 dB
+     - 73.7 dB (ff_hot)
      - core
    * - residue_20msps
      - Residue error at 20 MS/s (tclk = 50 ns)
      - ≤ 2 mV
-     - 0.441 mV
-     - 0.782 mV (ff_hot)
+     - 0.318 mV
+     - 0.607 mV (ff_hot)
      - core and mdac
 
 4.4 Further figures
 -------------------
 
 The testbenches print the figures below beside their rows. No row holds them,
-and they come from the same run N, each from the testbench that feeds the rows
+and they come from the same run O, each from the testbench that feeds the rows
 named in the README, with the blocks of its source column extracted. The
 incremental gain is the slope of the output against the input at ±0.8 V.
 
@@ -625,31 +640,31 @@ incremental gain is the slope of the output against the input at ±0.8 V.
      - Range over corners
      - Source
    * - Differential loop crossover frequency in p2
-     - 64.5 MHz
-     - 51.8 (ss_hot) to 85.9 MHz (ff_cold)
+     - 63.3 MHz
+     - 51.1 (ss_hot) to 83.9 MHz (ff_cold)
      - core and mdac
    * - Differential loop gain at 1 kHz
-     - 67.4 dB
-     - 63.9 (ff_hot) to 70.6 dB (ss_cold)
+     - 69.2 dB
+     - 65.8 (ff_hot) to 71.9 dB (ss_cold)
      - core and mdac
    * - OTA incremental gain at ±0.8 V differential output
-     - 71.3 dB
-     - 65.4 (ss_hot) to 74.1 dB (ss_cold)
+     - 73.4 dB
+     - 66.6 (ss_hot) to 75.6 dB (ss_cold)
      - core
    * - Supply current over the clocked ramp
      - 0.468 mA
-     - 0.445 (ss_cold) to 0.490 mA (ff_hot)
+     - 0.445 (ss_cold) to 0.491 mA (ff_hot)
      - core and mdac
    * - Output common mode over the ramp
-     - 900.3 mV
-     - 899.8 (ss_cold) to 901.5 mV (ff_hot)
+     - 898.9 mV
+     - 898.8 (ss_cold) to 899.7 mV (ff_hot)
      - core and mdac
    * - Noise from sampled kT/C
      - 91.0 uVrms
      - tt only
      - core and mdac
    * - Noise from the amplify phase
-     - 192.5 uVrms
+     - 196.0 uVrms
      - tt only
      - core and mdac
    * - Comparator thresholds, 30 mismatch samples
@@ -671,7 +686,7 @@ incremental gain is the slope of the output against the input at ±0.8 V.
 
 The stage has the three modes of the following table. The 20 MS/s mode is
 the normal mode at tclk = 50 ns, and pd enters and leaves power-down at any
-period. The figures come from run N, with ota_core and mdac extracted.
+period. The figures come from run O, with ota_core and mdac extracted.
 
 .. list-table::
    :header-rows: 1
@@ -684,8 +699,8 @@ period. The figures come from run N, with ota_core and mdac extracted.
      - Row
    * - Normal, 10 MS/s
      - Residue error after one offset
-     - 0.424 mV
-     - 0.693 mV (ff_hot)
+     - 0.355 mV
+     - 0.570 mV (ff_hot)
      - residue_error
    * -
      - Mean supply current over the clocked ramp
@@ -694,8 +709,8 @@ period. The figures come from run N, with ota_core and mdac extracted.
      - supply_current
    * - 20 MS/s
      - Residue error after one offset
-     - 0.441 mV
-     - 0.782 mV (ff_hot)
+     - 0.318 mV
+     - 0.607 mV (ff_hot)
      - residue_20msps_budget
    * -
      - Mean supply current over the clocked ramp
@@ -704,23 +719,23 @@ period. The figures come from run N, with ota_core and mdac extracted.
      -
    * - Power-down
      - Current of the vdd pin
-     - 0.0096 uA
+     - 0.0114 uA
      - 3.79 uA (ff_hot)
      - standby_tt, standby
    * -
      - Largest current of vrefp, vrefn, vrefp_ladder and vrefn_ladder
      - 0.015 nA
-     - 0.110 nA (ff_hot)
+     - 0.111 nA (ff_hot)
      - standby_pins
    * -
      - First period after pd falls from which every residue is within 2 mV
        of the line
      - 5 periods
-     - 6 periods (ss_hot, ff_hot)
+     - 7 periods (ss_hot, ff_hot)
      - wake_up
    * -
      - The same after a power-up with pd high
-     - 2 periods
+     - 3 periods
      - tt only
      - wake_up_powerup
 
@@ -734,7 +749,7 @@ leave it: the first period after pd falls samples the input as any other,
 while the bias and the CMFB return. The ibias pin keeps taking its 20 uA, which
 flows to vss. stage_code flags every code of power-down and of the WAKE = 20
 periods after it (section 6). The standby current at each corner is listed in
-the following table, from the wake testbench in run N. It is the stage's vdd
+the following table, from the wake testbench in run O. It is the stage's vdd
 pin alone, averaged over four periods of power-down with the phases running,
 and the wake-up starts from the operating point in power-down, which is the
 leakage balance that a long power-down reaches.
@@ -747,42 +762,127 @@ leakage balance that a long power-down reaches.
      - Reference and ladder pins
      - Wake-up periods
    * - tt
-     - 0.0096 uA
+     - 0.0114 uA
      - 0.015 nA
      - 5
    * - ss_cold
-     - -0.0021 uA
+     - -0.0019 uA
      - 0.012 nA
-     - 1
+     - 3
    * - ss_hot
      - 0.029 uA
      - 0.029 nA
-     - 6
+     - 7
    * - ff_cold
-     - 0.0031 uA
+     - 0.0024 uA
      - 0.015 nA
      - 5
    * - ff_hot
      - 3.79 uA
-     - 0.110 nA
-     - 6
+     - 0.111 nA
+     - 7
 
 At ss_cold the average over the four periods is slightly negative, because
 the leakage there is below what the average resolves.
+
+4.6 Gain and residue at every corner
+------------------------------------
+
+The core's gains, the stage's loop margins and the residue error at each
+corner are listed below, from run O with ota_core and mdac extracted. The
+residue error has a design goal of 0.5 mV at every corner, which is not a
+row. It is missed at ff_hot, where the loop gain is least, by 0.07 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - Gain at ±0.8 V
+     - Phase margin
+     - CM phase margin
+     - Residue, 10 MS/s
+     - Residue, 20 MS/s
+   * - tt
+     - 77.10 dB
+     - 73.39 dB
+     - 77.0°
+     - 73.1°
+     - 0.355 mV
+     - 0.318 mV
+   * - ss_cold
+     - 79.78 dB
+     - 75.63 dB
+     - 67.0°
+     - 72.6°
+     - 0.241 mV
+     - 0.261 mV
+   * - ss_hot
+     - 76.71 dB
+     - 66.64 dB
+     - 76.5°
+     - 73.3°
+     - 0.379 mV
+     - 0.261 mV
+   * - ff_cold
+     - 77.56 dB
+     - 75.51 dB
+     - 75.4°
+     - 73.2°
+     - 0.396 mV
+     - 0.365 mV
+   * - ff_hot
+     - 73.75 dB
+     - 69.87 dB
+     - 78.0°
+     - 73.7°
+     - 0.570 mV
+     - 0.607 mV
+
+The output common mode is set by how well vcmb's replica in the bias block
+matches the core, so device mismatch moves it directly. Ten fixed-seed
+mismatch samples at each hot corner (run Q, `make mismatch`, extracted core
+and mdac) gave the spread below. Every sample met every row of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output CM, nominal
+     - Output CM over the samples
+     - Standard deviation
+     - Worst residue error
+   * - ss_hot
+     - 899.3 mV
+     - 881.4 to 908.4 mV
+     - 8.3 mV
+     - 0.485 mV
+   * - ff_hot
+     - 899.7 mV
+     - 881.5 to 909.2 mV
+     - 8.6 mV
+     - 0.756 mV
+
+The output common mode moves -0.07 mV per volt of differential output at tt
+and -0.17 to -0.03 mV per volt over the corners at 10 MS/s
+(scripts/cm_slope.py on the ramps of run O), against 0.00 mV per volt on the
+schematic at tt.
 
 5 Drawn blocks
 ==============
 
 Two blocks are drawn. ota_core is the IRFC OTA with its CMFB; layout/ota_core.py
 draws it with klayout.db, with the input pair units and the split mirrors
-interdigitated in common centroid. mdac holds both capacitor arrays and the
+interdigitated in common centroid, and each half of the core the mirror image
+of the other about its axis. mdac holds both capacitor arrays and the
 fourteen switches around them; layout/mdac.py draws its 40 units in one array
 of cap_mim_m3_1, each side's Cs and Cf interleaved in common centroid in two
 dimensions, the p and n halves mirror images, a ring of dummy units round
 them, and the switches below in a row drawn as mirror images. The GDS is built
 from the scripts before sign-off and never committed. The figures of the
 following table come from signoff/ota_core.toml and signoff/mdac.toml in
-run N.
+run O, except the pair capacitances, which scripts/pair_caps.py sums from the
+extraction of run P.
 
 .. list-table::
    :header-rows: 1
@@ -798,11 +898,15 @@ run N.
      - Match, 158 devices and 18 ports
      - Match, 158 devices and 23 ports
    * - Area (area_um2)
-     - 5250.7 um², 71.07 × 73.88 um
+     - 5978.6 um², 79.25 × 75.44 um
      - 8097.9 um², 92.30 × 87.73 um
    * - Extracted wiring capacitance
-     - 673.3 fF
+     - 776.9 fF
      - 669.8 fF
+   * - Matched inner nets of the two halves (y1/y2, s1/s2, x1/x2, d3/d4 and
+       others), extracted capacitance
+     - Within 0.03 fF a pair (x1/x2 34.85/34.85 fF, d3/d4 47.40/47.41 fF)
+     -
    * - Top-plate wiring capacitance beyond the 20 units, each side, tt
      -
      - 17.96 fF on each side, within 0.01 fF (17.55 to 18.39 fF over the corners, within 0.01 fF at each)
@@ -812,6 +916,62 @@ run N.
 
 The extraction is C only, with no resistors. Density and antenna rules were
 not run on either block.
+
+The core's devices are listed below. Each is written one instance per finger
+at the width that the layout draws, and the bias block's replicas of core
+devices take the same fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - Finger W/L
+     - Fingers
+   * - M0, M0b (tail)
+     - pfet_01v8
+     - 5/0.5 um
+     - 8 each
+   * - M1a, M2a; M1b, M2b (input pair)
+     - pfet_01v8_lvt
+     - 8/0.5 um
+     - 2; 6 each side
+   * - M13, M14 (split cascodes)
+     - pfet_01v8_lvt
+     - 8/0.5 um
+     - 2 each
+   * - M3a, M4a; M3b, M4b (mirrors)
+     - nfet_01v8
+     - 1.5/0.3 um
+     - 10; 3 each side
+   * - M3c, M4c (DC path)
+     - nfet_01v8
+     - 4/2 um
+     - 2 each
+   * - M11a, M12a (mirror cascodes)
+     - nfet_01v8
+     - 3/1 um
+     - 3 each
+   * - M11b, M12b (DC-path cascodes)
+     - nfet_01v8_lvt
+     - 4.5/0.5 um
+     - 2 each
+   * - M9, M10 (NMOS output cascodes)
+     - nfet_01v8
+     - 3.75/1.5 um
+     - 8 each
+   * - M7, M8 (PMOS output cascodes)
+     - pfet_01v8
+     - 10/1 um
+     - 12 each
+   * - M5, M6 (PMOS sources)
+     - pfet_01v8
+     - 5/0.5 um
+     - 10 each
+   * - Output band limit
+     - cap_mim_m3_1
+     - 15 × 15 um
+     - 1 each output
 
 .. figure:: ota_core_layout.png
    :width: 60 %
@@ -873,7 +1033,7 @@ seen, since reset clears the wake count with every other register. Through
 the stock flow at a 50 ns clock the logic is 48 cells (23 flip-flops) and 758 um² of cells on a 50 × 50 um
 die, with no routing or antenna violation, and its worst slack is the removal
 slack of the wake count at both corners (0.231 ns slow, 0.114 ns fast, with setup slack above 22 ns). These figures come from
-the flow testbench in run N.
+the flow testbench in run O.
 
 7 Typical characteristics
 =========================
@@ -883,7 +1043,7 @@ the flow testbench in run N.
 
 The plot below shows the held residue over the ramp at typical and its error
 after the constant offset, for each code. It is drawn by
-scripts/plot_residue.py from the samples of the ramp at tt in run N, with
+scripts/plot_residue.py from the samples of the ramp at tt in run O, with
 ota_core and mdac extracted.
 
 .. figure:: residue_tt.png
@@ -899,7 +1059,7 @@ p2 and of the common-mode loop in p2 and in p1, at typical. Each loop is broken
 at the pins of the extracted core and measured by double injection. The
 phase is referred to its value a decade below the last unity crossing,
 because the testbench's own DC paths turn it below about 10 kHz. The plot is
-drawn by scripts/plot_loop.py from the loop testbench at tt in run N, with
+drawn by scripts/plot_loop.py from the loop testbench at tt in run O, with
 ota_core and mdac extracted (``make plots`` runs the same testbench again and
 redraws it).
 
@@ -916,7 +1076,7 @@ against output level, the settling time constant, the slew limit, the
 capacitor ratio with the feedback factor that it sets, and both comparator
 thresholds. The model testbench takes each of them from block simulations at the same
 corner, of the extracted core and the extracted mdac with the schematic
-comparators. Its parameters at each corner in run N are listed in the
+comparators. Its parameters at each corner in run O are listed in the
 following table. The gain at ±0.8 V is the incremental gain that the model's
 droop polynomial gives there, and the feedback factor is 1/(1 + Cs/Cf + Cp/Cf)
 with the top-plate parasitic Cp of the extracted mdac and the core's input.
@@ -931,47 +1091,47 @@ with the top-plate parasitic Cp of the extracted mdac and the core's input.
      - Slew (V/us)
      - Thresholds (mV)
    * - tt
-     - 75.51 / 71.34
-     - 0.449
-     - 2.07
-     - 95.1
+     - 77.10 / 73.41
+     - 0.446
+     - 1.67
+     - 90.5
      - +196.63, -196.53
    * - ss_cold
-     - 78.70 / 74.09
-     - 0.458
-     - 1.47
-     - 91.6
+     - 79.76 / 75.64
+     - 0.456
+     - 1.72
+     - 85.8
      - +198.00, -197.71
    * - ss_hot
-     - 74.70 / 65.28
-     - 0.453
-     - 2.71
-     - 84.1
+     - 76.50 / 66.43
+     - 0.450
+     - 2.85
+     - 80.7
      - +194.78, -194.78
    * - ff_cold
-     - 76.46 / 73.74
-     - 0.446
-     - 1.41
-     - 108.8
+     - 77.56 / 75.53
+     - 0.443
+     - 1.07
+     - 102.6
      - +193.51, -193.51
    * - ff_hot
-     - 71.92 / 67.72
-     - 0.438
-     - 2.31
-     - 92.5
+     - 73.75 / 69.87
+     - 0.435
+     - 1.99
+     - 89.9
      - +195.17, -195.17
 
 The capacitor ratio Cs/Cf that the model testbench measures on the extracted
-mdac is 0.99998 to 1.00012 over the corners, and the top-plate parasitic is
-0.181 to 0.282 of Cf. The plot below shows the stage transfer over a ramp of
+mdac is 0.99998 to 1.00012 over the corners, and the top-plate parasitic with
+the core's input is 0.194 to 0.298 of Cf. The plot below shows the stage transfer over a ramp of
 16384 points at tt and at ff_hot, its error after one offset, and the DNL of a
 10-bit converter (1 LSB = 1.6 V/1024) made of this stage followed by an ideal
 back end with ideal digital correction. It is drawn by model/transfer.py from
-the parameters of run N at those corners (``make transfer`` does the same from
-its own model runs). The stage's contribution is -0.103 LSB at tt and
--0.158 LSB at ff_hot, the worst corner, and falls at the two decision levels,
+the parameters of run O at those corners (``make transfer`` does the same from
+its own model runs). The stage's contribution is -0.086 LSB at tt and
+-0.129 LSB at ff_hot, the worst corner, and falls at the two decision levels,
 where the finite-gain error of the residue jumps. The other corners give
--0.036 (ss_cold), -0.103 (ss_hot) and -0.094 LSB (ff_cold).
+-0.028 (ss_cold), -0.082 (ss_hot) and -0.084 LSB (ff_cold).
 
 .. figure:: transfer.png
    :width: 90 %
@@ -986,7 +1146,7 @@ period after pd falls, at tt, from the long power-down of the wake testbench.
 The first period after pd falls takes its sample while the bias and the CMFB
 are still returning, and every residue from period 5 on lies within
 2 mV. It is drawn by scripts/plot_wake.py from the wake testbench at tt in
-run N, with ota_core and mdac extracted.
+run O, with ota_core and mdac extracted.
 
 .. figure:: wake_tt.png
    :width: 80 %
@@ -1005,50 +1165,46 @@ do.
 
    * - Item
      - Status
-   * - Large-signal gain
-     - The OTA's incremental gain at ±0.8 V differential output is 65.4 dB at
-       ss_hot (run N, extracted core) against the 66 dB that the error budget
-       assumes; it was 65.9 dB before the split repair raised the output
-       branch current. The crossing at ff, 1.7 V, 85 C with res and cap high
-       gave 63.9 dB on the previous core and has not been rerun (liftresidue
-       design notes, section 4). No row holds it, and residue_error holds
-       there.
-   * - DC gain, stretch
-     - 71.92 dB at ff_hot against the 72 dB of the stretch row (run N,
-       extracted core), since the split repair raised the output branches
-       from 35 to 48 uA. The row gates nothing. No attempt has been made on
-       the repaired core (liftresidue design notes, sections 1.15 and 2.2).
    * - Ramp CPU time
-     - One ramp took 239.6 CPU-s at tt on the deck of run K (extracted core
-       and mdac) against the plan's 3 minutes, and the whole of run N took
-       196.0 CPU-min and 28.5 minutes on 8 cores against the plan's
-       150 CPU-min and 30 minutes (liftresidue design notes, section 5).
-   * - Output CM against output sign
-     - The output common mode moves +0.50 mV per volt of differential output
-       at tt and +0.34 to +0.68 mV per volt over the corners (run N,
-       extracted core and mdac, scripts/cm_slope.py), which the schematic
-       core did not show. The CMFB sense coupling is balanced (5.66 against
-       5.59 fF) and the slope
-       changed sign with the output stage, so that coupling was not the
-       cause; the inner pairs y1/y2, s1/s2 and x1/x2 are the next suspects
-       (liftresidue design notes, section 1.16).
+     - One ramp takes 540.6 CPU-s at tt on the machine of run O (extracted
+       core and mdac, with at most one other run beside it) against the
+       plan's 3 minutes, and the whole of run O took 69.8 minutes and
+       512.3 CPU-min on 8 cores against the plan's 30 minutes and
+       150 CPU-min. The deck of the previous landing runs no faster on that
+       machine, where it had taken 239.6 CPU-s on the machine of run N
+       (liftresidue design notes, section 5).
+   * - Gain at the crossings
+     - At ff, 1.7 V, 85 C with res and cap high the extracted core gives
+       65.30 dB of gain at ±0.8 V against the 66 dB of lsg_gain, and at
+       two other crossings 72.35 and 72.94 dB at mid-scale against the 73 dB
+       of dc_gain_mid, while the stretch row's 72 dB holds. The residue
+       error at the first crossing is 0.44 mV (liftresidue design notes,
+       section 4).
    * - Comparator flip at 1 mV
      - Sample 18 of the 30 fixed-seed comparator samples at tt needs 2 mV
        beyond the threshold that the search finds to flip after an opposite
        decision, so its decision time (0.533 ns) is taken at 2 mV against the
-       1 mV of the plan's decision budget (run N). The threshold there moves
+       1 mV of the plan's decision budget (run O). The threshold there moves
        by 1 to 2 mV with the previous decision, and the cause is not isolated
        (liftresidue design notes, section 1.30).
    * - Drawn sub-ADC
      - The comparator and ladder layouts, their configurations and faults
        (liftresidue architecture, section 9.3) are not built yet.
+   * - Drawn bias, clkgen and decoder
+     - Their layouts, configurations, rows and faults (liftresidue
+       architecture, section 10.3) are not built yet.
+   * - Stage layout
+     - The stage's top-level layout, its abstract and its configuration
+       (liftresidue architecture, section 10.4) are not built yet.
 
-Six planted faults are run by sign-off in run N, and each is caught. The
-IRFC mirror fault, patched into the schematic and the layout script, moves
-function_tt to 2323.0 mV on the extracted core. One Cf unit of the p side lost
-from the schematic and the layout of mdac takes the ratio of that side to
-10/9, the model's capacitor ratio (the mean of both sides) to 1.05 and
-function_tt to 32.4 mV on the extracted mdac. dp and dn crossed at
+Six planted faults are run by sign-off in run O, and each is caught. The
+IRFC mirror fault, patched into the schematic and the layout script, inverts
+the differential loop, and phase_margin fails at -99.9 degrees at tt and
+-108.7 to -98.8 degrees over the corners on the extracted core. One Cf unit
+of the p side lost from the schematic and the layout of mdac takes the ratio
+of that side to 10/9, so ratio_error of signoff/mdac.toml fails at 11.10 %
+at every corner, and the model's capacitor ratio (the mean of both sides)
+moves to 1.05. dp and dn crossed at
 the code register give 1414 failures in the logic testbenches. The bias
 block's power-down sink on ibias left out lets the mirrors on that net run in
 power-down and takes the standby current to 76.0 uA at tt. The crossed

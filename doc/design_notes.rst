@@ -1098,6 +1098,48 @@ signoff/crossing_ss_cold.toml, which holds that corner, the ramp and
 ramp_start, so CI runs it without binding the other rows there. The two
 periods add about 2.5% to the ramp's CPU time.
 
+The core with the longer output cascodes and the mirror-image drawing was run
+again at the crossings through the ota and loop testbenches, and the ramp at
+ff_hot_lowv_rchigh, where the large-signal gain is least (`signoff sim
+crossings/crossings.toml ota loop --samples 0` at the five crossings and
+`signoff sim crossings/crossings.toml ramp --corner ff_hot_lowv_rchigh --at
+tclk=1e-7`, extracted core and mdac). The figures are listed below in the
+order of the crossings above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Values
+     - Result
+   * - ota.dc_gain_db
+     - ≥ 73 dB (dc_gain_mid), ≥ 72 dB (stretch)
+     - 76.18, 72.94, 76.26, 72.35, 80.49
+     - under 73 dB at ff_hot_lowv_rclow and ss_hot_rclow
+   * - ota.lsg_gain_db
+     - ≥ 66 dB (lsg_gain)
+     - 73.43, 67.17, 65.30, 66.69, 77.46
+     - under at ff_hot_lowv_rchigh
+   * - loop.pm_deg
+     - ≥ 60 degrees, 63 budgeted
+     - 63.58, 78.03, 80.50, 73.08, 78.78
+     - met
+   * - loop.cm_pm_deg
+     - ≥ 45 degrees
+     - 73.31, 73.67, 73.38, 74.00, 72.75
+     - met
+   * - ramp.residue_err_mv
+     - ≤ 2 mV
+     - 0.439 at ff_hot_lowv_rchigh (0.515 before)
+     - met
+
+The large-signal gain at ff_hot_lowv_rchigh rose from 63.9 to 65.3 dB but
+stays under the 66 dB of the core's own row, which is set at the five corners
+of the specification, and the mid-scale gain falls under that row's 73 dB at
+two crossings while it meets the stretch row's 72 dB. The residue there holds
+at 0.44 mV. These cases stand in the open items as crossing_gain.
+
 5 CPU time
 ==========
 
@@ -1120,6 +1162,19 @@ cores), and the runs took longer than the earlier timings in section 5.3:
 the ramp 724 s against 239.6 s, the model 1094 s against 283 s and ota 82.5 s
 against about 57 s. The ratios between testbenches are therefore the useful
 part of the table, and a quiet machine will give smaller figures.
+
+The ramp was timed again once those simulations had ended, on the core with
+the longer output cascodes and the mirror-image drawing, with at most one
+other run on the machine (`/usr/bin/time -v signoff sim
+signoff/liftresidue.toml ramp --corner tt --samples 0 --at tclk=1e-7 -j 1`):
+540.6 CPU-s, against 239.6 s for the deck of run K on the machine of the
+earlier landings. The deck of the previous landing (99c586b), timed the same
+way beside up to seven other runs, took 666.7 CPU-s. The new core therefore
+does not make the ramp dearer, and this machine runs it about 2.3 times
+slower than the one that gave 239.6 s. The ota testbench, in contrast, took
+58.5 CPU-s at ff_hot alone here, against about 57 s before, so the slowdown
+falls on the long transient runs, which also lose most under load (720 to
+790 CPU-s a ramp with six to eight runs side by side).
 
 The runs that CI makes are counted from the configurations, as rows ×
 corners × samples, with the runs that share a bench, corner and parameter
@@ -1249,6 +1304,14 @@ model carry 68% of the total, and the transistor ramps alone (16 runs and
 the model's five) 63%, so the ramp_cpu item stands. Run N took 196.0
 CPU-min, so these timings are about 2.2 times those of CI.
 
+The whole CI run on a clean clone of the commit with the longer output
+cascodes and the mirror-image core (run O of the design review) took
+69.8 minutes and 512.3 CPU-min on 8 cores of this machine, against 28.5
+minutes and 196.0 CPU-min for run N on the machine of the earlier landings.
+The stage's configuration set the wall time, and each of its fifteen ramps
+took 890 to 1110 s of wall time side by side with the other runs. CI therefore misses its 30-minute aim on this
+machine, and ramp_cpu stays open with these figures.
+
 5.2 Planted faults
 ------------------
 
@@ -1276,7 +1339,11 @@ from `signoff run signoff/mdac.toml --only faults`, which caught both faults
 of mdac. The inverted core leaves the differential loop regenerative, and
 the loop testbench prints its margin 360 degrees lower, so phase_margin fails
 on a negative figure at every corner.
-The clean tree gives the same 71.8 to 82.5 degrees as before.
+The clean tree gives the same 71.8 to 82.5 degrees as before. Those figures
+come from the tree before the core's gain change. In run O, on the core with
+the longer output cascodes and the mirror-image drawing, the fault's rerun in
+CI gave -99.9 degrees at tt and -108.7 (ss_cold) to -98.8 degrees (ff_hot)
+over the corners, and the Cf-unit fault 11.10 % at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1384,3 +1451,87 @@ review).
    * - flow
      - about 67 s
      - 58 s wall on 2 cores, stock flow and two timing runs
+
+6 Mismatch at the hot corners
+=============================
+
+The switched-capacitor CMFB settles the output common mode where vcmb's
+replica puts it, so device mismatch between the replica and the core moves the
+output common mode directly, and no loop gain reduces it. The row
+residue_mismatch holds the residue under mismatch at tt alone, so `make
+mismatch` runs the ramp at 10 MS/s with ten fixed-seed mismatch samples at
+ss_hot and at ff_hot, outside CI, and scripts/mismatch_spread.py prints each
+sample. Run Q is that target on the core with the longer output cascodes and
+the mirror-image drawing (`make mismatch MISMATCH_JOBS=6`, extracted core and
+mdac, 22 ramps in about 50 minutes on 6 cores). Every sample met every row
+that the ramp feeds, with no sample off the line by more than Vref/64. The
+figures of each sample are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Residue, ss_hot (mV)
+     - Output CM, ss_hot (mV)
+     - Residue, ff_hot (mV)
+     - Output CM, ff_hot (mV)
+   * - 1
+     - 0.458
+     - 881.4
+     - 0.696
+     - 881.5
+   * - 2
+     - 0.485
+     - 891.4
+     - 0.756
+     - 892.2
+   * - 3
+     - 0.332
+     - 891.3
+     - 0.499
+     - 891.3
+   * - 4
+     - 0.400
+     - 894.3
+     - 0.616
+     - 894.7
+   * - 5
+     - 0.477
+     - 907.9
+     - 0.734
+     - 908.5
+   * - 6
+     - 0.375
+     - 888.5
+     - 0.565
+     - 888.3
+   * - 7
+     - 0.341
+     - 908.4
+     - 0.509
+     - 909.2
+   * - 8
+     - 0.428
+     - 894.1
+     - 0.644
+     - 894.5
+   * - 9
+     - 0.360
+     - 900.1
+     - 0.552
+     - 900.4
+   * - 10
+     - 0.476
+     - 896.2
+     - 0.739
+     - 896.3
+
+The output common mode spreads from 881.4 to 908.4 mV at ss_hot (mean
+895.4 mV, standard deviation 8.3 mV) and from 881.5 to 909.2 mV at ff_hot
+(mean 895.7 mV, 8.6 mV), against 899.3 and 899.7 mV for the nominal devices.
+Each seed moves the common mode by nearly the same amount at both corners,
+which is the mark of the replica's mismatch. The residue error is at most
+0.485 mV at ss_hot and 0.756 mV at ff_hot, against 0.379 and 0.570 mV
+nominal, so mismatch adds up to 0.19 mV at ff_hot and the worst sample stays
+well inside the 2 mV of the row. Nine of the ten ff_hot samples miss the
+0.5 mV goal, as the nominal device does.

@@ -424,6 +424,116 @@ extractions of ota_core and mdac.
      - None yet.
      - Waiting for the drawn sub-ADC (sub_adc_layout in signoff/pending).
 
+1.3 Findings on the third landing and on the plan for the stage drawn whole
+---------------------------------------------------------------------------
+
+The third landing, with mdac drawn and the power-down mode, was reviewed from
+its clean-clone run (R5), and the plan for drawing the rest of the stage was
+read with short schematic runs of the landed blocks (S10). Their findings are
+listed below with the run that covers each. Figures marked extracted come from
+the stage with the C-only extractions of ota_core and mdac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 24 24 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R5-1
+     - serious
+     - dc_gain_stretch missed at ff_hot (71.92 dB) after the split repair
+       raised each output branch to 47.9 uA, with 65.4 dB of large-signal
+       gain at ss_hot and a common slope of 0.999216 at ff_hot.
+     - M9, M10 and their replicas xr9 and xn5 at eight fingers of
+       3.75/1.5 um, wide enough to run at the Vgs of M11a so that x1 follows
+       c3b (design notes, section 2.2).
+     - dc_gain_mid (73 dB) and lsg_gain (66 dB) in signoff/ota_core.toml at
+       every corner, extracted (run O).
+     - Closed. 73.75 dB at mid-scale at ff_hot and 66.64 dB at ±0.8 V at ss_hot, the worst corners, so dc_gain_stretch holds at every corner (extracted, run O). The common slope at ff_hot is 0.999359, and the residue error there 0.570 mV.
+   * - R5-2
+     - serious
+     - CI at its 30-minute aim before the sub-ADC is drawn, with two faults
+       rerunning the ramp at tt.
+     - The IRFC mirror fault reruns phase_margin (loop) and the Cf-unit
+       fault ratio_error of signoff/mdac.toml. The design notes keep a table
+       of CPU-s a run for every testbench (section 5.1).
+     - Both faults caught in run O on their printed figures.
+     - Open (ramp_cpu). The stage's fault phase took 251 s in run O against 272 s in run N. Run O took 69.8 minutes and 512.3 CPU-min on 8 cores of a machine that runs the ramp about 2.3 times slower than the one of run N (28.5 minutes, 196.0 CPU-min), so CI misses its 30-minute aim there.
+   * - R5-3
+     - minor
+     - comp_flip: one comparator sample needs 2 mV beyond its threshold after
+       an opposite decision.
+     - Found and mended on the schematic before the comparator is drawn.
+     - None yet.
+     - Open (comp_flip in signoff/pending), with the drawn sub-ADC.
+   * - R5-4
+     - minor
+     - cm_sign: the output common mode moved +0.50 mV per volt of
+       differential output at tt, with the core's inner pairs up to 0.87 fF
+       apart in the extraction.
+     - The core redrawn with its halves as mirror images about its axis
+       (design notes, section 1.31).
+     - scripts/pair_caps.py on the extraction, and scripts/cm_slope.py on
+       the ramp of every corner (run P).
+     - Closed. Every pair within 0.03 fF, and -0.17 to -0.03 mV per volt
+       at 10 MS/s over the corners (extracted).
+   * - R5-5
+     - minor
+     - The output common mode spreads with mismatch by what vcmb's replica
+       misses (σ about 13 mV at tt), while the residue under mismatch was
+       held at tt alone.
+     - `make mismatch` runs the ramp with ten fixed-seed mismatch samples at
+       ss_hot and ff_hot and prints each sample's residue and output common
+       mode.
+     - Run Q, outside CI.
+     - Run. Over the 20 samples the output common mode spans 881.4 to 909.2 mV (σ 8.3 mV at ss_hot, 8.6 mV at ff_hot) and the residue error is at most 0.756 mV (ff_hot), with every ramp row met (extracted).
+   * - S10-1
+     - serious
+     - Every output cascode at 2 um costs the CM phase margin (40 degrees)
+       and the noise (320 uV). M9 and M10 alone at 2 um leave 63.1 degrees at
+       ss_cold on the schematic, about 60 once extracted.
+     - Only M9, M10 and their replicas lengthened, to 1.5 um, the shortest
+       that meets both gain rows. M7, M8, M11a and M12a stay.
+     - phase_margin, cm_phase_margin and noise (run O), core_margin on the
+       schematic (run O).
+     - Closed. The phase margin is 67.0 degrees at ss_cold, 4.0 over the 63-degree budget, the CM margin 72.6 degrees, the noise 216.1 uVrms (extracted, run O) and the smallest saturation margin 63.0 mV at ff_hot (schematic, run O).
+   * - S10-2
+     - serious
+     - Bias nets take up to 138 ns to settle after pd falls, with the core's
+       gates as load.
+     - A row of the drawn bias block at 200 ns, with the core's gates as
+       load.
+     - None yet.
+     - Open, with the drawn bias block.
+   * - S10-3
+     - serious
+     - A memory row on the nominal comparator cannot fail.
+     - The overdrive after an opposite decision printed for each of the 30
+       samples, held at 1 mV on the extracted comparator.
+     - None yet.
+     - Open (comp_flip), with the drawn sub-ADC.
+   * - S10-4
+     - minor
+     - The decoder's one-select rule cannot fail on a capacitance-only
+       extraction.
+     - The decoder's row is the delay from p2 to each select at mdac's load,
+       and their skew.
+     - None yet.
+     - Open, with the drawn decoder.
+   * - S10-5
+     - minor
+     - The IRFC mirror slip aimed at dc_gain is caught only by a crash
+       (db() of a negative gain).
+     - Aimed at phase_margin. The loop testbench prints a regenerative
+       differential loop's margin 360 degrees lower, so the row fails on a
+       figure.
+     - The fault's rerun in run O.
+     - Closed. In run O the fault fails phase_margin at -99.9 degrees at tt and -108.7 to -98.8 degrees over the corners, each a printed figure.
+
 2 Runs
 ======
 
@@ -435,6 +545,21 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
+   * - O: ``.ci/run`` on a clean clone of the commit that listed the gain
+       at the crossings, with its ``signoff run`` of every configuration in
+       signoff/ (extracted ota_core and mdac)
+     - The figures of R5-1, R5-2, S10-1 and S10-5, and every figure of the
+       README and the datasheet. Green, exit 0, 69.8 minutes and 512.3 CPU-min on 8 cores, SIGNOFF PASS on every configuration, and all six faults caught.
+   * - P: ``signoff run signoff/ota_core.toml``, ``signoff sim
+       signoff/liftresidue.toml loop noise`` and ``signoff sim
+       signoff/liftresidue.toml ramp --samples 0`` at the five corners on
+       the tree of run O before its documents, and ``signoff sim
+       crossings/crossings.toml ota loop`` at the five crossings
+     - The pair capacitances and output common-mode slopes of R5-4, and the
+       crossing figures of the design notes, section 4. Every figure that
+       run O also makes is the same in both.
+   * - Q: ``make mismatch`` on the same tree
+     - The mismatch figures of R5-5 (design notes, section 6).
    * - N: ``.ci/run`` on a clean clone of the commit that ran the small
        configurations beside the stage's, with its ``signoff run`` of every
        configuration in signoff/ (extracted ota_core and mdac); the earlier

@@ -40,7 +40,7 @@ The blocks are listed in the following table.
 | Block | File | Function |
 |---|---|---|
 | stage | spice/stage.sp | Top level, included by the testbenches |
-| ota_core | spice/ota_core.sp, layout/ota_core.py | IRFC OTA with its CMFB, the drawn core, 71.07 × 73.88 um |
+| ota_core | spice/ota_core.sp, layout/ota_core.py | IRFC OTA with its CMFB, the drawn core, its halves mirror images, 79.25 × 75.44 um |
 | irfc_ota | spice/irfc_ota.sp | IRFC OTA, p = 0.25, α = γ = 0.5, 0.45 pF output band limit, one instance per finger |
 | sc_cmfb | spice/sc_cmfb.sp | Switched-capacitor CMFB on MIM capacitors |
 | bias | spice/bias.sp | Cascode bias from 20 uA, CMFB level from a full-scale OTA half, every net parked on a rail in power-down |
@@ -53,64 +53,76 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-The figures below come from run N, the clean-clone run of .ci/run on the
-commit that ran the small configurations beside the stage's (`signoff run` of
-every configuration in signoff/, SIGNOFF PASS on each, 28.5 minutes on 8
-cores). ota_core and mdac are
-drawn, and every testbench that places one of them simulates its C-only
-extraction by Magic, while every other block is a schematic with junction
-areas and estimated wire loads. The source column names the extracted blocks
-of each row. signoff labels every stage row "met on the schematic" because the
-blocks around the drawn ones are still schematics.
+The figures below come from run O, the clean-clone run of .ci/run on the
+commit that lengthened the NMOS output cascodes, redrew the core with its
+halves as mirror images and aimed two faults at shorter benches (`signoff run`
+of every configuration in signoff/, SIGNOFF PASS on each, 69.8 minutes on
+8 cores of a machine that runs the ramp about 2.3 times slower than the one
+of the earlier landings). ota_core and mdac are drawn, and every testbench that
+places one of them simulates its C-only extraction by Magic, while every other
+block is a schematic with junction areas and estimated wire loads. The source
+column names the extracted blocks of each row. signoff labels every stage row
+"met on the schematic" because the blocks around the drawn ones are still
+schematics.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| Residue error after one offset | ≤ 2 mV | 0.42 mV | 0.69 mV (ff_hot) | extracted core and mdac |
-| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.66 mV worst | tt only | extracted core and mdac |
+| Residue error after one offset | ≤ 2 mV | 0.36 mV | 0.57 mV (ff_hot) | extracted core and mdac |
+| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.46 mV worst | tt only | extracted core and mdac |
 | Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core and mdac |
-| Open-loop DC gain, stage configuration | ≥ 66 dB | 75.5 dB | 71.9 dB (ff_hot) | extracted core |
-| Open-loop DC gain, ota_core configuration | ≥ 66 dB | 75.5 dB | 71.9 dB (ff_hot) | extracted core |
-| Phase margin | ≥ 60° | 81.9° | 71.8° (ss_cold) | extracted core and mdac |
-| CM loop phase margin, lower of p1 and p2 | ≥ 45° | 72.7° | 72.1° (ss_cold) | extracted core and mdac |
+| Open-loop DC gain, stage configuration | ≥ 66 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
+| Open-loop DC gain, ota_core configuration | ≥ 66 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
+| DC gain at mid-scale, ota_core (own row) | ≥ 73 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
+| Gain at ±0.8 V differential output, ota_core (own row) | ≥ 66 dB | 73.4 dB | 66.6 dB (ss_hot) | extracted core |
+| Phase margin | ≥ 60° | 77.0° | 67.0° (ss_cold) | extracted core and mdac |
+| CM loop phase margin, lower of p1 and p2 | ≥ 45° | 73.1° | 72.6° (ss_cold) | extracted core and mdac |
 | Comparator threshold error, 30 samples | ≤ 50 mV | 23.4 mV worst | tt only | schematic comparators, extracted mdac |
-| Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 213 uVrms | tt only | extracted core and mdac |
+| Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 216 uVrms | tt only | extracted core and mdac |
 | Supply current | ≤ 1.2 mA | 0.468 mA | tt only | extracted core and mdac |
-| Output CM error after power-up | ≤ 20 mV | 0.28 mV | 1.47 mV (ff_hot) | extracted core and mdac |
-| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.46 mV | 0.46 mV (tt) | extracted core and mdac |
-| The same at 20 MS/s (own row) | ≤ 1 mV | 0.58 mV | 0.68 mV (ss_hot) | extracted core and mdac |
-| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.60 mV | extracted core and mdac |
-| Residue error at 20 MS/s (own row) | ≤ 1.0 mV | 0.44 mV | 0.78 mV (ff_hot) | extracted core and mdac |
-| Smallest margin above saturation, core and bias (own configuration) | ≥ 50 mV | 83.7 mV | 63.1 mV (ff_hot) | schematic |
+| Output CM error after power-up | ≤ 20 mV | 1.10 mV | 1.50 mV (ss_cold) | extracted core and mdac |
+| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.07 mV | 0.22 mV (ff_cold) | extracted core and mdac |
+| The same at 20 MS/s (own row) | ≤ 1 mV | 0.13 mV | 0.27 mV (ss_hot) | extracted core and mdac |
+| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.0002 mV | extracted core and mdac |
+| Residue error at 20 MS/s (own row) | ≤ 1.0 mV | 0.32 mV | 0.61 mV (ff_hot) | extracted core and mdac |
+| Smallest margin above saturation, core and bias (own configuration) | ≥ 50 mV | 83.6 mV | 63.0 mV (ff_hot) | schematic |
 | Cs/Cf ratio error of mdac, larger side (own configuration) | ≤ 0.02% | 0.0020% | 0.0023% (ff_hot) | extracted mdac |
 | Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic clkgen, extracted mdac |
 | Decode rules (own row) | 0 failures | 0 | 0 | schematic decoder, extracted mdac |
-| Standby current of the vdd pin, tt (own row) | ≤ 1 uA | 0.0096 uA | tt only | extracted core and mdac |
-| Standby current of the vdd pin (own row) | ≤ 10 uA | 0.0096 uA | 3.79 uA (ff_hot) | extracted core and mdac |
-| Reference and ladder pin current in power-down (own row) | ≤ 10 nA | 0.015 nA | 0.110 nA (ff_hot) | extracted core and mdac |
-| Periods to wake from a long power-down (own row) | ≤ 20 | 5 | 6 (ss_hot, ff_hot) | extracted core and mdac |
-| The same after a power-up with pd high (own row) | ≤ 20 | 2 | tt only | extracted core and mdac |
-| Model against transistors | ≤ 0.75 mV | 0.089 mV | 0.171 mV (ff_hot) | model against extracted core and mdac |
+| Standby current of the vdd pin, tt (own row) | ≤ 1 uA | 0.0114 uA | tt only | extracted core and mdac |
+| Standby current of the vdd pin (own row) | ≤ 10 uA | 0.0114 uA | 3.79 uA (ff_hot) | extracted core and mdac |
+| Reference and ladder pin current in power-down (own row) | ≤ 10 nA | 0.015 nA | 0.111 nA (ff_hot) | extracted core and mdac |
+| Periods to wake from a long power-down (own row) | ≤ 20 | 5 | 7 (ss_hot, ff_hot) | extracted core and mdac |
+| The same after a power-up with pd high (own row) | ≤ 20 | 3 | tt only | extracted core and mdac |
+| Model against transistors | ≤ 0.75 mV | 0.077 mV | 0.158 mV (ff_hot) | model against extracted core and mdac |
 | Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core and mdac |
 | Code logic testbenches | 0 failures | 0 | no corners | RTL in Icarus |
 | Routing violations of the code logic | 0 | 0 | no corners | stock flow, sky130hd |
 | Worst slack, slow corner with 5% derate | ≥ 0 ns | | 0.231 ns (removal) | stock flow, sky130hd |
 | Worst slack, fast corner with 5% derate | ≥ 0 ns | | 0.114 ns (removal) | stock flow, sky130hd |
-| DC gain, stretch | ≥ 72 dB | 75.5 dB | 71.9 dB (ff_hot), missed | extracted core |
-| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.44 mV | 0.78 mV (ff_hot) | extracted core and mdac |
+| DC gain, stretch | ≥ 72 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
+| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.32 mV | 0.61 mV (ff_hot) | extracted core and mdac |
+
+The residue error has a design goal of 0.5 mV at every corner, which no row
+holds. It is met at every corner but ff_hot, where 0.57 mV is left by the
+least loop gain (datasheet, section 4.6). Ten fixed-seed mismatch samples at
+each hot corner (`make mismatch`, run Q) keep the residue within 0.76 mV and
+spread the output common mode from 881.4 to 909.2 mV, since the CMFB settles
+it where vcmb's replica puts it.
 
 The drawn blocks pass DRC in the kit's KLayout deck and in Magic's full rules
-and match their schematics in LVS in run N. ota_core measures 71.07 × 73.88 um
-(ota_core.area_um2 = 5250.7) with 673.3 fF of extracted wiring capacitance, and
-mdac 92.30 × 87.73 um (mdac.area_um2 = 8097.9) with 669.8 fF. The top plate of
-each side of mdac carries 17.96 fF beyond its 20 units at tt, the two sides
-within 0.01 fF. The residue at typical over the ramp of run N is plotted below
-by scripts/plot_residue.py (`make ramp` draws the same plot into build/).
+and match their schematics in LVS in run O. ota_core measures 79.25 × 75.44 um
+(ota_core.area_um2 = 5978.6) with 776.9 fF of extracted wiring capacitance, its
+matched inner nets within 0.03 fF a pair, and mdac 92.30 × 87.73 um
+(mdac.area_um2 = 8097.9) with 669.8 fF. The top plate of each side of mdac
+carries 17.96 fF beyond its 20 units at tt, the two sides within 0.01 fF. The
+residue at typical over the ramp of run O is plotted below by
+scripts/plot_residue.py (`make ramp` draws the same plot into build/).
 
 ![Residue error against input at typical](doc/residue_tt.png)
 
 The behavioural model puts the stage's contribution to the converter's DNL
-at -0.103 LSB at typical and -0.158 LSB at ff_hot (model/transfer.py over
-16384 points, with the parameters that the model testbench of run N took from
+at -0.086 LSB at typical and -0.129 LSB at ff_hot (model/transfer.py over
+16384 points, with the parameters that the model testbench of run O took from
 the extracted core and mdac at those corners; `make transfer` does the same
 from its own model runs).
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions,
@@ -329,16 +341,16 @@ bring-up and layout are in doc/design_notes.rst.
 
 ## 6 Sign-off status
 
-In run N `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
+In run O `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
 signoff/core_op.toml, signoff/mdac.toml, signoff/ota_core.toml and
 signoff/crossing_ss_cold.toml. Every row of the specification is met at every
-corner with ota_core and mdac extracted, the model agrees with the transistors
-within 0.17 mV, the power-down rows hold at every corner, and all six planted
-faults are caught on what the testbenches simulate. The stretch row for DC
-gain is missed at ff_hot by 0.08 dB since the split repair (design notes,
-section 1.15), and it gates nothing. The crossings of the five corners were
-last run on the previous core, before mdac was drawn and before the
-power-down devices (design notes, section 4). One ramp took 239.6 CPU-s at
-typical on the deck of run K against the plan's 3 minutes, and run N took 196.0 CPU-min against
-its 150 CPU-min. The open items are listed in signoff/pending, which CI
+corner with ota_core and mdac extracted, the stretch rows too, the model
+agrees with the transistors within 0.16 mV, the power-down rows hold at every
+corner, and all six planted faults are caught on what the testbenches
+simulate. At the crossings the core's own gain rows are missed in three cases
+(crossing_gain in signoff/pending) while the residue holds at 0.44 mV (design
+notes, section 4). One ramp takes 540.6 CPU-s at typical on the machine of
+run O against the plan's 3 minutes, and run O took 69.8 minutes and
+512.3 CPU-min against the plan's 30 minutes and 150 CPU-min (design notes,
+section 5). The open items are listed in signoff/pending, which CI
 prints.
