@@ -608,6 +608,17 @@ output common mode moves -0.17 (ss_cold) to -0.03 mV per volt (ff_cold) at
 shifts by at most 0.27 mV between -0.8 and +0.8 V differential (scripts/cm_slope.py
 on each corner's ramp, extracted core and mdac).
 
+1.33 Mismatch runs under a changed clock period
+-----------------------------------------------
+
+The mismatch target first ran the 20 MS/s rows beside the 10 MS/s ones, which
+doubled its ramps. With ``--at tclk=1e-7`` only the 10 MS/s ramps run, but
+signoff sim then names each run folder CORNER_tclk_1e-07_sample_N, where
+scripts/mismatch_spread.py would have taken the whole prefix for the corner and found no
+samples of ss_hot. The script was mended before run Q and strips conditions whose values start with a
+digit, which keeps a corner such as ss_cold_rclow apart from ss_cold, and a
+test covers both names.
+
 2 Attempts at missed limits
 ===========================
 

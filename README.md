@@ -105,7 +105,8 @@ schematics.
 The residue error has a design goal of 0.5 mV at every corner, which no row
 holds. It is met at every corner but ff_hot, where 0.57 mV is left by the
 least loop gain (datasheet, section 4.6). Ten fixed-seed mismatch samples at
-each hot corner (`make mismatch`, run Q) keep the residue within 0.76 mV and
+each hot corner (`make mismatch`, run Q, extracted core and mdac) keep the
+residue within 0.76 mV and
 spread the output common mode from 881.4 to 909.2 mV, since the CMFB settles
 it where vcmb's replica puts it.
 
@@ -214,7 +215,8 @@ The output resistance at the hot corners is set on the NMOS side, where M9
 and M10 cascode the short mirror devices M3a and M4a. They are eight fingers
 of 3.75/1.5 um, long for gain at ff_hot and wide enough to run at the
 gate-source voltage of M11a, which keeps L = 1 um for its noise, so x1 sits
-within 7 mV of c3b at every corner and the mirror ratio holds. The bias
+within 7 mV of c3b at every corner (op testbench on the schematic, design
+notes, section 2.2) and the mirror ratio holds. The bias
 block's vbnc replica xn5 and the CMFB-level copy xr9 take the same finger.
 M7, M8, M11a and M12a stay at L = 1 um, because longer devices there cost
 CM phase margin and noise (design notes, section 2.2).
