@@ -369,6 +369,10 @@ def build():
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ladder.gds"
     build()
+    labelled = {shape.text.string for layer in TEXT.values()
+                for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()}
+    if set(PORTS) - labelled:
+        raise SystemExit(f"ports without a label: {sorted(set(PORTS) - labelled)}")
     box = top.bbox()
     print(f"ladder: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
     layout.write(out)
