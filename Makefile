@@ -48,15 +48,17 @@ netlists:
 	cmp spice/mdac.sp build/generated/mdac.sp
 	cmp benches/ramp.sp build/generated/ramp.sp
 
-# drawn OTA core and multiplying DAC, built into build/ and never committed
+# drawn OTA core, multiplying DAC and comparator, built into build/ and never committed
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/ota_core.py build/layout/ota_core.gds
 	$(PYTHON) layout/mdac.py build/layout/mdac.gds
+	$(PYTHON) layout/comparator.py build/layout/comparator.gds
 
 layout-png: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 	$(PYTHON) scripts/plot_layout.py build/layout/mdac.gds doc/mdac_layout.png 600
+	$(PYTHON) scripts/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png 600
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

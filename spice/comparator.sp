@@ -1,6 +1,10 @@
 * ------------------------------------------------------------------------------
 * comparator.sp    StrongARM comparator with dual input pairs
 * ------------------------------------------------------------------------------
+* Every device is one instance per drawn finger, at the width that
+* layout/comparator.py draws, because the models are binned by width and LVS
+* merges parallel fingers. The extracted layout replaces the wire loads, so
+* this block carries none.
 
 .subckt comparator inp inn refp refn ck outp outn vdd vss
 
@@ -11,14 +15,20 @@
 * tails
 * Each pair has its own tail, so its weight is set by its own current whatever
 * the other pair's common mode.
-xtail_sig  source_sig ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ sets the integration current
+xtail_sig  source_sig ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ sets the integration current, one finger on the axis
 xtail_ref  source_ref ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ equal to the signal tail
 
-* input pairs
-xin_p      drain_p inp  source_sig vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 um^2 for offset
-xin_n      drain_n inn  source_sig vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 um^2 for offset
-xref_p     drain_n refp source_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches the signal pair
-xref_n     drain_p refn source_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches the signal pair
+* signal pair, common centroid ABBA
+xin_p_1    drain_p inp  source_sig vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 um^2 a side for offset, in two fingers
+xin_n_1    drain_n inn  source_sig vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 um^2 a side for offset, in two fingers
+xin_n_2    drain_n inn  source_sig vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 um^2 a side for offset, in two fingers
+xin_p_2    drain_p inp  source_sig vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 um^2 a side for offset, in two fingers
+
+* reference pair, common centroid ABBA
+xref_p_1   drain_n refp source_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the signal pair's fingers
+xref_n_1   drain_p refn source_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the signal pair's fingers
+xref_n_2   drain_p refn source_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the signal pair's fingers
+xref_p_2   drain_n refp source_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the signal pair's fingers
 
 * cross-coupled latch
 xlatch_np  latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ regeneration gm
@@ -56,18 +66,4 @@ xnor_n_a   outn  set   vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xnor_n_b   outn  outp  vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the decoder load
 xnor_n_c   stack_n set   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two in series
 xnor_n_d   outn  outp  stack_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two in series
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw_drain_p  drain_p vss 0.5f
-cw_drain_n  drain_n vss 0.5f
-cw_latch_p  latch_p vss 1f
-cw_latch_n  latch_n vss 1f
-cw_set      set     vss 0.5f
-cw_reset    reset   vss 0.5f
-cw_outp     outp    vss 2f
-cw_outn     outn    vss 2f
-cw_ck       ck      vss 2f
 .ends comparator
