@@ -85,8 +85,9 @@ BREAK     = 1000    # node pitch across a diffusion break
 DUMMY_GAP = 1700    # diffusion gap to an end dummy, past both stubs
 BAND_GAP  = 600
 RING      = 410     # tap ring width
-RING_GAP  = 1200    # band edge to the ring's inner edge
-REGION    = 2200    # ring to ring, across a well edge
+RING_GAP  = 800     # band edge to the ring's inner edge
+REGION    = 1200    # ring to ring, across a well edge
+TRUNK_STEP = 700    # trunk pitch
 
 layout = kdb.Layout()
 layout.dbu = 0.001
@@ -317,7 +318,7 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False):
 
     implant = "psdm" if model == "pfet" else "nsdm"
     rect(implant, x0 - 125, y - 125, x1 + 125, y + w + 125)
-    return x1 + STUB + STUB_STEP
+    return max(x1, right + STUB + STUB_STEP + STRIP // 2)
 
 
 def band(y0, lines, segments, **options):
@@ -378,9 +379,9 @@ def region(y0, rows, net):
 
 def build():
     # StrongARM core, NMOS
-    # The pairs are ABBA with the drains of one pair where the other pair has
-    # its sources' neighbours, so drain_p and drain_n each take two outer
-    # nodes of one row and the middle node of the other.
+    # Each pair is ABBA. drain_p takes the outer nodes of the signal row and
+    # the middle node of the reference row, and drain_n the reverse, so the
+    # two carry the same diffusion.
     core_n, reach_a = region(0, [
         (["ck", "source_sig|source_ref", "vss"],
          [(["source_sig", "vss", "source_ref"], ["tail_sig", "tail_ref"])],
@@ -430,19 +431,18 @@ def build():
     ], "vss")
 
     # rings of one width, wells, and the supply trunks outside them
-    ring_x = max(reach_a, reach_b, reach_c, reach_d, 6600) + RING_GAP + RING
+    ring_x = max(reach_a, reach_b, reach_c, reach_d) + RING_GAP + RING
     for (y0, y1), net in ((core_n, "vss"), (core_p, "vdd"), (sr_p, "vdd"), (sr_n, "vss")):
         ring(ring_x, y0, y1, net)
     rect("nwell", -ring_x - 180, core_p[0] - 180, ring_x + 180, sr_p[1] + 180)
     for side in (-1, 1):
-        trunk("vss", side * (ring_x + 800))
-        trunk("vdd", side * (ring_x + 1500))
+        trunk("vss", side * (ring_x + TRUNK_STEP))
+        trunk("vdd", side * (ring_x + 2 * TRUNK_STEP))
 
     # signal trunks, west net first
-    for net, x in (("source_sig", 1200), ("drain_p", 2400), ("latch_p", 3600),
-                   ("set", 4800), ("outn", 6000)):
-        trunk(net, -x)
-        trunk(MIRROR[net], x)
+    for k, net in enumerate(("source_sig", "drain_p", "latch_p", "set", "outn"), 1):
+        trunk(net, -k * TRUNK_STEP)
+        trunk(MIRROR[net], k * TRUNK_STEP)
     trunk("ck", 0)
 
 
