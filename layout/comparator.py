@@ -47,10 +47,17 @@ DEVICES = {
     "nor_n_d":   ("pfet", 2000, 150, "outn",     "outp",    "stack_n"),
 }
 
+# latch nodes, joined by straps across the core rather than by trunks
+LATCH = ("latch_p", "latch_n")
+
 # series nodes inside one diffusion, drawn without metal
 LOCAL = {"stack_p", "stack_n"}
 
 PORTS = "inp inn refp refn ck outp outn vdd vss".split()
+
+# west trunks and their distance from the axis; ck runs on the axis
+TRUNKS = (("latch_p", 1050), ("drain_p", 2100), ("source_sig", 2800), ("set", 3500),
+          ("outn", 4200))
 
 # nets of the two halves, for the spans of mirrored trunks
 MIRROR = {"source_sig": "source_ref", "drain_p": "drain_n", "latch_p": "latch_n",
@@ -83,11 +90,11 @@ STUB      = 400     # diffusion edge to the first gate stub
 STUB_STEP = 600     # second stub beyond the first
 BREAK     = 1000    # node pitch across a diffusion break
 DUMMY_GAP = 1700    # diffusion gap to an end dummy, past both stubs
-BAND_GAP  = 600
+BAND_GAP  = 400
 RING      = 410     # tap ring width
-RING_GAP  = 800     # band edge to the ring's inner edge
-REGION    = 1200    # ring to ring, across a well edge
-TRUNK_STEP = 700    # trunk pitch
+RING_GAP  = 400     # band edge to the ring's inner edge
+REGION    = 800     # ring to ring, across a well edge
+RAIL_STEP = 700     # supply trunk pitch
 
 layout = kdb.Layout()
 layout.dbu = 0.001
@@ -121,22 +128,24 @@ def column(length, size, space):
 # ------------------------------------------------------------------------------
 # Wires
 # ------------------------------------------------------------------------------
-# Vertical met1 strips span their band and meet horizontal met2 tracks, which
-# meet vertical met3 trunks. A via is dropped wherever two of them carry the
-# same net. A line written "a|b" carries a west of the axis and b east of it.
+# Vertical met1 strips meet horizontal met2 tracks of their band, which meet
+# vertical met3 trunks. A via is dropped wherever two of them carry the same
+# net. A line written "a|b" carries a west of the axis and b east of it. Each
+# strip is drawn only from its contacts to its farthest via, which keeps the
+# latch and drain nodes light and their gates' lines off them.
 
-strips = []     # net, x, y0, y1, width
+strips = []     # net, x, band (y0, y1), contacts (y0, y1), width
+rows = {}       # row geometry by its first device
 tracks = []     # dict: net, y, side
 trunks = []     # dict: net, x
 
 
-def strip(net, x, y0, y1, width=STRIP):
-    rect("met1", x - width // 2, y0, x + width // 2, y1)
-    strips.append((net, x, y0, y1, width))
+def strip(net, x, band, anchor, width=STRIP):
+    strips.append((net, x, band, anchor, width))
 
 
-def trunk(net, x):
-    trunks.append({"net": net, "x": x})
+def trunk(net, x, above=None):
+    trunks.append({"net": net, "x": x, "above": above})
 
 
 def on_side(side, x):
@@ -144,16 +153,26 @@ def on_side(side, x):
 
 
 def wire():
+    vias = {}
     for track in tracks:
         track["points"] = []
-        for net, x, y0, y1, _ in strips:
+        for k, (net, x, (y0, y1), _, _) in enumerate(strips):
             if net == track["net"] and y0 + 250 <= track["y"] <= y1 - 250 \
                     and on_side(track["side"], x):
                 square("via1", x, track["y"], 150)
                 track["points"].append(x)
+                vias.setdefault(k, []).append(track["y"])
+    drawn = []
+    for k, (net, x, _, (a0, a1), width) in enumerate(strips):
+        if k not in vias:
+            raise SystemExit(f"{net} strip at {x} is not connected")
+        y0, y1 = min([a0] + [y - 200 for y in vias[k]]), max([a1] + [y + 200 for y in vias[k]])
+        rect("met1", x - width // 2, y0, x + width // 2, y1)
+        drawn.append((net, x, y0, y1, width))
 
     for tr in trunks:
-        hits = [t for t in tracks if t["net"] == tr["net"] and on_side(t["side"], tr["x"])]
+        hits = [t for t in tracks if t["net"] == tr["net"] and on_side(t["side"], tr["x"])
+                and (tr["above"] is None or t["y"] > tr["above"])]
         if len(hits) < 2:
             raise SystemExit(f"trunk {tr['net']} at {tr['x']} reaches {len(hits)} tracks")
         for track in hits:
@@ -184,12 +203,8 @@ def wire():
             raise SystemExit(f"track {track['net']} at {track['y']} crosses the axis")
 
     # checks
-    for net, x, y0, y1, _ in strips:
-        if not any(t["net"] == net and y0 < t["y"] < y1 and t["x0"] <= x <= t["x1"]
-                   for t in tracks):
-            raise SystemExit(f"{net} strip at {x} is not connected")
-    for a, sa in enumerate(strips):
-        for sb in strips[a + 1:]:
+    for a, sa in enumerate(drawn):
+        for sb in drawn[a + 1:]:
             if sa[0] != sb[0] and abs(sa[1] - sb[1]) < (sa[4] + sb[4]) // 2 + 140 \
                     and sa[2] < sb[3] and sb[2] < sa[3]:
                 raise SystemExit(f"strips {sa[0]} and {sb[0]} touch at {sa[1]}")
@@ -241,11 +256,11 @@ def dummy(x0, y, w, l, band):
     for node in nodes:
         contacts(node, y, w, "vss")
         rect("li", node - 85, pad_y + 80, node + 85, y)
-        strip("vss", node, band[0], band[1])
+        strip("vss", node, band, (y - 100, y + w + 100))
     return nodes[1] + END
 
 
-def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False):
+def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False, bare=()):
     first = segments[0][1][0]
     model, w, l = DEVICES[first][:3]
     pitch = l + SD
@@ -267,8 +282,8 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False):
         rect("diff", nodes[0] - END, y, nodes[-1] + END, y + w)
         for node, net in zip(nodes, nets):
             contacts(node, y, w, net)
-            if net not in LOCAL:
-                strip(net, node, band[0], band[1])
+            if net not in LOCAL and net not in bare:
+                strip(net, node, band, (y - 100, y + w + 100))
         for i, name in enumerate(names):
             d_model, d_w, d_l, d, g, s = DEVICES[name]
             assert (d_model, d_w, d_l) == (model, w, l), name
@@ -307,7 +322,8 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False):
              max([gates[-1] + 165] + [s + 100 for s in stubs]), bar_y + 250)
         for stub_x in stubs:
             square("mcon", stub_x, bar_y + 165, CONTACT)
-            strip(net, stub_x, band[0], band[1])
+            if net not in bare:
+                strip(net, stub_x, band, (bar_y, bar_y + BAR))
 
     # end dummies
     x0, x1 = left, right
@@ -318,6 +334,7 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False):
 
     implant = "psdm" if model == "pfet" else "nsdm"
     rect(implant, x0 - 125, y - 125, x1 + 125, y + w + 125)
+    rows[first] = {"y": y, "w": w, "right": right}
     return max(x1, right + STUB + STUB_STEP + STRIP // 2)
 
 
@@ -342,22 +359,23 @@ def band(y0, lines, segments, **options):
 # ------------------------------------------------------------------------------
 
 def ring(x1, y0, y1, net):
-    """Tap ring from -x1 to x1, with met1 on every side."""
+    """Tap ring from -x1 to x1, with met1 on its west and east sides only.
+
+    The north and south sides stay on li, so that the latch straps can cross
+    them in met1."""
     implant = "nsdm" if net == "vdd" else "psdm"
     x0 = -x1
     for sx0, sy0, sx1, sy1 in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1)):
         rect("tap", sx0, sy0, sx1, sy1)
         rect(implant, sx0 - 125, sy0 - 125, sx1 + 125, sy1 + 125)
         rect("li", sx0, sy0, sx1, sy1)
-        rect("met1", sx0, sy0, sx1, sy1)
         for x in range(sx0 + 500, sx1 - 450, 500):
             square("licon", x, (sy0 + sy1) // 2, CONTACT)
-            square("mcon", x, (sy0 + sy1) // 2, CONTACT)
     for xc in (x0 + RING // 2, x1 - RING // 2):
         rect("tap", xc - RING // 2, y0, xc + RING // 2, y1)
         rect(implant, xc - RING // 2 - 125, y0 - 125, xc + RING // 2 + 125, y1 + 125)
         rect("li", xc - RING // 2, y0, xc + RING // 2, y1)
-        strip(net, xc, y0, y1, RING)
+        strip(net, xc, (y0, y1), (y0, y1), RING)
         for y in range(y0 + 800, y1 - 750, 500):
             square("licon", xc, y, CONTACT)
             square("mcon", xc, y, CONTACT)
@@ -386,63 +404,86 @@ def build():
         (["ck", "source_sig|source_ref", "vss"],
          [(["source_sig", "vss", "source_ref"], ["tail_sig", "tail_ref"])],
          {"top_net": "ck"}),
-        (["inp", "drain_p", "source_sig", "vss", "drain_n", "inn"],
+        (["inp", "vss", "drain_p", "source_sig", "drain_n", "vss", "inn"],
          [(["drain_p", "source_sig", "drain_n", "source_sig", "drain_p"],
            ["in_p_1", "in_n_1", "in_n_2", "in_p_2"])],
          {"top_net": "inp", "bottom_net": "inn", "dummies": True}),
-        (["refp", "drain_n", "source_ref", "vss", "drain_p", "refn"],
+        (["refp", "vss", "drain_n", "source_ref", "drain_p", "vss", "refn"],
          [(["drain_n", "source_ref", "drain_p", "source_ref", "drain_n"],
            ["ref_p_1", "ref_n_1", "ref_n_2", "ref_p_2"])],
          {"top_net": "refp", "bottom_net": "refn", "dummies": True}),
-        (["latch_p", "drain_p|drain_n", "latch_n"],
+        (["drain_p|drain_n"],
          [(["drain_p", "latch_p"], ["latch_np"]), (["latch_n", "drain_n"], ["latch_nn"])],
-         {"top_net": ("latch_n", "latch_p")}),
+         {"top_net": ("latch_n", "latch_p"), "bare": LATCH}),
     ], "vss")
 
     # StrongARM core, PMOS
     core_p, reach_b = region(core_n[1] + REGION, [
-        (["latch_p", "vdd", "latch_n"],
+        (["vdd"],
          [(["vdd", "latch_p"], ["latch_pp"]), (["latch_n", "vdd"], ["latch_pn"])],
-         {"top_net": ("latch_n", "latch_p")}),
+         {"bottom_net": ("latch_n", "latch_p"), "bare": LATCH}),
         (["ck", "latch_p|latch_n", "vdd", "drain_p|drain_n"],
-         [(["latch_p", "vdd", "drain_p"], ["pre_lp", "pre_dp"]),
-          (["drain_n", "vdd", "latch_n"], ["pre_dn", "pre_ln"])],
-         {"top_net": "ck"}),
+         [(["drain_p", "vdd", "latch_p"], ["pre_dp", "pre_lp"]),
+          (["latch_n", "vdd", "drain_n"], ["pre_ln", "pre_dn"])],
+         {"top_net": "ck", "bare": LATCH}),
     ], "vdd")
 
-    # SR latch and its drivers, PMOS then NMOS
-    sr_p, reach_c = region(core_p[1], [
+    # Latch straps. The latch nodes of the NMOS, PMOS and precharge rows line
+    # up, and so do the gate stubs of the two latch rows, which face each
+    # other across the well edge. Two lines in that gap cross the gates over.
+    nmos, pmos, precharge = rows["latch_np"], rows["latch_pp"], rows["pre_dp"]
+    node_x = nmos["right"] - END - (DEVICES["latch_np"][2] + SD)
+    stub_x = nmos["right"] + STUB
+    low, high = nmos["y"] + nmos["w"] + BAR_GAP, pmos["y"] - BAR_GAP
+    for side, own, other in ((-1, "latch_p", "latch_n"), (1, "latch_n", "latch_p")):
+        strip(own, side * node_x, (nmos["y"], precharge["y"] + precharge["w"] + BAR_GAP),
+              (nmos["y"] - 100, precharge["y"] + precharge["w"] + 100))
+        strip(other, side * stub_x, (low, high), (low, high))
+    middle = (low + high) // 2
+    tracks.append({"net": "latch_n", "y": snap(middle + PITCH // 2), "side": None})
+    tracks.append({"net": "latch_p", "y": snap(middle - PITCH // 2), "side": None})
+    latch_floor = precharge["y"] - BAR_GAP
+
+    # set and reset drivers, in their own ring against the core's PMOS
+    drivers_p, reach_c = region(core_p[1], [
         (["latch_p|latch_n", "vdd", "set|reset"],
          [(["vdd", "set"], ["set_p"]), (["reset", "vdd"], ["reset_p"])],
          {"top_net": ("latch_p", "latch_n")}),
+    ], "vdd")
+
+    # SR latch, NMOS with the drivers' NMOS, then PMOS
+    sr_n, reach_d = region(drivers_p[1] + REGION, [
+        (["latch_p|latch_n", "set|reset", "vss"],
+         [(["vss", "set"], ["set_n"]), (["reset", "vss"], ["reset_n"])],
+         {"top_net": ("latch_p", "latch_n")}),
+        (["set|reset", "vss", "outn", "outp"],
+         [(["vss", "outn", "vss"], ["nor_n_a", "nor_n_b"]),
+          (["vss", "outp", "vss"], ["nor_p_b", "nor_p_a"])],
+         {"top_net": ("set", "reset"), "bottom_net": ("outp", "outn")}),
+    ], "vss")
+    sr_p, reach_e = region(sr_n[1] + REGION, [
         (["set|reset", "outp", "vdd", "outn"],
          [(["vdd", "stack_n", "outn"], ["nor_n_c", "nor_n_d"]),
           (["outp", "stack_p", "vdd"], ["nor_p_d", "nor_p_c"])],
          {"top_net": ("set", "reset"), "bottom_net": ("outp", "outn")}),
     ], "vdd")
-    sr_n, reach_d = region(sr_p[1] + REGION, [
-        (["set|reset", "outn", "vss", "outp"],
-         [(["vss", "outn", "vss"], ["nor_n_a", "nor_n_b"]),
-          (["vss", "outp", "vss"], ["nor_p_b", "nor_p_a"])],
-         {"top_net": ("set", "reset"), "bottom_net": ("outp", "outn")}),
-        (["latch_p|latch_n", "set|reset", "vss"],
-         [(["vss", "set"], ["set_n"]), (["reset", "vss"], ["reset_n"])],
-         {"top_net": ("latch_p", "latch_n")}),
-    ], "vss")
 
     # rings of one width, wells, and the supply trunks outside them
-    ring_x = max(reach_a, reach_b, reach_c, reach_d) + RING_GAP + RING
-    for (y0, y1), net in ((core_n, "vss"), (core_p, "vdd"), (sr_p, "vdd"), (sr_n, "vss")):
+    ring_x = max(reach_a, reach_b, reach_c, reach_d, reach_e) + RING_GAP + RING
+    for (y0, y1), net in ((core_n, "vss"), (core_p, "vdd"), (drivers_p, "vdd"),
+                          (sr_n, "vss"), (sr_p, "vdd")):
         ring(ring_x, y0, y1, net)
-    rect("nwell", -ring_x - 180, core_p[0] - 180, ring_x + 180, sr_p[1] + 180)
+    rect("nwell", -ring_x - 180, core_p[0] - 180, ring_x + 180, drivers_p[1] + 180)
+    rect("nwell", -ring_x - 180, sr_p[0] - 180, ring_x + 180, sr_p[1] + 180)
     for side in (-1, 1):
-        trunk("vss", side * (ring_x + TRUNK_STEP))
-        trunk("vdd", side * (ring_x + 2 * TRUNK_STEP))
+        trunk("vss", side * (ring_x + RAIL_STEP))
+        trunk("vdd", side * (ring_x + 2 * RAIL_STEP))
 
     # signal trunks, west net first
-    for k, net in enumerate(("source_sig", "drain_p", "latch_p", "set", "outn"), 1):
-        trunk(net, -k * TRUNK_STEP)
-        trunk(MIRROR[net], k * TRUNK_STEP)
+    for net, x in TRUNKS:
+        above = latch_floor if net == "latch_p" else None
+        trunk(net, -x, above)
+        trunk(MIRROR[net], x, above)
     trunk("ck", 0)
 
 
