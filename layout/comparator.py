@@ -47,17 +47,13 @@ DEVICES = {
     "nor_n_d":   ("pfet", 2000, 150, "outn",     "outp",    "stack_n"),
 }
 
-# latch nodes, joined by straps across the core rather than by trunks
-LATCH = ("latch_p", "latch_n")
-
 # series nodes inside one diffusion, drawn without metal
 LOCAL = {"stack_p", "stack_n"}
 
 PORTS = "inp inn refp refn ck outp outn vdd vss".split()
 
 # west trunks and their distance from the axis; ck runs on the axis
-TRUNKS = (("latch_p", 1050), ("drain_p", 2100), ("source_sig", 2800), ("set", 3500),
-          ("outn", 4200))
+TRUNKS = (("latch_p", 1050), ("drain_p", 2100), ("source_sig", 2800), ("set", 3500))
 
 # nets of the two halves, for the spans of mirrored trunks
 MIRROR = {"source_sig": "source_ref", "drain_p": "drain_n", "latch_p": "latch_n",
@@ -260,7 +256,8 @@ def dummy(x0, y, w, l, band):
     return nodes[1] + END
 
 
-def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False, bare=()):
+def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False, bare=(),
+               near="top"):
     first = segments[0][1][0]
     model, w, l = DEVICES[first][:3]
     pitch = l + SD
@@ -282,7 +279,7 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False, 
         rect("diff", nodes[0] - END, y, nodes[-1] + END, y + w)
         for node, net in zip(nodes, nets):
             contacts(node, y, w, net)
-            if net not in LOCAL and net not in bare:
+            if net not in LOCAL and node not in bare:
                 strip(net, node, band, (y - 100, y + w + 100))
         for i, name in enumerate(names):
             d_model, d_w, d_l, d, g, s = DEVICES[name]
@@ -304,10 +301,11 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False, 
     # gate bars and their stubs
     for (where, side), gates in groups.items():
         if where == "top":
-            net, bar_y, reach = bar_net(top_net, side), y + w + BAR_GAP, STUB
+            net, bar_y = bar_net(top_net, side), y + w + BAR_GAP
         else:
             net, bar_y = bar_net(bottom_net, side), y - BAR_GAP - BAR
-            reach = STUB + STUB_STEP if top_net else STUB
+        both = top_net and bottom_net
+        reach = STUB + STUB_STEP if both and where != near else STUB
         stubs = []
         if side in (None, 0):
             stubs.append(left - reach)
@@ -322,7 +320,7 @@ def device_row(segments, y, band, top_net=None, bottom_net=None, dummies=False, 
              max([gates[-1] + 165] + [s + 100 for s in stubs]), bar_y + 250)
         for stub_x in stubs:
             square("mcon", stub_x, bar_y + 165, CONTACT)
-            if net not in bare:
+            if stub_x not in bare:
                 strip(net, stub_x, band, (bar_y, bar_y + BAR))
 
     # end dummies
@@ -392,10 +390,39 @@ def region(y0, rows, net):
 
 
 # ------------------------------------------------------------------------------
+# Straps
+# ------------------------------------------------------------------------------
+# A cross-coupled pair is drawn as two rows of two mirrored segments that
+# face each other across a well edge, the lower row with its gate bar on top
+# and the upper one with its bar below. Its inner nodes and its near gate
+# stubs line up, so met1 straps join them straight across, and two lines in
+# the gap cross each gate over to the other side's node.
+
+def strapped(nodes, l):
+    """Inner node and near stub of a row of two mirrored segments."""
+    inner = BREAK // 2
+    return inner, inner + (nodes - 1) * (l + SD) + END + STUB
+
+
+def straps(lower, upper, node_top, west, east, node_x, stub_x):
+    low, high = lower["y"] + lower["w"] + BAR_GAP, upper["y"] - BAR_GAP
+    for side, own, other in ((-1, west, east), (1, east, west)):
+        strip(own, side * node_x, (lower["y"], node_top + BAR_GAP),
+              (lower["y"] - 100, node_top + 100))
+        strip(other, side * stub_x, (low, high), (low, high))
+    middle = (low + high) // 2
+    tracks.append({"net": east, "y": snap(middle + PITCH // 2), "side": None})
+    tracks.append({"net": west, "y": snap(middle - PITCH // 2), "side": None})
+
+
+# ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
 def build():
+    latch_x = strapped(2, 150)
+    nor_x = strapped(3, 150)
+
     # StrongARM core, NMOS
     # Each pair is ABBA. drain_p takes the outer nodes of the signal row and
     # the middle node of the reference row, and drain_n the reverse, so the
@@ -414,35 +441,22 @@ def build():
          {"top_net": "refp", "bottom_net": "refn", "dummies": True}),
         (["drain_p|drain_n"],
          [(["drain_p", "latch_p"], ["latch_np"]), (["latch_n", "drain_n"], ["latch_nn"])],
-         {"top_net": ("latch_n", "latch_p"), "bare": LATCH}),
+         {"top_net": ("latch_n", "latch_p"), "bare": mirrored(latch_x)}),
     ], "vss")
 
     # StrongARM core, PMOS
     core_p, reach_b = region(core_n[1] + REGION, [
         (["vdd"],
          [(["vdd", "latch_p"], ["latch_pp"]), (["latch_n", "vdd"], ["latch_pn"])],
-         {"bottom_net": ("latch_n", "latch_p"), "bare": LATCH}),
+         {"bottom_net": ("latch_n", "latch_p"), "bare": mirrored(latch_x)}),
         (["ck", "latch_p|latch_n", "vdd", "drain_p|drain_n"],
          [(["drain_p", "vdd", "latch_p"], ["pre_dp", "pre_lp"]),
           (["latch_n", "vdd", "drain_n"], ["pre_ln", "pre_dn"])],
-         {"top_net": "ck", "bare": LATCH}),
+         {"top_net": "ck", "bare": mirrored(latch_x[:1])}),
     ], "vdd")
-
-    # Latch straps. The latch nodes of the NMOS, PMOS and precharge rows line
-    # up, and so do the gate stubs of the two latch rows, which face each
-    # other across the well edge. Two lines in that gap cross the gates over.
-    nmos, pmos, precharge = rows["latch_np"], rows["latch_pp"], rows["pre_dp"]
-    node_x = nmos["right"] - END - (DEVICES["latch_np"][2] + SD)
-    stub_x = nmos["right"] + STUB
-    low, high = nmos["y"] + nmos["w"] + BAR_GAP, pmos["y"] - BAR_GAP
-    for side, own, other in ((-1, "latch_p", "latch_n"), (1, "latch_n", "latch_p")):
-        strip(own, side * node_x, (nmos["y"], precharge["y"] + precharge["w"] + BAR_GAP),
-              (nmos["y"] - 100, precharge["y"] + precharge["w"] + 100))
-        strip(other, side * stub_x, (low, high), (low, high))
-    middle = (low + high) // 2
-    tracks.append({"net": "latch_n", "y": snap(middle + PITCH // 2), "side": None})
-    tracks.append({"net": "latch_p", "y": snap(middle - PITCH // 2), "side": None})
-    latch_floor = precharge["y"] - BAR_GAP
+    precharge = rows["pre_dp"]
+    straps(rows["latch_np"], rows["latch_pp"], precharge["y"] + precharge["w"],
+           "latch_p", "latch_n", *latch_x)
 
     # set and reset drivers, in their own ring against the core's PMOS
     drivers_p, reach_c = region(core_p[1], [
@@ -456,17 +470,21 @@ def build():
         (["latch_p|latch_n", "set|reset", "vss"],
          [(["vss", "set"], ["set_n"]), (["reset", "vss"], ["reset_n"])],
          {"top_net": ("latch_p", "latch_n")}),
-        (["set|reset", "vss", "outn", "outp"],
-         [(["vss", "outn", "vss"], ["nor_n_a", "nor_n_b"]),
-          (["vss", "outp", "vss"], ["nor_p_b", "nor_p_a"])],
-         {"top_net": ("set", "reset"), "bottom_net": ("outp", "outn")}),
+        (["outn|outp", "vss", "set|reset"],
+         [(["outn", "vss", "outn"], ["nor_n_a", "nor_n_b"]),
+          (["outp", "vss", "outp"], ["nor_p_b", "nor_p_a"])],
+         {"top_net": ("outp", "outn"), "bottom_net": ("set", "reset"),
+          "bare": mirrored(nor_x)}),
     ], "vss")
     sr_p, reach_e = region(sr_n[1] + REGION, [
-        (["set|reset", "outp", "vdd", "outn"],
+        (["set|reset", "vdd"],
          [(["vdd", "stack_n", "outn"], ["nor_n_c", "nor_n_d"]),
           (["outp", "stack_p", "vdd"], ["nor_p_d", "nor_p_c"])],
-         {"top_net": ("set", "reset"), "bottom_net": ("outp", "outn")}),
+         {"top_net": ("set", "reset"), "bottom_net": ("outp", "outn"), "near": "bottom",
+          "bare": mirrored(nor_x)}),
     ], "vdd")
+    nor_p = rows["nor_n_c"]
+    straps(rows["nor_n_a"], nor_p, nor_p["y"] + nor_p["w"], "outn", "outp", *nor_x)
 
     # rings of one width, wells, and the supply trunks outside them
     ring_x = max(reach_a, reach_b, reach_c, reach_d, reach_e) + RING_GAP + RING
@@ -479,12 +497,16 @@ def build():
         trunk("vss", side * (ring_x + RAIL_STEP))
         trunk("vdd", side * (ring_x + 2 * RAIL_STEP))
 
-    # signal trunks, west net first
+    # signal trunks, west net first; the latch trunks start at the precharge row
     for net, x in TRUNKS:
-        above = latch_floor if net == "latch_p" else None
+        above = precharge["y"] - BAR_GAP if net == "latch_p" else None
         trunk(net, -x, above)
         trunk(MIRROR[net], x, above)
     trunk("ck", 0)
+
+
+def mirrored(positions):
+    return {side * x for x in positions for side in (-1, 1)}
 
 
 def port_labels():
