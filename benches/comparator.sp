@@ -6,6 +6,10 @@ comparator: systematic threshold of one comparator by bisection
 .param vcm   = 0.9
 .param vdiff = 0.2
 
+* The default reltol leaves up to about 1.6 mV of input-referred error near a
+* metastable decision, which depends on the waveform history.
+.options reltol=1e-5
+
 * ------------------------------------------------------------------------------
 * Sources and load
 * ------------------------------------------------------------------------------
