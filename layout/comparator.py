@@ -359,8 +359,8 @@ def band(y0, lines, segments, **options):
 def ring(x1, y0, y1, net):
     """Tap ring from -x1 to x1, with met1 on its west and east sides only.
 
-    The north and south sides stay on li, so that the latch straps can cross
-    them in met1."""
+    The north and south sides stay on li, so that the straps can cross them
+    in met1."""
     implant = "nsdm" if net == "vdd" else "psdm"
     x0 = -x1
     for sx0, sy0, sx1, sy1 in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1)):
@@ -379,10 +379,10 @@ def ring(x1, y0, y1, net):
             square("mcon", xc, y, CONTACT)
 
 
-def region(y0, rows, net):
+def region(y0, bands, net):
     """Bands in one tap ring; returns the ring's bounds and the bands' reach."""
     y, reach = y0 + RING + RING_GAP, 0
-    for lines, segments, options in rows:
+    for lines, segments, options in bands:
         y, row_reach = band(y, lines, segments, **options)
         y += BAND_GAP
         reach = max(reach, row_reach)
