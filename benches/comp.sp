@@ -74,8 +74,13 @@ xref     ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * Comparators and decoder loads
 * ------------------------------------------------------------------------------
 
-xhi      vinp vinn tap_hi tap_lo ck hi_p hi_n vdd 0 comparator
-xlo      vinp vinn tap_lo tap_hi ck lo_p lo_n vdd 0 comparator
+* The zero-volt sources carry the current that both comparators draw from
+* the inputs, so that their kickback can be told from the mdac's.
+vsense_p vinp     comp_inp  0
+vsense_n vinn     comp_inn  0
+
+xhi      comp_inp comp_inn tap_hi tap_lo ck hi_p hi_n vdd 0 comparator
+xlo      comp_inp comp_inn tap_lo tap_hi ck lo_p lo_n vdd 0 comparator
 
 cload_hi_p  hi_p  0  10f
 cload_hi_n  hi_n  0  10f
@@ -90,14 +95,23 @@ cload_lo_n  lo_n  0  10f
 * straddle the typical threshold. A threshold outside its bracket is more
 * than 50 mV off and withholds the figure. A run holds three periods: a
 * settling period and the hi candidate in the second, the lo candidate in the
-* third. Latches are read late in the following phi2. The first period is not used because a decision made from
-* the operating point sits about 1 mV off the clocked steady state.
-* A decision that is not a clean rail pair, or a bracket that never saw both
-* decisions, withholds thr_err_mv.
+* third. Latches are read late in the following phi2. The first period is not
+* used because a decision made from the operating point sits about 1 mV off
+* the clocked steady state. Each candidate therefore follows a decision on
+* the same side. A decision that is not a clean rail pair, or a bracket that
+* never saw both decisions, withholds thr_err_mv.
+
+* tolerance
+* Near a metastable decision the default reltol of 1e-3 leaves an error of up
+* to about 3 mV in a threshold, and the error follows the previous decision,
+* so it reads as memory. At 1e-5 the thresholds after a high and after a low
+* decision agree to the search step, and 1e-6 moves them by less than that.
+.options reltol=1e-5
 
 .control
 set num_threads=1
 save v(vdd) v(ck) v(hi_p) v(hi_n) v(lo_p) v(lo_n) i(vrefp) i(vdd)
+save v(vinp) v(vinn) v(vinp_src) v(vinn_src) i(vsense_p) i(vsense_n)
 
 let valid      = 1
 let steps      = 12
@@ -137,6 +151,50 @@ while step lt steps
   set lo_far    = "$&lo_mid_state"
   set hi_far    = "$&hi_last_state"
   set lo_state  = "$&lo_last_state"
+
+  * kickback of the first evaluation, from the last step's run, and what is
+  * left of it just before phi1 falls again
+  * The input is held from the first evaluation to the second, so the drop
+  * across the 50 ohm sources is the disturbance of the inputs. The window
+  * also holds the mdac's bottom-plate switches opening, while the charge
+  * counts the comparators alone.
+  if step eq steps - 1
+    let half = rail/2
+    meas tran t_kick when v(ck)=$&half rise=1 > /dev/null
+    let t_kick_end = t_kick + 10n
+    let kick_diff = (v(vinp) - v(vinn)) - (v(vinp_src) - v(vinn_src))
+    let kick_cm   = (v(vinp) + v(vinn))/2 - (v(vinp_src) + v(vinn_src))/2
+    meas tran kick_diff_max max kick_diff from=$&t_kick to=$&t_kick_end > /dev/null
+    meas tran kick_diff_min min kick_diff from=$&t_kick to=$&t_kick_end > /dev/null
+    meas tran kick_cm_max   max kick_cm   from=$&t_kick to=$&t_kick_end > /dev/null
+    meas tran kick_cm_min   min kick_cm   from=$&t_kick to=$&t_kick_end > /dev/null
+    meas tran kick_diff_end find kick_diff at=149.9n > /dev/null
+    meas tran kick_cm_end   find kick_cm   at=149.9n > /dev/null
+    let kick_diff_mv = kick_diff_max*1000
+    if abs(kick_diff_min) gt abs(kick_diff_max)
+      let kick_diff_mv = kick_diff_min*1000
+    end
+    let kick_cm_mv = kick_cm_max*1000
+    if abs(kick_cm_min) gt abs(kick_cm_max)
+      let kick_cm_mv = kick_cm_min*1000
+    end
+    let kick_charge_diff = integ(i(vsense_p) - i(vsense_n))
+    let kick_charge_cm   = integ((i(vsense_p) + i(vsense_n))/2)
+    meas tran charge_diff_start find kick_charge_diff at=$&t_kick > /dev/null
+    meas tran charge_diff_end   find kick_charge_diff at=$&t_kick_end > /dev/null
+    meas tran charge_cm_start   find kick_charge_cm   at=$&t_kick > /dev/null
+    meas tran charge_cm_end     find kick_charge_cm   at=$&t_kick_end > /dev/null
+    let kick_diff_fc = (charge_diff_end - charge_diff_start)*1e15
+    let kick_cm_fc   = (charge_cm_end - charge_cm_start)*1e15
+    set kick_diff_charge = "$&kick_diff_fc"
+    set kick_cm_charge   = "$&kick_cm_fc"
+    let kick_diff_left_mv = kick_diff_end*1000
+    let kick_cm_left_mv   = kick_cm_end*1000
+    set kick_diff      = "$&kick_diff_mv"
+    set kick_cm        = "$&kick_cm_mv"
+    set kick_diff_left = "$&kick_diff_left_mv"
+    set kick_cm_left   = "$&kick_cm_left_mv"
+  end
   destroy all
 
   * the far comparator must follow the input sign
@@ -184,20 +242,30 @@ let thr_hi = (hi_lower + hi_upper)/2
 let thr_lo = (lo_lower + lo_upper)/2
 
 * ------------------------------------------------------------------------------
-* Decision time, currents and exclusive outputs
+* Flip after an opposite decision
 * ------------------------------------------------------------------------------
-* The hi comparator decides low in the first period and sees 1 mV overdrive
-* in the second, so the timed decision follows the opposite one. It is timed
-* from the rise of ck, because the phase generator sets when ck follows phi1.
-* The threshold of the search follows a decision on the same side, and a
-* sample whose threshold moves by more than 1 mV after an opposite decision
-* does not flip at 1 mV. The overdrive then doubles, up to 8 mV, and the
-* overdrive of the timed decision is printed with it.
+* The hi comparator decides low in the first period and sees the overdrive
+* beyond its searched threshold in the second. The 1 mV run comes first and
+* is timed from the rise of ck, because the phase generator sets when ck
+* follows phi1. A flip at 1 mV is tried again at 0.5 mV, and a miss at 1 mV
+* doubles the overdrive up to 8 mV. A flip must be a clean rail pair.
 
-set flipped = 0
-set overdrive_mv = 0
-foreach od 1 2 4 8
-  if $flipped eq 0
+set flip_od   = 0
+set timed     = 0
+set clean     = 1
+set exclusive = 1
+foreach od 1 0.5 2 4 8
+  set flip_try = 0
+  if $od eq 1
+    set flip_try = 1
+  end
+  if $od eq 0.5 and $flip_od eq 1
+    set flip_try = 1
+  end
+  if $od gt 1 and $flip_od eq 0
+    set flip_try = 1
+  end
+  if $flip_try eq 1
     destroy all
     let start = thr_hi - 0.05
     let final = thr_hi + $od*1e-3
@@ -206,32 +274,43 @@ foreach od 1 2 4 8
     alterparam tstep  = 100n
     reset
     tran 0.1n 199.5n
-    let half = v(vdd)[0]/2
-    meas tran hi_end find v(hi_p) at=199.5n > /dev/null
-    if hi_end gt half
-      set flipped = 1
-      set overdrive_mv = $od
+    let rail = v(vdd)[0]
+    let half = rail/2
+    meas tran hi_p_end find v(hi_p) at=199.5n > /dev/null
+    meas tran hi_n_end find v(hi_n) at=199.5n > /dev/null
+    let flip_state = (hi_p_end gt 0.9*rail and hi_n_end lt 0.1*rail) - (hi_n_end gt 0.9*rail and hi_p_end lt 0.1*rail)
+    if flip_state eq 0
+      echo "comp: hi comparator gave no clean decision at $od mV beyond its threshold"
+      set clean = 0
+    end
+    if flip_state eq 1
+      set flip_od = $od
+    end
+
+    * decision time, currents and exclusive outputs of the 1 mV run
+    if $od eq 1
+      meas tran i_ladder avg i(vrefp) from=100n to=199.5n > /dev/null
+      meas tran i_supply avg i(vdd)   from=100n to=199.5n > /dev/null
+      let ilad_ua = -i_ladder*1e6
+      let idd_ua  = -i_supply*1e6
+      set ilad = "$&ilad_ua"
+      set idd  = "$&idd_ua"
+      let both_high = (v(hi_p) gt half and v(hi_n) gt half) + (v(lo_p) gt half and v(lo_n) gt half)
+      meas tran both_max max both_high from=52n to=199.5n > /dev/null
+      if both_max gt 0
+        set exclusive = 0
+      end
+      if flip_state eq 1
+        meas tran t_clock  when v(ck)=$&half rise=2 > /dev/null
+        meas tran t_output when v(hi_p)=$&half rise=1 td=140n > /dev/null
+        let t_dec_ns = (t_output - t_clock)*1e9
+        set t_dec = "$&t_dec_ns"
+        set timed = 1
+      end
     end
   end
 end
-if $flipped eq 0
-  echo "comp: hi comparator did not flip at 8 mV beyond its threshold after an opposite decision"
-  let valid = 0
-end
-
-meas tran t_clock  when v(ck)=$&half rise=2 > /dev/null
-meas tran t_output when v(hi_p)=$&half rise=1 td=140n > /dev/null
-let t_dec_ns = (t_output - t_clock)*1e9
-
-meas tran i_ladder avg i(vrefp) from=100n to=199.5n > /dev/null
-meas tran i_supply avg i(vdd)   from=100n to=199.5n > /dev/null
-let ilad_ua = -i_ladder*1e6
-let idd_ua  = -i_supply*1e6
-
-* both outputs high at once, once the first decision has set the latches
-let both_high = (v(hi_p) gt half and v(hi_n) gt half) + (v(lo_p) gt half and v(lo_n) gt half)
-meas tran both_max max both_high from=52n to=199.5n > /dev/null
-if both_max gt 0
+if $exclusive eq 0
   echo "comp: outp and outn were high together"
   let valid = 0
 end
@@ -249,14 +328,32 @@ end
 
 echo "thr_hi_mv = $&thr_hi_mv"
 echo "thr_lo_mv = $&thr_lo_mv"
-echo "t_dec_ns = $&t_dec_ns"
-echo "t_dec_overdrive_mv = $overdrive_mv"
-echo "ilad_ua = $&ilad_ua"
-echo "idd_ua = $&idd_ua"
+echo "ilad_ua = $ilad"
+echo "idd_ua = $idd"
+echo "kick_diff_mv = $kick_diff"
+echo "kick_cm_mv = $kick_cm"
+echo "kick_diff_fc = $kick_diff_charge"
+echo "kick_cm_fc = $kick_cm_charge"
+echo "kick_diff_left_mv = $kick_diff_left"
+echo "kick_cm_left_mv = $kick_cm_left"
 if valid
   echo "thr_err_mv = $&thr_err_mv"
 else
   echo "comp: thr_err_mv withheld because the search failed"
+end
+if $clean eq 0
+  echo "comp: flip_od_mv withheld because a flip run gave no clean decision"
+else
+  if $flip_od gt 0
+    echo "flip_od_mv = $flip_od"
+  else
+    echo "comp: flip_od_mv withheld because the hi comparator did not flip at 8 mV beyond its threshold after an opposite decision"
+  end
+end
+if $timed eq 1
+  echo "t_dec_ns = $t_dec"
+else
+  echo "comp: t_dec_ns withheld because the hi comparator did not flip at 1 mV beyond its threshold after an opposite decision"
 end
 .endc
 
