@@ -121,7 +121,7 @@ def compare(table, pairs):
             watched[other] = (1e15 * table[a].get(other, 0.0),
                               1e15 * table[b].get(mirror.get(other, other), 0.0))
         worst, worst_net = 0.0, ""
-        for other in set(table[a]) | set(table[b]):
+        for other in sorted(set(table[a]) | set(table[b])):
             if other in (a, b):
                 continue
             ca = table[a].get(other, 0.0)
