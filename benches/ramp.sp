@@ -80,9 +80,9 @@ vinp_src vinp_s 0 pwl(
 + {tstart+(warmup+20.75)*tclk} 0.7541508 {tstart+(warmup+20.75)*tclk+200p} 0.7668333
 + {tstart+(warmup+21.75)*tclk} 0.7668333 {tstart+(warmup+21.75)*tclk+200p} 0.7795159
 + {tstart+(warmup+22.75)*tclk} 0.7795159 {tstart+(warmup+22.75)*tclk+200p} 0.7921984
-+ {tstart+(warmup+23.75)*tclk} 0.7921984 {tstart+(warmup+23.75)*tclk+200p} 0.8016715
-+ {tstart+(warmup+24.75)*tclk} 0.8016715 {tstart+(warmup+24.75)*tclk+200p} 0.8017215
-+ {tstart+(warmup+25.75)*tclk} 0.8017215 {tstart+(warmup+25.75)*tclk+200p} 0.8048810
++ {tstart+(warmup+23.75)*tclk} 0.7921984 {tstart+(warmup+23.75)*tclk+200p} 0.8034900
++ {tstart+(warmup+24.75)*tclk} 0.8034900 {tstart+(warmup+24.75)*tclk+200p} 0.8035400
++ {tstart+(warmup+25.75)*tclk} 0.8035400 {tstart+(warmup+25.75)*tclk+200p} 0.8048810
 + {tstart+(warmup+26.75)*tclk} 0.8048810 {tstart+(warmup+26.75)*tclk+200p} 0.8175635
 + {tstart+(warmup+27.75)*tclk} 0.8175635 {tstart+(warmup+27.75)*tclk+200p} 0.8302460
 + {tstart+(warmup+28.75)*tclk} 0.8302460 {tstart+(warmup+28.75)*tclk+200p} 0.8429286
@@ -98,9 +98,9 @@ vinp_src vinp_s 0 pwl(
 + {tstart+(warmup+38.75)*tclk} 0.9570714 {tstart+(warmup+38.75)*tclk+200p} 0.9697540
 + {tstart+(warmup+39.75)*tclk} 0.9697540 {tstart+(warmup+39.75)*tclk+200p} 0.9824365
 + {tstart+(warmup+40.75)*tclk} 0.9824365 {tstart+(warmup+40.75)*tclk+200p} 0.9951190
-+ {tstart+(warmup+41.75)*tclk} 0.9951190 {tstart+(warmup+41.75)*tclk+200p} 0.9982785
-+ {tstart+(warmup+42.75)*tclk} 0.9982785 {tstart+(warmup+42.75)*tclk+200p} 0.9983285
-+ {tstart+(warmup+43.75)*tclk} 0.9983285 {tstart+(warmup+43.75)*tclk+200p} 1.0078016
++ {tstart+(warmup+41.75)*tclk} 0.9951190 {tstart+(warmup+41.75)*tclk+200p} 0.9964600
++ {tstart+(warmup+42.75)*tclk} 0.9964600 {tstart+(warmup+42.75)*tclk+200p} 0.9965100
++ {tstart+(warmup+43.75)*tclk} 0.9965100 {tstart+(warmup+43.75)*tclk+200p} 1.0078016
 + {tstart+(warmup+44.75)*tclk} 1.0078016 {tstart+(warmup+44.75)*tclk+200p} 1.0204841
 + {tstart+(warmup+45.75)*tclk} 1.0204841 {tstart+(warmup+45.75)*tclk+200p} 1.0331667
 + {tstart+(warmup+46.75)*tclk} 1.0331667 {tstart+(warmup+46.75)*tclk+200p} 1.0458492
@@ -156,9 +156,9 @@ vinn_src vinn_s 0 pwl(
 + {tstart+(warmup+20.75)*tclk} 1.0458492 {tstart+(warmup+20.75)*tclk+200p} 1.0331667
 + {tstart+(warmup+21.75)*tclk} 1.0331667 {tstart+(warmup+21.75)*tclk+200p} 1.0204841
 + {tstart+(warmup+22.75)*tclk} 1.0204841 {tstart+(warmup+22.75)*tclk+200p} 1.0078016
-+ {tstart+(warmup+23.75)*tclk} 1.0078016 {tstart+(warmup+23.75)*tclk+200p} 0.9983285
-+ {tstart+(warmup+24.75)*tclk} 0.9983285 {tstart+(warmup+24.75)*tclk+200p} 0.9982785
-+ {tstart+(warmup+25.75)*tclk} 0.9982785 {tstart+(warmup+25.75)*tclk+200p} 0.9951190
++ {tstart+(warmup+23.75)*tclk} 1.0078016 {tstart+(warmup+23.75)*tclk+200p} 0.9965100
++ {tstart+(warmup+24.75)*tclk} 0.9965100 {tstart+(warmup+24.75)*tclk+200p} 0.9964600
++ {tstart+(warmup+25.75)*tclk} 0.9964600 {tstart+(warmup+25.75)*tclk+200p} 0.9951190
 + {tstart+(warmup+26.75)*tclk} 0.9951190 {tstart+(warmup+26.75)*tclk+200p} 0.9824365
 + {tstart+(warmup+27.75)*tclk} 0.9824365 {tstart+(warmup+27.75)*tclk+200p} 0.9697540
 + {tstart+(warmup+28.75)*tclk} 0.9697540 {tstart+(warmup+28.75)*tclk+200p} 0.9570714
@@ -174,9 +174,9 @@ vinn_src vinn_s 0 pwl(
 + {tstart+(warmup+38.75)*tclk} 0.8429286 {tstart+(warmup+38.75)*tclk+200p} 0.8302460
 + {tstart+(warmup+39.75)*tclk} 0.8302460 {tstart+(warmup+39.75)*tclk+200p} 0.8175635
 + {tstart+(warmup+40.75)*tclk} 0.8175635 {tstart+(warmup+40.75)*tclk+200p} 0.8048810
-+ {tstart+(warmup+41.75)*tclk} 0.8048810 {tstart+(warmup+41.75)*tclk+200p} 0.8017215
-+ {tstart+(warmup+42.75)*tclk} 0.8017215 {tstart+(warmup+42.75)*tclk+200p} 0.8016715
-+ {tstart+(warmup+43.75)*tclk} 0.8016715 {tstart+(warmup+43.75)*tclk+200p} 0.7921984
++ {tstart+(warmup+41.75)*tclk} 0.8048810 {tstart+(warmup+41.75)*tclk+200p} 0.8035400
++ {tstart+(warmup+42.75)*tclk} 0.8035400 {tstart+(warmup+42.75)*tclk+200p} 0.8034900
++ {tstart+(warmup+43.75)*tclk} 0.8034900 {tstart+(warmup+43.75)*tclk+200p} 0.7921984
 + {tstart+(warmup+44.75)*tclk} 0.7921984 {tstart+(warmup+44.75)*tclk+200p} 0.7795159
 + {tstart+(warmup+45.75)*tclk} 0.7795159 {tstart+(warmup+45.75)*tclk+200p} 0.7668333
 + {tstart+(warmup+46.75)*tclk} 0.7668333 {tstart+(warmup+46.75)*tclk+200p} 0.7541508

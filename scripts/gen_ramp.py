@@ -19,11 +19,11 @@ STEPS = 64
 ALTERNATING = [0.7, -0.7, 0.7, -0.7]
 
 # Comparator thresholds at tt with nominal devices, the mean magnitude of the
-# +196.64 and -196.57 mV that `signoff sim signoff/liftresidue.toml comp
-# --corner tt --samples 0` prints to 0.024 mV. A sample lies 0.05 mV either
-# side of each, so that the comparator decides from the smallest overdrive in
-# both directions.
-THRESHOLDS = [-0.196607, 0.196607]
+# +193.25 and -192.69 mV that `signoff sim signoff/liftresidue.toml comp
+# --corner tt --samples 0` prints with the comparator and the ladder
+# extracted. A sample lies 0.05 mV either side of each, so that the comparator
+# decides from the smallest overdrive in both directions.
+THRESHOLDS = [-0.192970, 0.192970]
 STRADDLE = 0.05e-3
 NEAR_THRESHOLD = [level + side * STRADDLE for level in THRESHOLDS for side in (-1, 1)]
 
