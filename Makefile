@@ -111,6 +111,12 @@ plots: layout
 	signoff sim $(CONFIG) loop --corner tt --out build/plots -j 2
 	$(PYTHON) scripts/plot_loop.py build/plots/spec/loop/tt doc/loop_gain.png
 
+# comparator thresholds of the datasheet, from the 30 fixed-seed samples at tt
+.PHONY: thresholds
+thresholds: layout
+	signoff sim $(CONFIG) comp --corner tt --samples 30 --out build/thresholds -j 2
+	$(PYTHON) scripts/plot_thresholds.py build/thresholds/spec/comp 30 doc/comparator_thresholds.png
+
 # ------------------------------------------------------------------------------
 # Code logic
 # ------------------------------------------------------------------------------

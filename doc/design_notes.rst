@@ -467,6 +467,8 @@ doubles the overdrive up to 8 mV until the comparator flips and prints the
 overdrive beside the decision time. The cause of the 1 to 2 mV shift is not
 isolated and stays in signoff/pending as comp_flip.
 
+The shift was later traced to the simulator and not the circuit (section 1.34).
+
 1.31 Mirror-image redraw of the core
 ------------------------------------
 
@@ -618,6 +620,100 @@ scripts/mismatch_spread.py would have taken the whole prefix for the corner and 
 samples of ss_hot. The script was mended before run Q and strips conditions whose values start with a
 digit, which keeps a corner such as ss_cold_rclow apart from ss_cold, and a
 test covers both names.
+
+1.34 Comparator memory traced to the transient tolerance
+---------------------------------------------------------
+
+Sample 18 of the 30 comparator samples at tt needed 2 mV beyond its searched
+hi threshold to flip after an opposite decision (section 1.30). Its seed was
+rerun by hand with the hi threshold bisected to 0.016 mV after a high and
+after a low decision, each made 50 mV away from it. At ngspice's default
+reltol of 1e-3 the two thresholds were 176.486 and 177.861 mV. Just before
+the evaluation the comparator's nodes differed by no more than 40 uV between
+the two cases (drains 40 uV, tails 28 uV, inputs 2 uV, taps 3 uV), so no node
+but the SR latch's outputs carried the decision across the reset. This rules
+out the tails, the precharge, the input network's charge, the ladder taps and
+body or well effects.
+
+At that tolerance every change to the circuit moved the shift, in either
+direction. The NOR latch driven through ideal copies of set and reset gave
+none, two more inverters a side gave -1.0 mV, ideal input sources gave
++0.53 mV, and one idle transistor appended to the comparator, which changes
+only the mismatch draws after it, gave +0.97 mV. With a tighter tolerance the
+shift fell to 0.23 mV at 1e-4 and to none at 1e-5 and 1e-6, where the
+thresholds were 176.470 and 176.455 mV after either decision, with or
+without the extra inverters.
+
+The memory was an error of the time-step control near a metastable
+decision, which follows the waveform that came before it. The comparator is
+unchanged, and the comp testbench now runs at reltol 1e-5. It prints the
+overdrive at which the hi comparator flips after an opposite decision
+(1 mV first, then 0.5 mV, or 2, 4 and 8 mV after a miss), the decision time
+at 1 mV, and the kickback of both comparators onto vinp and vinn. Two own
+rows hold the first two on the 30 samples at tt, comparator_flip (1 mV) and
+comparator_decision (1 ns). On the schematic comparator every sample flipped
+at 0.5 mV, in 0.533 to 0.547 ns (`signoff sim signoff/liftresidue.toml comp
+--corner tt --samples 30`). The extracted comparator's figures are in the
+datasheet, section 4.7. A comp run now takes 72.8 CPU-s at tt against 43.5
+CPU-s before (`/usr/bin/time -v signoff sim signoff/liftresidue.toml comp
+--corner tt --samples 0 -j 1`). The default tolerance had moved the searched
+thresholds of the same samples by -2.9 to +2.5 mV.
+
+The comparator's own testbench (benches/comparator.sp) met the same error,
+4.06 and 4.43 mV of threshold at ff_cold and ff_hot against 0.13 mV at tt on
+the extraction, and runs at 1e-5 as well.
+
+1.35 Drawing the comparator
+---------------------------
+
+The first extraction of the comparator gave a decision time of 1.04 ns at tt
+in the comp testbench, against 0.496 ns on the schematic, and a threshold
+error of 11.46 mV. Every node ran on strips over the whole device band, on
+full-width second-metal lines and third-metal trunks, and the SR latch sat two
+tap rings above the latch, which left 11.2 fF on each drain and 14.4 fF on
+each latch node. The strips now end at their farthest via, the latch nodes
+and the NOR outputs are strapped straight across their well edges, the set
+and reset drivers sit in their own ring against the latch PMOS, and no trunk
+crosses the latch. The latch nodes carry 7.0 fF and the outputs 3.8 fF, and
+the decision takes 0.80 ns at tt (section 2.3 for ss_cold).
+
+Three asymmetries were found in the extraction and drawn out. drain_p
+coupled 1.47 fF to inp against 0.59 fF from drain_n to inn, because the inp
+line ran beside the long drain_p line, so the gate lines now run at the band
+edges beside their own gate bars with a vss line between them and the drain
+lines. latch_n had 0.28 fF more to vdd than latch_p, because only one gate
+stub crossed the vdd line; the line orders are now mirror images. drain_p
+and drain_n trade about 0.87 fF to the two tail nodes, which the ABBA rows
+make and which both sides carry alike.
+
+Trimming the strips first broke the first-metal enclosure of the contacts
+(m1.4 and m1.5 in 37 and 62 places), because a strip stopped at the
+diffusion edge while its contact column starts 15 nm inside it. The strips
+run 100 nm beyond the diffusion. LVS then split latch_p and latch_n in two,
+because the strap's via window stopped 30 nm short of the precharge row's
+line. The window reaches the gap above the row.
+
+1.36 Drawing the ladder
+-----------------------
+
+The power-down switch of twelve fingers gave a tap error of 1.17 mV at
+ff_hot on the schematic, over the 1 mV of tap_error, and 24 fingers left only
+0.02 mV on the rc extraction. Extra vias on the string's end pads took
+0.03 mV off, and the switch now has 36 fingers (0.389 mV at ff_hot on the
+schematic and 0.737 mV extracted). Its leakage in power-down is 121 pA at
+ff_hot on the schematic, against the 10 nA of standby_pins. The drawn ring
+first broke licon.1 to licon.3 at its corners, where the side contacts
+overlapped those of the top and bottom sides, and the 0.26 um first-metal
+strips over the switch's contacts broke m1.5. The side contacts now start
+0.8 um from each corner and the strips are 0.29 um wide.
+
+Magic's resistance extraction gives the string's junctions unequal
+resistances although they are drawn alike: 11.5 ohm at each of the four inner
+junctions, 21.3 ohm at the tap_hi and tap_lo junctions, 1.7 ohm at the vcmo
+junction and 13.6 ohm from the top unit to the switch. Each strap holds about
+0.1 ohm of metal. The differences largely cancel in the taps, and the
+resistance above the string accounts for most of the 0.3 mV between the
+schematic and the extraction.
 
 2 Attempts at missed limits
 ===========================
@@ -891,6 +987,58 @@ The noise at tt is 216.1 uVrms. dc_gain_stretch is met at every corner, with
 66 dB at ±0.8 V. The residue at ff_hot, 0.570 mV with a common slope of
 0.999359, stays 0.07 mV over the 0.5 mV goal. That goal is not a row, and no
 further attempt was made on it.
+
+2.3 Comparator decision at ss_cold
+----------------------------------
+
+The plan's decision budget is 1 ns at 1 mV beyond the threshold after an
+opposite decision. The schematic comparator decides in 0.53 ns at tt and
+0.74 ns at ss_cold (default tolerance). Drawn, it decides in 0.80 ns at tt and
+1.227 ns at ss_cold (`signoff sim signoff/liftresidue.toml comp --corner
+ss_cold --samples 0`, nominal devices, extracted comparator and ladder,
+reltol 1e-5). At ss_cold the drains reach half the supply 0.18 ns after ck,
+the latch nodes fall together to about 0.85 V by 0.5 ns and only then part,
+with a time constant of about 0.13 ns, because at -40 C and 1.7 V the latch
+devices are barely on there. The set inverter and two NOR gates follow, and
+hi_p crosses half the supply 1.19 ns after ck (default tolerance). Removing
+the extracted capacitance of the latch nodes took 0.34 ns off, that of set,
+reset and the outputs 0.26 ns, and that of the drains almost nothing. The
+comparator_decision row at tt is met, and the miss at ss_cold stays open as
+comp_decision_ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Attempt
+     - Change
+     - Decision at ss_cold
+   * - 1
+     - Routing. Trunk-routed latch (9.75 fF a latch node, 6.9 fF an
+       output), then strapped latch nodes (6.88 fF), then strapped NOR
+       outputs (3.85 fF an output)
+     - 1.365, 1.249 and 1.193 ns, default tolerance; 1.227 ns at 1e-5
+   * - 2
+     - Device widths scaled in the extracted netlist of the last drawing,
+       one group at a time: set and reset inverters ×2, NOR gates ×2, latch
+       ×2, tails ×2, and mixes of them
+     - 1.219, 1.139, 1.236 and 1.174 ns; best mix 1.090 ns (tails ×2, NOR
+       ×2, inverters ×1.5, latch ×1.5), default tolerance
+   * - 3
+     - The latch NMOS pair as nfet_01v8_lvt at the same size, with the NOR
+       gates, their PMOS, the tails and the inverters widened, in the same
+       edited netlist
+     - 1.066 ns with the LVT pair alone (default tolerance); 1.015 ns with
+       NOR ×2, NOR PMOS ×4, tails ×1.5 and 0.996 ns with NOR ×3, NOR PMOS
+       ×6, tails ×2, inverters ×1.3 (1e-5)
+
+The wider devices of attempts 2 and 3 would bring wiring of their own, which
+the edited netlists leave out, so the best of them leaves no margin once
+drawn. The budget needs a latch that regenerates from a lower common mode, or
+an output stage with fewer gates after the latch, and not wider devices. The
+decision time at ss_cold is printed and judged by no row, and the 20 MS/s
+residue at ss_cold holds its row on the drawn comparator (section 5 of the
+datasheet gives the run).
 
 3 Sizing before the layout
 ==========================
