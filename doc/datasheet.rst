@@ -871,18 +871,20 @@ schematic at tt.
 5 Drawn blocks
 ==============
 
-Two blocks are drawn. ota_core is the IRFC OTA with its CMFB; layout/ota_core.py
+Four blocks are drawn. ota_core is the IRFC OTA with its CMFB; layout/ota_core.py
 draws it with klayout.db, with the input pair units and the split mirrors
 interdigitated in common centroid, and each half of the core the mirror image
 of the other about its axis. mdac holds both capacitor arrays and the
 fourteen switches around them; layout/mdac.py draws its 40 units in one array
 of cap_mim_m3_1, each side's Cs and Cf interleaved in common centroid in two
 dimensions, the p and n halves mirror images, a ring of dummy units round
-them, and the switches below in a row drawn as mirror images. The GDS is built
-from the scripts before sign-off and never committed. The figures of the
-following table come from signoff/ota_core.toml and signoff/mdac.toml in
-run O, except the pair capacitances, which scripts/pair_caps.py sums from the
-extraction of run P.
+them, and the switches below in a row drawn as mirror images. The comparator
+(layout/comparator.py) is one cell that the stage places twice, and the
+ladder (layout/ladder.py) carries the res_high_po string, its power-down
+switch and the tap decoupling. The GDS is built from the scripts before
+sign-off and never committed. The figures of the following table come from
+signoff/ota_core.toml and signoff/mdac.toml in run O, except the pair
+capacitances, which scripts/pair_caps.py sums from the extraction of run P.
 
 .. list-table::
    :header-rows: 1
@@ -914,7 +916,7 @@ extraction of run P.
      -
      - 0.0020 % at tt, 0.0023 % at ff_hot, the worst corner
 
-The extraction is C only, with no resistors. Density and antenna rules were
+The extraction of both is C only, with no resistors. Density and antenna rules were
 not run on either block.
 
 The core's devices are listed below. Each is written one instance per finger
@@ -982,6 +984,124 @@ devices take the same fingers.
    :width: 70 %
 
    Layout of the multiplying DAC, drawn by ``make layout-png``.
+
+5.1 Comparator
+--------------
+
+The comparator is drawn in one column of five tap rings, its p half west of
+the axis and the n half the mirror image. The lowest ring holds the two tails
+on one ck bar, then the signal pair and the reference pair, each in a row of
+2 um fingers in the order ABBA with a shorted dummy at each end, and the latch
+NMOS. drain_p takes the outer fingers of the signal row and the inner ones of
+the reference row, and drain_n the reverse, so both drains carry the same
+diffusion. The next ring holds the latch PMOS and the precharge devices, whose
+latch nodes face those of the latch NMOS across the well edge and are strapped
+straight across it. The set and reset drivers and the NOR latch stand in
+three rings above. ck runs up the axis on one trunk and enters each ck bar at
+both ends, so both halves see it alike. The figures below come from
+signoff/comparator.toml in run R, and the pair capacitances from its
+extraction (scripts/pair_caps.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check or figure
+     - comparator
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - No violation
+   * - LVS against the schematic
+     - Match, 30 devices and 9 ports
+   * - Area (area_um2)
+     - 667.3 um², 13.93 × 47.91 um
+   * - Extracted wiring capacitance
+     - 94.5 fF
+   * - Matched nets, total extracted capacitance
+     - drain_p/drain_n 7.823/7.809 fF, latch_p/latch_n 6.962/6.966 fF,
+       set/reset 4.781/4.781 fF, outp/outn 3.857/3.834 fF
+   * - Systematic threshold error alone, ideal references and clock
+       (threshold_error, at most 10 mV)
+     - 0.134 mV at tt, 0.110 to 0.134 mV over the corners
+
+The devices are listed below, one instance per drawn finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - Finger W/L
+     - Fingers
+   * - Signal pair, reference pair
+     - nfet_01v8
+     - 2/0.5 um
+     - 2 a side each, and a dummy at each row end
+   * - Tails, one a pair
+     - nfet_01v8
+     - 4/0.15 um
+     - 1 each
+   * - Latch NMOS, latch PMOS
+     - nfet_01v8, pfet_01v8
+     - 2/0.15 um
+     - 1 each
+   * - Precharge of the latch nodes and the drains
+     - pfet_01v8
+     - 1/0.15 um
+     - 1 each
+   * - Set and reset inverters
+     - nfet_01v8, pfet_01v8
+     - 0.5/0.15 and 1/0.15 um
+     - 1 each
+   * - NOR latch
+     - nfet_01v8, pfet_01v8
+     - 1/0.15 and 2/0.15 um
+     - 1 each, the PMOS two in series
+
+.. figure:: comparator_layout.png
+   :width: 25 %
+
+   Layout of the comparator, drawn by ``make layout-png``.
+
+5.2 Ladder
+----------
+
+The ladder's eight res_high_po units of 1.41 × 11.5 um stand side by side at
+one width with a dummy unit at each end, its ends and body on vss, and a
+first-metal strap joins each pair of neighbouring ends. The three taps leave
+the middle of their straps by the same via stack and wire. The power-down
+switch, 36 fingers of pfet_01v8_lvt at 10/0.35 um, stands in its own n-well
+on vrefp_ladder, and the three 25 × 25 um MIM capacitors sit on one vss plate
+beside. signoff/ladder.toml extracts the wiring's resistance as well as its
+capacitance, because the tap error comes from resistance. Its figures in
+run R are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check or figure
+     - ladder
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - No violation
+   * - LVS against the schematic, the end dummies included
+     - Match
+   * - Area (area_um2)
+     - 4290.4 um², 82.16 × 52.22 um
+   * - Extracted wiring capacitance
+     - 320.7 fF
+   * - Tap error, the largest distance of tap_hi, vcmo and tap_lo from 1.0,
+       0.9 and 0.8 V with the pins at 1.3 and 0.5 V (tap_error, at most 1 mV)
+     - 0.656 mV at tt, 0.737 mV at ff_hot (0.347 and 0.389 mV on the
+       schematic)
+
+The stage's testbenches simulate the comparator and the ladder as C-only
+extractions, like ota_core and mdac. Density and antenna rules were not run
+on either.
+
+.. figure:: ladder_layout.png
+   :width: 70 %
+
+   Layout of the ladder, drawn by ``make layout-png``.
 
 6 Code logic
 ============
@@ -1180,16 +1300,12 @@ do.
        of dc_gain_mid, while the stretch row's 72 dB holds. The residue
        error at the first crossing is 0.44 mV (liftresidue design notes,
        section 4).
-   * - Comparator flip at 1 mV
-     - Sample 18 of the 30 fixed-seed comparator samples at tt needs 2 mV
-       beyond the threshold that the search finds to flip after an opposite
-       decision, so its decision time (0.533 ns) is taken at 2 mV against the
-       1 mV of the plan's decision budget (run O). The threshold there moves
-       by 1 to 2 mV with the previous decision, and the cause is not isolated
-       (liftresidue design notes, section 1.30).
-   * - Drawn sub-ADC
-     - The comparator and ladder layouts, their configurations and faults
-       (liftresidue architecture, section 9.3) are not built yet.
+   * - Comparator decision at ss_cold
+     - The extracted comparator decides in 1.227 ns at ss_cold at 1 mV
+       beyond its threshold after an opposite decision, against the plan's
+       1 ns, while comparator_decision holds it at tt over the 30 samples.
+       Three recorded attempts reached 0.996 ns at best on an edited
+       extraction (liftresidue design notes, section 2.3).
    * - Drawn bias, clkgen and decoder
      - Their layouts, configurations, rows and faults (liftresidue
        architecture, section 10.3) are not built yet.

@@ -1371,9 +1371,9 @@ counted. The CPU time of one run and the runs in CI are listed below.
      - 2.0
    * - comp, nominal
      - liftresidue
-     - 98.7
+     - 72.8, alone
      - 30 mismatch samples at tt, no nominal run
-     - 49.4
+     - 36.4
    * - noise
      - liftresidue
      - 7.6
@@ -1444,6 +1444,16 @@ counted. The CPU time of one run and the runs in CI are listed below.
      - 3.8
      - 5
      - 0.3
+   * - comparator
+     - comparator
+     - 5.9, alone
+     - 5 (+5, reference-finger fault)
+     - 1.0
+   * - ladder
+     - ladder
+     - 3.1, alone
+     - 5 (+5, strapped-unit fault)
+     - 0.5
    * - ramp
      - crossing_ss_cold
      - 757 at ss_cold_rclow
@@ -1452,16 +1462,25 @@ counted. The CPU time of one run and the runs in CI are listed below.
    * - Total
      -
      -
-     - 100 (+12)
-     - 426.5
+     - 110 (+22)
+     - 415.0
+
+The comp testbench now runs at reltol 1e-5 (section 1.34) and was timed
+alone, 72.8 CPU-s against 43.5 CPU-s for the previous deck alone and 98.7 s
+for it beside other runs, so its row is not on the footing of the others.
+The comparator and ladder configurations were timed alone with their
+extraction (`/usr/bin/time -v signoff sim signoff/comparator.toml
+comparator --corner tt` and the same for the ladder) and run beside the
+stage's on one core each.
 
 The model's run at tt split into 81 s for the open-loop OTA, 99 s for the
 thresholds, 86 s for the step, 821 s for its transistor ramp and about 1 s
 for the capacitors and the replay in Icarus. The comparator's 30 samples were
-not timed, and each is taken at the nominal run's 98.7 s. The ramp and the
-model carry 68% of the total, and the transistor ramps alone (16 runs and
-the model's five) 63%, so the ramp_cpu item stands. Run N took 196.0
-CPU-min, so these timings are about 2.2 times those of CI.
+not timed, and each is taken at the nominal run's 72.8 s. The ramp and the
+model carry 67% of the total, and the transistor ramps alone (16 runs and
+the model's five) 64%, so the ramp_cpu item stands. Run N took 196.0
+CPU-min, so these timings, which predate the comparator and the ladder
+drawn, were about 2.2 times those of CI then.
 
 The whole CI run on a clean clone of the commit with the longer output
 cascodes and the mirror-image core (run O of the design review) took

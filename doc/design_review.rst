@@ -421,8 +421,11 @@ extractions of ota_core and mdac.
      - A capacitance-only extraction gives the ladder's tap error by
        construction.
      - The ladder's configuration extracts resistance.
-     - None yet.
-     - Waiting for the drawn sub-ADC (sub_adc_layout in signoff/pending).
+     - tap_error of signoff/ladder.toml with parasitics = "rc" at every
+       corner (run R).
+     - Closed. The extraction adds 0.27 to 0.37 mV to the schematic's tap
+       error, 0.656 mV at tt and 0.737 mV at ff_hot against 0.347 and
+       0.389 mV, so the row sees the wiring's resistance.
 
 1.3 Findings on the third landing and on the plan for the stage drawn whole
 ---------------------------------------------------------------------------
@@ -467,9 +470,14 @@ the stage with the C-only extractions of ota_core and mdac.
      - minor
      - comp_flip: one comparator sample needs 2 mV beyond its threshold after
        an opposite decision.
-     - Found and mended on the schematic before the comparator is drawn.
-     - None yet.
-     - Open (comp_flip in signoff/pending), with the drawn sub-ADC.
+     - Found on sample 18's seed: the shift was an error of ngspice's
+       time-step control at the default reltol, which followed the previous
+       decision, and no node of the comparator held it (design notes,
+       section 1.34). The comp testbench runs at reltol 1e-5, and the
+       comparator is unchanged.
+     - comparator_flip on the 30 samples at tt, extracted comparator
+       (run R).
+     - Closed. R{FLIP}
    * - R5-4
      - minor
      - cm_sign: the output common mode moved +0.50 mV per volt of
@@ -514,8 +522,9 @@ the stage with the C-only extractions of ota_core and mdac.
      - A memory row on the nominal comparator cannot fail.
      - The overdrive after an opposite decision printed for each of the 30
        samples, held at 1 mV on the extracted comparator.
-     - None yet.
-     - Open (comp_flip), with the drawn sub-ADC.
+     - comparator_flip and comparator_decision on the 30 samples at tt,
+       extracted comparator and ladder (run R).
+     - Closed. R{FLIP2}
    * - S10-4
      - minor
      - The decoder's one-select rule cannot fail on a capacitance-only

@@ -68,6 +68,19 @@ def table(samples):
               f"{sample['t_dec_ns']:>9.3f}")
 
 
+def rst_table(samples):
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    header = ("Sample", "Hi error (mV)", "Lo error (mV)", "Flip (mV)", "Decision (ns)")
+    print("   * - " + "\n     - ".join(header))
+    for number, sample in sorted(samples.items()):
+        hi, lo = errors(sample)
+        cells = (f"{number}", f"{hi:+.2f}", f"{lo:+.2f}", f"{sample['flip_od_mv']:g}",
+                 f"{sample['t_dec_ns']:.3f}")
+        print("   * - " + "\n     - ".join(cells))
+
+
 def plot(samples, path):
     hi = [errors(s)[0] for s in samples.values()]
     lo = [errors(s)[1] for s in samples.values()]
@@ -85,14 +98,21 @@ def plot(samples, path):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_thresholds.py RUNS_FOLDER SAMPLES OUTPUT.png")
+    arguments = sys.argv[1:]
+    rst = "--rst" in arguments
+    if rst:
+        arguments.remove("--rst")
+    if len(arguments) != 3:
+        sys.exit("usage: plot_thresholds.py [--rst] RUNS_FOLDER SAMPLES OUTPUT.png")
     try:
-        samples = read_runs(sys.argv[1], int(sys.argv[2]))
+        samples = read_runs(arguments[0], int(arguments[1]))
     except InputError as error:
         sys.exit(f"plot_thresholds: {error}")
-    table(samples)
-    plot(samples, sys.argv[3])
+    if rst:
+        rst_table(samples)
+    else:
+        table(samples)
+    plot(samples, arguments[2])
 
 
 if __name__ == "__main__":

@@ -63,3 +63,12 @@ def test_script_fails_on_missing_folder(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none"), "4",
                              str(tmp_path / "x.png")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_script_prints_rst_table(tmp_path):
+    out = tmp_path / "thresholds.png"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--rst", str(runs(tmp_path, 2)), "2",
+                             str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith(".. list-table::")
+    assert "   * - 2\n     - -8.00\n     - +3.00\n     - 0.5\n     - 0.805" in result.stdout
