@@ -13,6 +13,11 @@ ramp: whole stage over a full-scale ramp
 .include "$ROOT/spice/stage.sp"
 .include "$ROOT/benches/next_stage.sp"
 
+* The comparators decide near their thresholds here, and at the default
+* reltol the time-step control moved those decisions by about 2 mV at ff_hot,
+* which the model's code comparison saw as a wrong code.
+.options reltol=1e-4
+
 .param tclk=100n
 .param tstart=1n
 

@@ -868,6 +868,195 @@ and -0.17 to -0.03 mV per volt over the corners at 10 MS/s
 (scripts/cm_slope.py on the ramps of run O), against 0.00 mV per volt on the
 schematic at tt.
 
+4.7 Comparator thresholds and decisions
+---------------------------------------
+
+The comp testbench places both extracted comparators on the extracted ladder
+with clkgen and the extracted mdac, and bisects each threshold after a
+decision on the same side. It then steps the input from 50 mV below the hi
+threshold to a small overdrive beyond it and prints the smallest overdrive at
+which the hi comparator flips after that opposite decision, with the decision
+time at 1 mV from the rise of ck to the mid-edge of its output. The plot and
+the table below give the 30 fixed-seed samples at tt of run R, drawn and
+printed by scripts/plot_thresholds.py (``make thresholds`` runs the
+samples again). Every sample flips at 0.5 mV, the smallest overdrive tried,
+and decides in 0.794 to 0.822 ns. The thresholds lie 7.3 mV inside ±200 mV
+with nominal devices (+193.25 and -192.69 mV in run S), where the comparator alone
+with ideal references and clock is 0.13 mV off (threshold_error), so about
+7 mV of the error comes from the stage around the comparators.
+
+.. figure:: comparator_thresholds.png
+   :width: 70 %
+
+   Threshold errors of the 30 samples at tt, extracted comparators and ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Hi error (mV)
+     - Lo error (mV)
+     - Flip (mV)
+     - Decision (ns)
+   * - 1
+     - -5.94
+     - +1.53
+     - 0.5
+     - 0.822
+   * - 2
+     - -0.50
+     - +19.08
+     - 0.5
+     - 0.808
+   * - 3
+     - -17.76
+     - -2.87
+     - 0.5
+     - 0.810
+   * - 4
+     - -3.19
+     - +16.64
+     - 0.5
+     - 0.798
+   * - 5
+     - -15.29
+     - +4.19
+     - 0.5
+     - 0.800
+   * - 6
+     - -2.58
+     - +12.98
+     - 0.5
+     - 0.820
+   * - 7
+     - -0.60
+     - +11.78
+     - 0.5
+     - 0.803
+   * - 8
+     - -12.02
+     - +9.00
+     - 0.5
+     - 0.802
+   * - 9
+     - -2.14
+     - +8.12
+     - 0.5
+     - 0.804
+   * - 10
+     - -11.12
+     - +16.39
+     - 0.5
+     - 0.808
+   * - 11
+     - -3.60
+     - +8.61
+     - 0.5
+     - 0.795
+   * - 12
+     - -11.73
+     - +6.24
+     - 0.5
+     - 0.808
+   * - 13
+     - -12.41
+     - +1.13
+     - 0.5
+     - 0.808
+   * - 14
+     - -13.73
+     - +5.16
+     - 0.5
+     - 0.808
+   * - 15
+     - -12.29
+     - +21.69
+     - 0.5
+     - 0.811
+   * - 16
+     - -15.93
+     - +7.92
+     - 0.5
+     - 0.802
+   * - 17
+     - -13.93
+     - +2.33
+     - 0.5
+     - 0.817
+   * - 18
+     - -5.36
+     - +16.27
+     - 0.5
+     - 0.805
+   * - 19
+     - -24.62
+     - -5.33
+     - 0.5
+     - 0.816
+   * - 20
+     - -9.53
+     - +22.38
+     - 0.5
+     - 0.807
+   * - 21
+     - +6.90
+     - +10.39
+     - 0.5
+     - 0.811
+   * - 22
+     - -6.65
+     - +1.67
+     - 0.5
+     - 0.794
+   * - 23
+     - +3.06
+     - +7.68
+     - 0.5
+     - 0.799
+   * - 24
+     - -13.66
+     - +16.61
+     - 0.5
+     - 0.807
+   * - 25
+     - -5.33
+     - -4.85
+     - 0.5
+     - 0.811
+   * - 26
+     - +0.16
+     - +9.44
+     - 0.5
+     - 0.802
+   * - 27
+     - -11.56
+     - +3.43
+     - 0.5
+     - 0.804
+   * - 28
+     - -0.18
+     - +14.95
+     - 0.5
+     - 0.806
+   * - 29
+     - -5.82
+     - +1.97
+     - 0.5
+     - 0.810
+   * - 30
+     - +2.26
+     - +5.72
+     - 0.5
+     - 0.795
+
+The same runs print the kickback of both comparators onto vinp and vinn,
+which the testbench drives through 50 ohms. Within 10 ns of the rise of ck
+the inputs move by at most 43.1 to 48.9 mV differential and 32.8 to 35.1 mV
+common mode, a window that also holds the mdac's bottom-plate switches
+opening. The charge that the comparators alone draw from the inputs in that
+window is 4.40 to 4.87 fC differential and 15.5 to 15.6 fC common mode, and
+less than 2 uV of the disturbance is left at the next sampling instant.
+
 5 Drawn blocks
 ==============
 

@@ -996,7 +996,7 @@ opposite decision. The schematic comparator decides in 0.53 ns at tt and
 0.74 ns at ss_cold (default tolerance). Drawn, it decides in 0.80 ns at tt and
 1.227 ns at ss_cold (`signoff sim signoff/liftresidue.toml comp --corner
 ss_cold --samples 0`, nominal devices, extracted comparator and ladder,
-reltol 1e-5). At ss_cold the drains reach half the supply 0.18 ns after ck,
+reltol 1e-5, run S of the design review). At ss_cold the drains reach half the supply 0.18 ns after ck,
 the latch nodes fall together to about 0.85 V by 0.5 ns and only then part,
 with a time constant of about 0.13 ns, because at -40 C and 1.7 V the latch
 devices are barely on there. The set inverter and two NOR gates follow, and
@@ -1037,8 +1037,7 @@ the edited netlists leave out, so the best of them leaves no margin once
 drawn. The budget needs a latch that regenerates from a lower common mode, or
 an output stage with fewer gates after the latch, and not wider devices. The
 decision time at ss_cold is printed and judged by no row, and the 20 MS/s
-residue at ss_cold holds its row on the drawn comparator (section 5 of the
-datasheet gives the run).
+residue at ss_cold holds its row on the drawn comparator, 0.268 mV in run S.
 
 3 Sizing before the layout
 ==========================

@@ -554,6 +554,19 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
+   * - R: ``.ci/run`` on a clean clone of the commit that closed the
+       comparator's memory and listed its decision time at ss_cold, with its
+       ``signoff run`` of every configuration in signoff/ (extracted
+       ota_core, mdac, comparator and ladder)
+     - The figures of LAD-1, R5-3 and S10-3, and every figure of the README
+       and the datasheet that names it. {RUNR}
+   * - S: ``signoff sim signoff/liftresidue.toml comp --samples 0`` at tt and
+       ss_cold, and ``signoff sim signoff/liftresidue.toml ramp --samples 0``
+       at tt (10 MS/s) and ss_cold (20 MS/s), on the tree of run R
+     - Nominal thresholds of +193.25 and -192.69 mV at tt, which place the
+       ramp's near-threshold samples, and the decision time of 1.227 ns at
+       ss_cold (design notes, section 2.3); residue error 0.356 mV at tt and
+       0.268 mV at ss_cold at 20 MS/s.
    * - O: ``.ci/run`` on a clean clone of the commit that listed the gain
        at the crossings, with its ``signoff run`` of every configuration in
        signoff/ (extracted ota_core and mdac)
