@@ -341,10 +341,10 @@ blocks around the drawn ones are still schematics.
 -----------------------------
 
 The rows of the specification are listed in the following table. Every figure
-comes from run O, the clean-clone run of .ci/run on the commit that
-lengthened the NMOS output cascodes and redrew the core with its halves as
-mirror images, which ran every configuration in signoff/ in 69.8 minutes on
-8 cores. The worst column gives the worst of the five corners of section 3.
+comes from run T, the clean-clone run of .ci/run on the commit that drew the
+comparator and the ladder and ran the ramp at reltol 1e-4, which ran every
+configuration in signoff/ in 55.2 minutes on 8 cores. The worst column gives
+the worst of the five corners of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -359,21 +359,21 @@ mirror images, which ran every configuration in signoff/ in 69.8 minutes on
    * - function_tt
      - Residue error at typical
      - ≤ 2 mV
-     - 0.355 mV
+     - 0.347 mV
      - tt only
-     - core and mdac
+     - core, mdac, comparators and ladder
    * - function
      - Bad samples on the ramp
      - 0
      - 0
      - 0 at every corner
-     - core and mdac
+     - core, mdac, comparators and ladder
    * - residue_error
      - Residue error after one offset
      - ≤ 2 mV
-     - 0.355 mV
-     - 0.570 mV (ff_hot)
-     - core and mdac
+     - 0.347 mV
+     - 0.572 mV (ff_hot)
+     - core, mdac, comparators and ladder
    * - dc_gain
      - OTA open-loop DC gain
      - ≥ 66 dB
@@ -396,9 +396,9 @@ mirror images, which ran every configuration in signoff/ in 69.8 minutes on
      - Comparator threshold error from ±200 mV, 30 fixed-seed mismatch
        samples
      - ≤ 50 mV
-     - 23.4 mV (worst sample)
+     - 24.6 mV (worst sample)
      - tt only
-     - mdac
+     - comparators, ladder and mdac
    * - noise
      - Input-referred noise, differential, .noise and kT/C estimate
      - ≤ 250 uVrms
@@ -408,21 +408,21 @@ mirror images, which ran every configuration in signoff/ in 69.8 minutes on
    * - supply_current
      - Mean supply current over the clocked ramp
      - ≤ 1.2 mA
-     - 0.468 mA
+     - 0.469 mA
      - tt only
-     - core and mdac
+     - core, mdac, comparators and ladder
    * - startup
      - Output CM error 20 periods after the supply rises from 0 V
      - ≤ 20 mV
-     - 1.10 mV
-     - 1.50 mV (ss_cold)
-     - core and mdac
+     - 0.460 mV
+     - 0.864 mV (ss_cold)
+     - core, mdac, comparators and ladder
    * - model_agreement
      - Model residue against transistor residue
      - ≤ 0.75 mV
-     - 0.077 mV
-     - 0.158 mV (ff_hot)
-     - model against core and mdac
+     - 0.069 mV
+     - 0.148 mV (ff_hot)
+     - model against core, mdac, comparators and ladder
    * - logic_bench
      - Failures of the self-checking and reset benches of the code logic
      - 0
@@ -466,7 +466,7 @@ set of extraction rules.
 ------------
 
 The project holds the rows of the following table beside those of the
-specification. Their figures come from the same run O.
+specification. Their figures come from the same run T.
 
 .. list-table::
    :header-rows: 1
@@ -482,33 +482,47 @@ specification. Their figures come from the same run O.
      - Residue error, 5 fixed-seed mismatch samples of capacitor units,
        switches and comparators
      - ≤ 2 mV
-     - 0.458 mV (worst sample)
+     - 0.481 mV (worst sample)
      - tt only
-     - core and mdac
+     - core, mdac, comparators and ladder
+   * - comparator_flip
+     - Overdrive beyond the searched hi threshold at which the hi
+       comparator flips after an opposite decision, 30 fixed-seed samples
+     - ≤ 1 mV
+     - 0.5 mV (every sample)
+     - tt only
+     - comparators, ladder and mdac
+   * - comparator_decision
+     - Decision time at 1 mV beyond the hi threshold after an opposite
+       decision, from the rise of ck, 30 fixed-seed samples
+     - ≤ 1 ns
+     - 0.822 ns (worst sample)
+     - tt only
+     - comparators, ladder and mdac
    * - ramp_start
      - Output CM at the first ramp sample against the same input at the end
      - ≤ 1 mV
-     - 0.074 mV
-     - 0.218 mV (ff_cold)
-     - core and mdac
+     - 0.061 mV
+     - 0.112 mV (ff_hot)
+     - core, mdac, comparators and ladder
    * - ramp_start_20msps
      - The same at 20 MS/s (tclk = 50 ns)
      - ≤ 1 mV
-     - 0.130 mV
-     - 0.268 mV (ss_hot)
-     - core and mdac
+     - 0.155 mV
+     - 0.324 mV (ss_cold)
+     - core, mdac, comparators and ladder
    * - ramp_start (crossing_ss_cold)
      - The same at ss_cold_rclow, 10 MS/s
      - ≤ 1 mV
      -
-     - 0.0002 mV (ss_cold_rclow)
-     - core and mdac
+     - 0.124 mV (ss_cold_rclow)
+     - core, mdac, comparators and ladder
    * - residue_20msps_budget
      - Residue error at 20 MS/s against the budget of the 20 MS/s mode
      - ≤ 1.0 mV
-     - 0.318 mV
-     - 0.607 mV (ff_hot)
-     - core and mdac
+     - 0.305 mV
+     - 0.594 mV (ff_hot)
+     - core, mdac, comparators and ladder
    * - dc_gain (ota_core)
      - DC gain of the extracted core with the bias block
      - ≥ 66 dB
@@ -541,6 +555,20 @@ specification. Their figures come from the same run O.
      - 0.0020 %
      - 0.0023 % (ff_hot)
      - mdac
+   * - threshold_error (comparator)
+     - Systematic threshold error of the comparator alone with ideal
+       references and clock, one sample
+     - ≤ 10 mV
+     - 0.134 mV
+     - 0.134 mV (tt, ff_cold, ff_hot)
+     - comparator
+   * - tap_error (ladder)
+     - Largest distance of tap_hi, vcmo and tap_lo from 1.0, 0.9 and 0.8 V
+       with the wiring's resistance
+     - ≤ 1 mV
+     - 0.656 mV
+     - 0.737 mV (ff_hot)
+     - ladder, rc
    * - phase_rules
      - Non-overlap gaps, p1d and p2 lags and edge rates of the local phases
      - 0 failures
@@ -558,46 +586,46 @@ specification. Their figures come from the same run O.
      - Codes of the model against the stage's own, for samples more than
        2 mV from either threshold
      - 0
-     - 0 of 69
+     - 0 of 70
      - 0 at every corner
-     - model against core and mdac
+     - model against core, mdac, comparators and ladder
    * - standby_tt
      - Current of the stage's vdd pin in power-down
      - ≤ 1 uA
-     - 0.0114 uA
+     - 0.0111 uA
      - tt only
-     - core and mdac
+     - core, mdac, comparators and ladder
    * - standby
      - The same at every corner
      - ≤ 10 uA
-     - 0.0114 uA
+     - 0.0111 uA
      - 3.79 uA (ff_hot)
-     - core and mdac
+     - core, mdac, comparators and ladder
    * - standby_pins
      - Largest current of the reference and ladder pins in power-down
      - ≤ 10 nA
-     - 0.015 nA
-     - 0.111 nA (ff_hot)
-     - core and mdac
+     - 0.034 nA
+     - 0.174 nA (ff_hot)
+     - core, mdac, comparators and ladder
    * - wake_up
      - First period after pd falls from which every residue lies within
        2 mV of the line, from a long power-down
      - ≤ 20
      - 5
-     - 7 (ss_hot, ff_hot)
-     - core and mdac
+     - 7 (ss_hot)
+     - core, mdac, comparators and ladder
    * - wake_up_powerup
      - The same after a power-up with pd high
      - ≤ 20
      - 3
      - tt only
-     - core and mdac
+     - core, mdac, comparators and ladder
 
 4.3 Stretch rows
 ----------------
 
 The stretch rows below are printed and gate nothing. Their figures come from
-the same run O. The DC gain meets its stretch limit at every corner since the
+the same run T. The DC gain meets its stretch limit at every corner since the
 NMOS output cascodes were lengthened (design notes, section 2.2).
 
 .. list-table::
@@ -619,15 +647,16 @@ NMOS output cascodes were lengthened (design notes, section 2.2).
    * - residue_20msps
      - Residue error at 20 MS/s (tclk = 50 ns)
      - ≤ 2 mV
-     - 0.318 mV
-     - 0.607 mV (ff_hot)
-     - core and mdac
+     - 0.305 mV
+     - 0.594 mV (ff_hot)
+     - core, mdac, comparators and ladder
 
 4.4 Further figures
 -------------------
 
 The testbenches print the figures below beside their rows. No row holds them,
-and they come from the same run O, each from the testbench that feeds the rows
+and they come from run O, before the comparator and the ladder were drawn,
+except where run T is named, each from the testbench that feeds the rows
 named in the README, with the blocks of its source column extracted. The
 incremental gain is the slope of the output against the input at ±0.8 V.
 
@@ -667,15 +696,15 @@ incremental gain is the slope of the output against the input at ±0.8 V.
      - 196.0 uVrms
      - tt only
      - core and mdac
-   * - Comparator thresholds, 30 mismatch samples
-     - +176.6 to +214.6 mV, -208.8 to -183.2 mV
+   * - Comparator thresholds, 30 mismatch samples (run T)
+     - +175.4 to +206.9 mV, -205.3 to -177.6 mV
      - tt only
-     - mdac
-   * - Comparator decision time after an opposite decision, 30 mismatch
-       samples
-     - 0.503 to 0.558 ns, at 1 mV overdrive for 29 samples and 2 mV for one
+     - comparators, ladder and mdac
+   * - Comparator decision time after an opposite decision at 1 mV, 30
+       mismatch samples (run T)
+     - 0.794 to 0.822 ns
      - tt only
-     - mdac
+     - comparators, ladder and mdac
    * - Lag of p1d after p1
      - 0.354 ns
      - 0.343 (ff_hot) to 0.395 ns (ss_cold)
@@ -791,7 +820,10 @@ the leakage there is below what the average resolves.
 The core's gains, the stage's loop margins and the residue error at each
 corner are listed below, from run O with ota_core and mdac extracted. The
 residue error has a design goal of 0.5 mV at every corner, which is not a
-row. It is missed at ff_hot, where the loop gain is least, by 0.07 mV.
+row. It is missed at ff_hot, where the loop gain is least, by 0.07 mV. With
+the comparator and the ladder drawn and the ramp at reltol 1e-4 (run T) the
+residue error is 0.347 mV at tt and 0.572 mV at ff_hot, and 0.223 to
+0.372 mV at the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -877,7 +909,7 @@ decision on the same side. It then steps the input from 50 mV below the hi
 threshold to a small overdrive beyond it and prints the smallest overdrive at
 which the hi comparator flips after that opposite decision, with the decision
 time at 1 mV from the rise of ck to the mid-edge of its output. The plot and
-the table below give the 30 fixed-seed samples at tt of run R, drawn and
+the table below give the 30 fixed-seed samples at tt of run T, drawn and
 printed by scripts/plot_thresholds.py (``make thresholds`` runs the
 samples again). Every sample flips at 0.5 mV, the smallest overdrive tried,
 and decides in 0.794 to 0.822 ns. The thresholds lie 7.3 mV inside ±200 mV
@@ -1188,7 +1220,7 @@ latch nodes face those of the latch NMOS across the well edge and are strapped
 straight across it. The set and reset drivers and the NOR latch stand in
 three rings above. ck runs up the axis on one trunk and enters each ck bar at
 both ends, so both halves see it alike. The figures below come from
-signoff/comparator.toml in run R, and the pair capacitances from its
+signoff/comparator.toml in run T, and the pair capacitances from its
 extraction (scripts/pair_caps.py).
 
 .. list-table::
@@ -1262,7 +1294,7 @@ switch, 36 fingers of pfet_01v8_lvt at 10/0.35 um, stands in its own n-well
 on vrefp_ladder, and the three 25 × 25 um MIM capacitors sit on one vss plate
 beside. signoff/ladder.toml extracts the wiring's resistance as well as its
 capacitance, because the tap error comes from resistance. Its figures in
-run R are listed below.
+run T are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1475,13 +1507,11 @@ do.
    * - Item
      - Status
    * - Ramp CPU time
-     - One ramp takes 540.6 CPU-s at tt on the machine of run O (extracted
-       core and mdac, with at most one other run beside it) against the
-       plan's 3 minutes, and the whole of run O took 69.8 minutes and
-       512.3 CPU-min on 8 cores against the plan's 30 minutes and
-       150 CPU-min. The deck of the previous landing runs no faster on that
-       machine, where it had taken 239.6 CPU-s on the machine of run N
-       (liftresidue design notes, section 5).
+     - The whole of run T took 55.2 minutes and 406.2 CPU-min on 8 cores
+       against the plan's 30 minutes and 150 CPU-min. One ramp at reltol
+       1e-4, which its near-threshold decisions need, takes 372 CPU-s at
+       ff_hot beside two other runs against the plan's 3 minutes, and 253
+       CPU-s at the default (liftresidue design notes, sections 1.37 and 5).
    * - Gain at the crossings
      - At ff, 1.7 V, 85 C with res and cap high the extracted core gives
        65.30 dB of gain at ±0.8 V against the 66 dB of lsg_gain, and at
@@ -1502,19 +1532,23 @@ do.
      - The stage's top-level layout, its abstract and its configuration
        (liftresidue architecture, section 10.4) are not built yet.
 
-Six planted faults are run by sign-off in run O, and each is caught. The
+Eight planted faults are run by sign-off in run T, and each is caught. The
 IRFC mirror fault, patched into the schematic and the layout script, inverts
 the differential loop, and phase_margin fails at -99.9 degrees at tt and
 -108.7 to -98.8 degrees over the corners on the extracted core. One Cf unit
 of the p side lost from the schematic and the layout of mdac takes the ratio
 of that side to 10/9, so ratio_error of signoff/mdac.toml fails at 11.10 %
 at every corner, and the model's capacitor ratio (the mean of both sides)
-moves to 1.05. dp and dn crossed at
-the code register give 1414 failures in the logic testbenches. The bias
-block's power-down sink on ibias left out lets the mirrors on that net run in
-power-down and takes the standby current to 76.0 uA at tt. The crossed
-input pair unit of ota_core fails LVS with one pfet_01v8_lvt more in the
-layout, and a Cf unit's via dropped onto the Cs bus of mdac fails LVS with a
-Cs unit of 275 um² and a Cf unit of 225 um² in the layout against 250 um² in
-the schematic. The findings of the design review and their covering runs are
+moves to 1.05. One refp finger of the comparator's reference pair with its
+gate on refn, in the schematic and the layout, passes LVS and takes
+threshold_error of signoff/comparator.toml to 98.1 to 98.4 mV. One unit of
+the ladder shorted by a strap, in the schematic and the layout, passes LVS
+and takes tap_error of signoff/ladder.toml to 70.4 to 70.6 mV. dp and dn
+crossed at the code register give 1414 failures in the logic testbenches.
+The bias block's power-down sink on ibias left out lets the mirrors on that
+net run in power-down and takes the standby current to 76.0 uA at tt. The
+crossed input pair unit of ota_core fails LVS with one pfet_01v8_lvt more in
+the layout, and a Cf unit's via dropped onto the Cs bus of mdac fails LVS
+with a Cs unit of 275 um² and a Cf unit of 225 um² in the layout against
+250 um² in the schematic. The findings of the design review and their covering runs are
 kept in the liftresidue design review.

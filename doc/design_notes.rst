@@ -715,6 +715,26 @@ junction and 13.6 ohm from the top unit to the switch. Each strap holds about
 resistance above the string accounts for most of the 0.3 mV between the
 schematic and the extraction.
 
+1.37 Model codes at ff_hot with the drawn comparator
+----------------------------------------------------
+
+The first clean-clone run with the comparator and the ladder drawn (run R of
+the design review) failed model_codes at ff_hot with one code. The model
+took the thresholds of the comp testbench, +194.97 and -194.39 mV at reltol
+1e-5, and the transistor ramp at the default reltol decided +1 at +192.92 mV,
+2.05 mV below that threshold, while it decided 0 at +193.02 mV. Both
+near-threshold samples of the lo side, 1.4 mV inside its threshold, came out
+-1. The same ramp at reltol 1e-4 (`signoff sim signoff/liftresidue.toml ramp
+--corner ff_hot --samples 0 --at tclk=1e-7` on a scratch copy) decided 0 on
+all four samples, as the thresholds of the comp testbench say. The ramp's
+comparators carried the time-step error of section 1.34, about 2 mV at
+ff_hot, and the near-threshold samples, placed at the typical thresholds,
+sit 2.0 mV from those of ff_hot. The ramp testbench, and with it the model's
+transistor ramp and step, now runs at reltol 1e-4. The residue error at
+ff_hot moved from 0.586 to 0.571 mV, and one ramp took 372 CPU-s against
+253 CPU-s at the default (both beside two other runs). At 1e-5 the ramp gave
+the same codes and 0.575 mV in 711 CPU-s, so 1e-4 is kept.
+
 2 Attempts at missed limits
 ===========================
 
@@ -1488,6 +1508,16 @@ minutes and 196.0 CPU-min for run N on the machine of the earlier landings.
 The stage's configuration set the wall time, and each of its fifteen ramps
 took 890 to 1110 s of wall time side by side with the other runs. CI therefore misses its 30-minute aim on this
 machine, and ramp_cpu stays open with these figures.
+
+With the comparator and the ladder drawn, the comp testbench at reltol
+1e-5 and the ramp at 1e-4 (section 1.37), the clean-clone run T took
+55.2 minutes and 406.2 CPU-min on 8 cores. The stage's configuration spent
+3152 s on its rows and 144 s on its faults, and the comparator and ladder
+configurations ran beside it on one core each, in 114 s and 29 s of their
+own rows and faults. Run R, the same tree with the ramp at the default
+reltol, took 34.9 minutes and 258.0 CPU-min, so the tighter ramp costs about
+20 minutes of wall time. The machine ran faster in both than in run O, whose
+ramp at tt took 540.6 CPU-s against 253 CPU-s at ff_hot here.
 
 5.2 Planted faults
 ------------------

@@ -422,7 +422,7 @@ extractions of ota_core and mdac.
        construction.
      - The ladder's configuration extracts resistance.
      - tap_error of signoff/ladder.toml with parasitics = "rc" at every
-       corner (run R).
+       corner (run T).
      - Closed. The extraction adds 0.27 to 0.37 mV to the schematic's tap
        error, 0.656 mV at tt and 0.737 mV at ff_hot against 0.347 and
        0.389 mV, so the row sees the wiring's resistance.
@@ -465,7 +465,7 @@ the stage with the C-only extractions of ota_core and mdac.
        fault ratio_error of signoff/mdac.toml. The design notes keep a table
        of CPU-s a run for every testbench (section 5.1).
      - Both faults caught in run O on their printed figures.
-     - Open (ramp_cpu). The stage's fault phase took 251 s in run O against 272 s in run N. Run O took 69.8 minutes and 512.3 CPU-min on 8 cores of a machine that runs the ramp about 2.3 times slower than the one of run N (28.5 minutes, 196.0 CPU-min), so CI misses its 30-minute aim there.
+     - Open (ramp_cpu). The stage's fault phase took 251 s in run O against 272 s in run N. Run O took 69.8 minutes and 512.3 CPU-min on 8 cores of a machine that runs the ramp about 2.3 times slower than the one of run N (28.5 minutes, 196.0 CPU-min), so CI misses its 30-minute aim there. Run T, with the comparator and the ladder drawn and the ramp at reltol 1e-4, took 55.2 minutes and 406.2 CPU-min.
    * - R5-3
      - minor
      - comp_flip: one comparator sample needs 2 mV beyond its threshold after
@@ -476,8 +476,10 @@ the stage with the C-only extractions of ota_core and mdac.
        section 1.34). The comp testbench runs at reltol 1e-5, and the
        comparator is unchanged.
      - comparator_flip on the 30 samples at tt, extracted comparator
-       (run R).
-     - Closed. R{FLIP}
+       (run T).
+     - Closed. Every one of the 30 samples flips at 0.5 mV, the smallest
+       overdrive tried, on the extracted comparator (run T), and sample 18
+       did so on the schematic at reltol 1e-5.
    * - R5-4
      - minor
      - cm_sign: the output common mode moved +0.50 mV per volt of
@@ -523,8 +525,12 @@ the stage with the C-only extractions of ota_core and mdac.
      - The overdrive after an opposite decision printed for each of the 30
        samples, held at 1 mV on the extracted comparator.
      - comparator_flip and comparator_decision on the 30 samples at tt,
-       extracted comparator and ladder (run R).
-     - Closed. R{FLIP2}
+       extracted comparator and ladder (run T).
+     - Closed. comparator_flip is 0.5 mV on every sample and
+       comparator_decision 0.794 to 0.822 ns (run T). A sample whose
+       threshold moved with the previous decision would now fail
+       comparator_flip on its figure, as the old testbench's 2 mV on
+       sample 18 shows.
    * - S10-4
      - minor
      - The decoder's one-select rule cannot fail on a capacitance-only
@@ -554,12 +560,17 @@ The runs named above are listed in the following table.
 
    * - Run
      - Figures
-   * - R: ``.ci/run`` on a clean clone of the commit that closed the
-       comparator's memory and listed its decision time at ss_cold, with its
-       ``signoff run`` of every configuration in signoff/ (extracted
-       ota_core, mdac, comparator and ladder)
+   * - T: ``.ci/run`` on a clean clone of the commit that ran the ramp at
+       reltol 1e-4, with its ``signoff run`` of every configuration in
+       signoff/ (extracted ota_core, mdac, comparator and ladder); an
+       earlier clean-clone run of the commit before it is named R
      - The figures of LAD-1, R5-3 and S10-3, and every figure of the README
-       and the datasheet that names it. {RUNR}
+       and the datasheet that names it. Green, exit 0, 55.2 minutes and
+       406.2 CPU-min on 8 cores, SIGNOFF PASS on every configuration, and
+       all eight faults caught. Run R took 34.9 minutes and 258.0 CPU-min
+       and failed model_codes at ff_hot by one code, which the ramp's
+       default reltol had put 2.05 mV below the threshold (design notes,
+       section 1.37).
    * - S: ``signoff sim signoff/liftresidue.toml comp --samples 0`` at tt and
        ss_cold, and ``signoff sim signoff/liftresidue.toml ramp --samples 0``
        at tt (10 MS/s) and ss_cold (20 MS/s), on the tree of run R

@@ -53,71 +53,80 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-The figures below come from run O, the clean-clone run of .ci/run on the
-commit that lengthened the NMOS output cascodes, redrew the core with its
-halves as mirror images and aimed two faults at shorter benches (`signoff run`
-of every configuration in signoff/, SIGNOFF PASS on each, 69.8 minutes on
-8 cores of a machine that runs the ramp about 2.3 times slower than the one
-of the earlier landings). ota_core and mdac are drawn, and every testbench that
-places one of them simulates its C-only extraction by Magic, while every other
-block is a schematic with junction areas and estimated wire loads. The source
-column names the extracted blocks of each row. signoff labels every stage row
-"met on the schematic" because the blocks around the drawn ones are still
-schematics.
+The figures below come from run T, the clean-clone run of .ci/run on the
+commit that drew the comparator and the ladder and ran the ramp at reltol
+1e-4 (`signoff run` of every configuration in signoff/, SIGNOFF PASS on each,
+55.2 minutes on 8 cores). ota_core, mdac, the comparator and the ladder are
+drawn, and every testbench that places one of them simulates its C-only
+extraction by Magic, while bias, clkgen and the decoder are schematics with
+junction areas and estimated wire loads. The source column names the
+extracted blocks of each row. signoff labels every stage row "met on the
+schematic" because the blocks around the drawn ones are still schematics.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| Residue error after one offset | ≤ 2 mV | 0.36 mV | 0.57 mV (ff_hot) | extracted core and mdac |
-| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.46 mV worst | tt only | extracted core and mdac |
-| Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core and mdac |
+| Residue error after one offset | ≤ 2 mV | 0.35 mV | 0.57 mV (ff_hot) | extracted core, mdac, comparators and ladder |
+| Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.48 mV worst | tt only | extracted core, mdac, comparators and ladder |
+| Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core, mdac, comparators and ladder |
 | Open-loop DC gain, stage configuration | ≥ 66 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
 | Open-loop DC gain, ota_core configuration | ≥ 66 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
 | DC gain at mid-scale, ota_core (own row) | ≥ 73 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
 | Gain at ±0.8 V differential output, ota_core (own row) | ≥ 66 dB | 73.4 dB | 66.6 dB (ss_hot) | extracted core |
 | Phase margin | ≥ 60° | 77.0° | 67.0° (ss_cold) | extracted core and mdac |
 | CM loop phase margin, lower of p1 and p2 | ≥ 45° | 73.1° | 72.6° (ss_cold) | extracted core and mdac |
-| Comparator threshold error, 30 samples | ≤ 50 mV | 23.4 mV worst | tt only | schematic comparators, extracted mdac |
+| Comparator threshold error, 30 samples | ≤ 50 mV | 24.6 mV worst | tt only | extracted comparators, ladder and mdac |
+| Overdrive to flip after an opposite decision, 30 samples (own row) | ≤ 1 mV | 0.5 mV every sample | tt only | extracted comparators, ladder and mdac |
+| Decision time at 1 mV after an opposite decision, 30 samples (own row) | ≤ 1 ns | 0.822 ns worst | tt only | extracted comparators, ladder and mdac |
 | Input-referred noise, .noise and kT/C estimate | ≤ 250 uVrms | 216 uVrms | tt only | extracted core and mdac |
-| Supply current | ≤ 1.2 mA | 0.468 mA | tt only | extracted core and mdac |
-| Output CM error after power-up | ≤ 20 mV | 1.10 mV | 1.50 mV (ss_cold) | extracted core and mdac |
-| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.07 mV | 0.22 mV (ff_cold) | extracted core and mdac |
-| The same at 20 MS/s (own row) | ≤ 1 mV | 0.13 mV | 0.27 mV (ss_hot) | extracted core and mdac |
-| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.0002 mV | extracted core and mdac |
-| Residue error at 20 MS/s (own row) | ≤ 1.0 mV | 0.32 mV | 0.61 mV (ff_hot) | extracted core and mdac |
+| Supply current | ≤ 1.2 mA | 0.469 mA | tt only | extracted core, mdac, comparators and ladder |
+| Output CM error after power-up | ≤ 20 mV | 0.46 mV | 0.86 mV (ss_cold) | extracted core, mdac, comparators and ladder |
+| Output CM at the first ramp sample (own row) | ≤ 1 mV | 0.06 mV | 0.11 mV (ff_hot) | extracted core, mdac, comparators and ladder |
+| The same at 20 MS/s (own row) | ≤ 1 mV | 0.16 mV | 0.32 mV (ss_cold) | extracted core, mdac, comparators and ladder |
+| The same at ss, 1.7 V, -40 C, res and cap low (own configuration) | ≤ 1 mV | | 0.12 mV | extracted core, mdac, comparators and ladder |
+| Residue error at 20 MS/s (own row) | ≤ 1.0 mV | 0.30 mV | 0.59 mV (ff_hot) | extracted core, mdac, comparators and ladder |
 | Smallest margin above saturation, core and bias (own configuration) | ≥ 50 mV | 83.6 mV | 63.0 mV (ff_hot) | schematic |
 | Cs/Cf ratio error of mdac, larger side (own configuration) | ≤ 0.02% | 0.0020% | 0.0023% (ff_hot) | extracted mdac |
+| Threshold error of the comparator alone (own configuration) | ≤ 10 mV | 0.13 mV | 0.13 mV (tt, ff_cold, ff_hot) | extracted comparator |
+| Tap error of the ladder (own configuration) | ≤ 1 mV | 0.66 mV | 0.74 mV (ff_hot) | rc-extracted ladder |
 | Phase rules of clkgen (own row) | 0 failures | 0 | 0 | schematic clkgen, extracted mdac |
 | Decode rules (own row) | 0 failures | 0 | 0 | schematic decoder, extracted mdac |
-| Standby current of the vdd pin, tt (own row) | ≤ 1 uA | 0.0114 uA | tt only | extracted core and mdac |
-| Standby current of the vdd pin (own row) | ≤ 10 uA | 0.0114 uA | 3.79 uA (ff_hot) | extracted core and mdac |
-| Reference and ladder pin current in power-down (own row) | ≤ 10 nA | 0.015 nA | 0.111 nA (ff_hot) | extracted core and mdac |
-| Periods to wake from a long power-down (own row) | ≤ 20 | 5 | 7 (ss_hot, ff_hot) | extracted core and mdac |
-| The same after a power-up with pd high (own row) | ≤ 20 | 3 | tt only | extracted core and mdac |
-| Model against transistors | ≤ 0.75 mV | 0.077 mV | 0.158 mV (ff_hot) | model against extracted core and mdac |
-| Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core and mdac |
+| Standby current of the vdd pin, tt (own row) | ≤ 1 uA | 0.0111 uA | tt only | extracted core, mdac, comparators and ladder |
+| Standby current of the vdd pin (own row) | ≤ 10 uA | 0.0111 uA | 3.79 uA (ff_hot) | extracted core, mdac, comparators and ladder |
+| Reference and ladder pin current in power-down (own row) | ≤ 10 nA | 0.034 nA | 0.174 nA (ff_hot) | extracted core, mdac, comparators and ladder |
+| Periods to wake from a long power-down (own row) | ≤ 20 | 5 | 7 (ss_hot) | extracted core, mdac, comparators and ladder |
+| The same after a power-up with pd high (own row) | ≤ 20 | 3 | tt only | extracted core, mdac, comparators and ladder |
+| Model against transistors | ≤ 0.75 mV | 0.069 mV | 0.148 mV (ff_hot) | model against extracted core, mdac, comparators and ladder |
+| Model codes off the stage's, away from the thresholds (own row) | 0 | 0 | 0 | model against extracted core, mdac, comparators and ladder |
 | Code logic testbenches | 0 failures | 0 | no corners | RTL in Icarus |
 | Routing violations of the code logic | 0 | 0 | no corners | stock flow, sky130hd |
 | Worst slack, slow corner with 5% derate | ≥ 0 ns | | 0.231 ns (removal) | stock flow, sky130hd |
 | Worst slack, fast corner with 5% derate | ≥ 0 ns | | 0.114 ns (removal) | stock flow, sky130hd |
 | DC gain, stretch | ≥ 72 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
-| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.32 mV | 0.61 mV (ff_hot) | extracted core and mdac |
+| Residue error at 20 MS/s, stretch | ≤ 2 mV | 0.30 mV | 0.59 mV (ff_hot) | extracted core, mdac, comparators and ladder |
 
 The residue error has a design goal of 0.5 mV at every corner, which no row
 holds. It is met at every corner but ff_hot, where 0.57 mV is left by the
 least loop gain (datasheet, section 4.6). Ten fixed-seed mismatch samples at
 each hot corner (`make mismatch`, run Q, extracted core and mdac) keep the
-residue within 0.76 mV and
-spread the output common mode from 881.4 to 909.2 mV, since the CMFB settles
-it where vcmb's replica puts it.
+residue within 0.76 mV and spread the output common mode from 881.4 to
+909.2 mV, since the CMFB settles it where vcmb's replica puts it.
 
 The drawn blocks pass DRC in the kit's KLayout deck and in Magic's full rules
-and match their schematics in LVS in run O. ota_core measures 79.25 × 75.44 um
+and match their schematics in LVS in run T. ota_core measures 79.25 × 75.44 um
 (ota_core.area_um2 = 5978.6) with 776.9 fF of extracted wiring capacitance, its
 matched inner nets within 0.03 fF a pair, and mdac 92.30 × 87.73 um
 (mdac.area_um2 = 8097.9) with 669.8 fF. The top plate of each side of mdac
 carries 17.96 fF beyond its 20 units at tt, the two sides within 0.01 fF. The
-residue at typical over the ramp of run O is plotted below by
-scripts/plot_residue.py (`make ramp` draws the same plot into build/).
+comparator measures 13.93 × 47.91 um (comparator.area_um2 = 667.3) with
+94.5 fF, its matched inner nets within 0.03 fF a pair, and the ladder
+82.16 × 52.22 um (ladder.area_um2 = 4290.4) with 320.7 fF. Every one of the
+30 comparator samples flips at 0.5 mV beyond its threshold after an opposite
+decision and decides in 0.794 to 0.822 ns at tt, and the comparators take
+1.227 ns at ss_cold with nominal devices (run S), over the plan's 1 ns
+(comp_decision_ss_cold in signoff/pending). The
+residue at typical over the ramp of run O, before the comparator and the
+ladder were drawn, is plotted below by scripts/plot_residue.py (`make ramp`
+draws the same plot into build/).
 
 ![Residue error against input at typical](doc/residue_tt.png)
 
@@ -375,16 +384,18 @@ bring-up and layout are in doc/design_notes.rst.
 
 ## 6 Sign-off status
 
-In run O `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
-signoff/core_op.toml, signoff/mdac.toml, signoff/ota_core.toml and
-signoff/crossing_ss_cold.toml. Every row of the specification is met at every
-corner with ota_core and mdac extracted, the stretch rows too, the model
-agrees with the transistors within 0.16 mV, the power-down rows hold at every
-corner, and all six planted faults are caught on what the testbenches
-simulate. At the crossings the core's own gain rows are missed in three cases
-(crossing_gain in signoff/pending) while the residue holds at 0.44 mV (design
-notes, section 4). One ramp takes 540.6 CPU-s at typical on the machine of
-run O against the plan's 3 minutes, and run O took 69.8 minutes and
-512.3 CPU-min against the plan's 30 minutes and 150 CPU-min (design notes,
-section 5). The open items are listed in signoff/pending, which CI
-prints.
+In run T `signoff run` ends SIGNOFF PASS on signoff/liftresidue.toml,
+signoff/comparator.toml, signoff/core_op.toml, signoff/crossing_ss_cold.toml,
+signoff/ladder.toml, signoff/mdac.toml and signoff/ota_core.toml. Every row
+of the specification is met at every corner with ota_core, mdac, the
+comparators and the ladder extracted, the stretch rows too, the model agrees
+with the transistors within 0.15 mV, the power-down rows hold at every
+corner, and all eight planted faults are caught on what the testbenches
+simulate. The comparators decide in 1.227 ns at ss_cold against the plan's
+1 ns (comp_decision_ss_cold). At the crossings the core's own gain rows are
+missed in three cases (crossing_gain in signoff/pending) while the residue
+holds at 0.44 mV (design notes, section 4). One ramp at reltol 1e-4 takes
+372 CPU-s at ff_hot beside two other runs against the plan's 3 minutes, and
+run T took 55.2 minutes and 406.2 CPU-min against the plan's 30 minutes and
+150 CPU-min (design notes, section 5). The open items are listed in
+signoff/pending, which CI prints.
