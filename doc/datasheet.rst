@@ -22,10 +22,11 @@ split p:(1-p) and the NMOS mirrors (1+p):α(1-p):γ(1-p), and a constant-gate DC
 path with its own cascodes keeps the AC and DC currents apart. The comparator
 thresholds come from a res_high_po ladder, and static CMOS logic decodes the
 latched comparator code to the reference switches and to the code outputs dp
-and dn. Two blocks are drawn: the OTA with its CMFB (ota_core) and the
+and dn. Four blocks are drawn: the OTA with its CMFB (ota_core), the
 multiplying DAC (mdac), which holds both capacitor arrays and the fourteen
-switches around them. Every characteristic below that depends on one of them
-is simulated on its extracted layout.
+switches around them, the comparator and the ladder. Every characteristic
+below that depends on one of them is simulated on its extracted layout,
+where the run that gives it had that block drawn.
 A power-down pin (pd) takes the supply current to leakage and the stage
 wakes within a few periods (section 4.5). The blocks, phases and testbenches
 are described in the README, and the failures met during bring-up in the
