@@ -3,7 +3,8 @@ decode: decoder selects and code over every comparator code
 * decode.sp    Decoder truth table, select overlap and decision margin
 * ------------------------------------------------------------------------------
 * The latch outputs change 1 ns after each fall of phi1 (50.1 ns into every
-* period), the latest that the comparators may decide. Over eight periods the
+* period). The comparators can decide later than that, so the decision margin
+* printed here holds for this timing only. Over eight periods the
 * code runs 0, +1, -1, +1, 0, impossible (1,0), 0, +1, and the pattern repeats
 * every six periods after that. dp and dn also drive stage_code (rtl/) through
 * d_cosim, and the run lasts until its delayed code has shown all eight. pd is

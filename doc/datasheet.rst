@@ -161,8 +161,10 @@ the following table in the order of the subcircuit.
    * - dp, dn
      - output
      - 0 or vdd
-     - Code D, static CMOS, valid about 1 ns after the fall of phi1 until the
-       next decision, and 0 in power-down
+     - Code D, static CMOS, registered at the next rise of phi1 (as
+       stage_code does), since the comparators can decide later than 1 ns
+       after the fall of phi1, at typical as well as at ss_cold and more so
+       near a threshold. 0 in power-down
    * - pd
      - input
      - 0 or vdd
@@ -326,11 +328,12 @@ The residue error is the largest distance of the held residue from
 2·Vin - D·Vref after one constant offset is removed, over a full-scale ramp of
 73 samples. The residue is read across the next stage's capacitors at the fall
 of phi2, D is read from the stage's own dp and dn, and Vref is the nominal
-0.8 V. A sample counts as bad when it lies more than Vref/64 (12.5 mV) from
-that line after the offset, or outside ±Vref. The noise figure is an estimate,
-because ngspice has no periodic noise analysis. It adds the sampled kT/C of p1
-to the .noise result of the amplify phase in quadrature. Offsets are not
-trimmed.
+0.8 V. A sample counts as bad when, after the offset, it lies more than
+Vref/64 (12.5 mV) from that line or outside ±Vref. The noise figure is an
+estimate, because ngspice has no periodic noise analysis. It adds the sampled
+kT/C of p1 to the .noise result of the amplify phase in quadrature. Offsets are
+not trimmed, so the residue of a full-scale input can lie beyond ±Vref by the
+stage's offset, as it does in the mismatch samples.
 
 The source column names the drawn blocks whose C-only Magic extractions the
 testbench places. Every other block is a schematic with junction areas and

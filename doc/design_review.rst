@@ -548,6 +548,13 @@ the stage with the C-only extractions of ota_core and mdac.
        figure.
      - The fault's rerun in run O.
      - Closed. In run O the fault fails phase_margin at -99.9 degrees at tt and -108.7 to -98.8 degrees over the corners, each a printed figure.
+   * - DS-1
+     - serious
+     - The datasheet gave dp and dn valid 1 ns after phi1 falls, and its
+       bad-sample range check read as taken on the raw residue.
+     - Datasheet and README corrected.
+     - Documents only.
+     - Closed.
 
 2 Runs
 ======

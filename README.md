@@ -67,7 +67,7 @@ schematic" because the blocks around the drawn ones are still schematics.
 |---|---|---|---|---|
 | Residue error after one offset | ≤ 2 mV | 0.35 mV | 0.57 mV (ff_hot) | extracted core, mdac, comparators and ladder |
 | Residue error, 5 fixed-seed mismatch samples | ≤ 2 mV | 0.48 mV worst | tt only | extracted core, mdac, comparators and ladder |
-| Samples off the line by more than Vref/64 | 0 | 0 | 0 | extracted core, mdac, comparators and ladder |
+| Bad samples, after the offset more than Vref/64 off the line or outside ±Vref | 0 | 0 | 0 | extracted core, mdac, comparators and ladder |
 | Open-loop DC gain, stage configuration | ≥ 66 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
 | Open-loop DC gain, ota_core configuration | ≥ 66 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
 | DC gain at mid-scale, ota_core (own row) | ≥ 73 dB | 77.1 dB | 73.7 dB (ff_hot) | extracted core |
@@ -194,6 +194,10 @@ The decoder gives the code on dp and dn as listed below. The pair (hp, lp) =
 | 0 | 1 | 0 | 0 | 0 | shorted together |
 | 0 | 0 | -1 | 0 | 1 | vrefn on the p side, vrefp on the n side |
 | 1 | 0 | 0 | 0 | 0 | shorted together |
+
+dp and dn are registered at the next rise of phi1, as stage_code does, since
+the comparators can decide later than 1 ns after the fall of phi1, at typical
+as well as at ss_cold and more so near a threshold. Both are 0 in power-down.
 
 ### 4.3 IRFC split
 
