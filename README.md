@@ -197,7 +197,7 @@ The decoder gives the code on dp and dn as listed below. The pair (hp, lp) =
 
 dp and dn are registered at the next rise of phi1, as stage_code does, since
 the comparators can decide later than 1 ns after the fall of phi1, at typical
-as well as at ss_cold and more so near a threshold. Both are 0 in power-down.
+as well as at ss_cold and more so near a threshold.
 
 ### 4.3 IRFC split
 
